@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second set of cases came
+later from reading the plan and the specification. Each finding below names
+the case that fails, how severe it is, what was done, and the test or run in
+this repository that covers it. Findings R1 to R10 are from the first review,
+S1 to S5 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1
+     - Q samples a quarter period after I, so the 437.31 MHz tone lies at
+       -3.39 MHz of I + jQ. Read at +3.39 MHz of I + jQ, a correct circuit
+       shows about -17 dB of gain and 0.5 dB of rejection.
+     - high
+     - The complex output is I - jQ. Gain and rejection themselves are now
+       read from the I/Q magnitude (S5), which is blind to the sign of Q; the
+       +3.39 MHz bin of I - jQ is kept as a diagnostic (gain_bin_db).
+     - tests/frontend.test: the ideal sampler reads 27.05 dB and 37.2 dB in
+       the bin; the conjugated output reads -17.2 dB and 0.5 dB in the bin
+       (conjugate-bin) and an unchanged magnitude (conjugate-magnitude).
+   * - R2
+     - Charge left on the iout parasitic moves into the next tap. At 10% of
+       Cs an ideal sampler rejects 654.27 MHz by only 26.5 dB.
+     - high
+     - iout is held to 4% of Cs at cap low (80 fF). The fold source carries
+       1.2 mA so that the cascode and load on iout stay small; the eight
+       integration switches are lvt with their shared drain on iout. The
+       budget is itemised beside the devices in xschem/lnta.sch.
+     - bench/s11.sp prints iout_cp_ff; bench/frontend.sp rejection at every
+       corner (schematic).
+   * - R3
+     - The LNTA's DC balance was open loop; the choke's resistance alone moves
+       the common-gate current by 0.35 mA to 0.9 mA against the PMOS load.
+     - high
+     - A continuous-time loop drives the common-gate gate so that the mean
+       iout equals vcm. The choke is modelled as 200 nH with its series
+       resistance at Q 30 in every bench.
+     - bench/stability.sp (both phase margins), bench/frontend.sp (vcm_v,
+       iout_min_v, iout_max_v), bench/wakeup.sp (sampler_dc_ua).
+   * - R4
+     - With vcm at 0.95 V an NMOS switch has no overdrive at ss_cold and the
+       readout sink no headroom.
+     - high
+     - vcm is 0.31*vdd from a switched res_high_po divider and a buffer; the
+       switches are NMOS; the bottom plates are lifted to vcm for the hold.
+     - bench/frontend.sp: iout extremes and headroom_mv at -28 dBm. The
+       switch Ron sweep at slow and cold has not been run yet.
+   * - R5
+     - A -60 dBm rejection beat gives 0.5 mV at the output, below what the
+       simulator's tolerance resolves.
+     - medium
+     - The rejection beat runs at -40 dBm and reltol is 1e-4.
+     - The recorded run at -40 and -50 dBm and at reltol 1e-4 and 1e-5 has
+       not been made yet.
+   * - R6
+     - The CPU budget assumed 250 transistors; runs near signoff's 30-minute
+       limit.
+     - medium
+     - The frontend bench has minutes = 60, the mismatch run six samples,
+       every planted fault aims at a short bench.
+     - scripts/run_signoff.sh prints each run's time and the total.
+   * - R7
+     - In power-down clk16 still clocks the sequencer, and TSPC nodes float
+       and drift at 125 C.
+     - medium
+     - The sequencer gates clk16 after its pd synchroniser; every TSPC node of
+       the clock generator is driven in power-down.
+     - bench/pdcurrent.sp at ff_hot, after 10 us in power-down.
+   * - R8
+     - The first wake-up bench had no sampler and no vcm load; clear was
+       released at a fixed cycle.
+     - medium
+     - The wake-up bench holds the whole macro with ck running. During clear
+       the LNTA biases itself as a diode instead of dumping into vcm (see
+       doc/notes/lnta-clear.md). The sequencer's wait is set from the
+       measured settling.
+     - bench/wakeup.sp prints the settling times of bias, LNTA current and
+       vcm, and the time ready rises.
+   * - R9
+     - ready rose without any RF clock, and a supply ramp with pd low left the
+       flops in random states.
+     - low
+     - ready needs clock activity seen by the sequencer, and a lost clock drops
+       ready and asserts clear. pd must be high during the supply ramp.
+     - The sequencer's self-checking bench and reset test are not built yet
+       (listed in signoff/pending).
+   * - R10
+     - bank was high only during one bank's hold, so one hold end had no edge.
+     - low
+     - bank is a 108.48 MHz square wave; with S2 each edge leads its hold end
+       by one tap.
+     - bench/frontend.sp prints bank_lead_min_ps and bank_lead_max_ps.
+   * - S1
+     - The LNTA loop can pass its phase-margin row and still be unsettled when
+       ready rises, because the dump switch and the running sampler load iout
+       very differently.
+     - high
+     - There is no dump into vcm: during clear iout is tied to the common-gate
+       gate, which keeps its voltage when clear falls. The loop is opened at
+       its amplifier output, with a closed sampler path (200 to 300 ohm to
+       vcm, near the 250 ohm that the running sampler averages to).
+     - bench/stability.sp; bench/wakeup.sp prints lnta_us and sampler_dc_ua.
+   * - S2
+     - The bank edge that times the ADC ended the hold, so the outputs were
+       already falling when the ADC sampled.
+     - high
+     - Each bank edge leads the end of its bank's hold by one tap. The outputs
+       are valid from the edge until 0.35 ns after it; the bench reads them
+       there.
+     - bench/frontend.sp and scripts/iq.tcl (read_delay_s); bank-lead in
+       tests/frontend.test.
+   * - S3
+     - Gain could be read at the capacitors' top plates, leaving the readout
+       unchecked.
+     - medium
+     - Gain, rejection and compression are read at the out pins, each with its
+       0.5 pF ADC load. The top-plate gain is printed beside them
+       (top_gain_db, readout_loss_db).
+     - scripts/frontend.tcl; ideal-readout in tests/frontend.test.
+   * - S4
+     - Gain and rejection could pass on the schematic sampler while the drawn
+       iout wiring raises its capacitance.
+     - medium
+     - Not built yet: the sampler is not drawn. Both rows stay judged on the
+       schematic, and the drawn array is listed in signoff/pending.
+     - signoff/pending (sampler_layout).
+   * - S5
+     - Single-bin rejection leaves out the unwanted tone's image and the
+       differences between banks.
+     - medium
+     - Gain and rejection are the RMS of the I/Q magnitude over the 64 samples
+       of a beat, after each output's own mean is removed.
+     - ideal-rejection-magnitude in tests/frontend.test (36.5 dB, against
+       37.2 dB in the bin).

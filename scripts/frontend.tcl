@@ -1,0 +1,135 @@
+#!/usr/bin/env tclsh
+# Figures of the frontend bench, from the table that its deck writes
+
+source [file join [file dirname [info script]] iq.tcl]
+
+namespace eval frontend {
+    # Three beats, as driven by bench/frontend.sp: start of each tone segment (s),
+    # tone (Hz) and available power (dBm). Samples start two windows and a
+    # little into a segment, so that no window straddles a change of tone.
+    variable beats {
+        {40e-9        437.31e6 -60}
+        {346.4174e-9  654.27e6 -40}
+        {653.6303e-9  437.31e6 -28}
+    }
+    variable guard_s 9.5e-9
+}
+
+# All figures from one table, as a dict. With two beats (the mismatch deck)
+# only gain and rejection are formed.
+proc frontend::analyse {table {count 3}} {
+    variable beats
+    variable guard_s
+    set times [waveform::column $table time]
+    set instants [iq::read_instants $times [waveform::column $table v(bank)]]
+    set pin [waveform::column $table v(rf_in)]
+    set beat_span [expr {$iq::samples_per_beat * $iq::window_s}]
+
+    set index 0
+    foreach beat [lrange $beats 0 [expr {$count - 1}]] {
+        lassign $beat start frequency level
+        set first [expr {$start + $guard_s}]
+        set amplitude [waveform::tone_amplitude $times $pin $frequency $first [expr {$first + $beat_span}]]
+        # the pin must carry the planned level within 3 dB (matched: 10^(dBm/20) * 0.316 V)
+        set expected [expr {sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, $level / 10.0))}]
+        if {abs([iq::db [expr {$amplitude / $expected}]]) > 3.0} {
+            error "frontend: pin amplitude [format %.4g $amplitude] V at [format %.5g $frequency] Hz is not the planned $level dBm"
+        }
+        set samples [iq::beat_samples $table $instants $first "v(out_"]
+        set top [iq::beat_samples $table $instants $first "v(xcore.top_"]
+        set gain($index) [iq::db [expr {[iq::magnitude_rms $samples] / $amplitude}]]
+        set bin($index) [iq::db [expr {[iq::positive_bin $samples] / $amplitude}]]
+        set top_gain($index) [iq::db [expr {[iq::magnitude_rms $top] / $amplitude}]]
+        set window($index) [list $first [expr {$first + $beat_span}]]
+        incr index
+    }
+
+    set figures [dict create]
+    dict set figures gain_db $gain(0)
+    dict set figures rejection_db [expr {$gain(0) - $gain(1)}]
+    dict set figures gain_bin_db $bin(0)
+    dict set figures rejection_bin_db [expr {$bin(0) - $bin(1)}]
+    dict set figures top_gain_db $top_gain(0)
+    dict set figures top_rejection_db [expr {$top_gain(0) - $top_gain(1)}]
+    if {$count < 3} {
+        return $figures
+    }
+    dict set figures compression_db [expr {$gain(2) - $gain(0)}]
+    dict set figures gain_shortfall_db [expr {[iq::formula_gain_db] - $gain(0)}]
+    dict set figures readout_loss_db [expr {$top_gain(0) - $gain(0)}]
+
+    # headroom at -28 dBm: lowest output at a read instant above the sink's Vdsat
+    lassign $window(2) from to
+    set strong {}
+    foreach instant $instants {
+        set time [lindex $instant 0]
+        if {$time >= $from && $time < $to} {
+            lappend strong $instant
+        }
+    }
+    set outputs {}
+    foreach bank {a b} {
+        foreach name {i q} {
+            foreach side {p n} {
+                dict lappend outputs $bank "v(out_${name}${bank}_${side})"
+            }
+        }
+    }
+    lassign [iq::lowest $table $strong $outputs] lowest lowest_name
+    set vdsat [lindex [waveform::column $table sink_vdsat] end]
+    dict set figures headroom_mv [expr {1e3 * ($lowest - $vdsat)}]
+
+    # each bank edge leads the end of its bank's hold by one tap
+    set bank_values [waveform::column $table v(bank)]
+    set threshold [expr {0.5 * ([tcl::mathfunc::min {*}$bank_values] + [tcl::mathfunc::max {*}$bank_values])}]
+    set leads {}
+    foreach {bank_direction lift} {fall v(xcore.lift_a) rise v(xcore.lift_b)} {
+        set lift_values [waveform::column $table $lift]
+        set lift_threshold [expr {0.5 * ([tcl::mathfunc::min {*}$lift_values] + [tcl::mathfunc::max {*}$lift_values])}]
+        set ends [waveform::crossings $times $lift_values $lift_threshold fall]
+        foreach edge [waveform::crossings $times $bank_values $threshold $bank_direction] {
+            foreach end $ends {
+                if {$end > $edge} {
+                    lappend leads [expr {$end - $edge}]
+                    break
+                }
+            }
+        }
+    }
+    if {[llength $leads] == 0} {
+        error "frontend: no bank edge is followed by a hold end"
+    }
+    dict set figures bank_lead_min_ps [expr {1e12 * [tcl::mathfunc::min {*}$leads]}]
+    dict set figures bank_lead_max_ps [expr {1e12 * [tcl::mathfunc::max {*}$leads]}]
+    return $figures
+}
+
+# frontend.tcl ?-beats 2|3? ?TABLE?; without TABLE, frontend.dat in SIGNOFF_DIR
+proc frontend::main {arguments} {
+    set count 3
+    if {[lindex $arguments 0] eq "-beats"} {
+        set count [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+        if {$count ni {2 3}} {
+            error "frontend: -beats takes 2 or 3, not '$count'"
+        }
+    }
+    if {[llength $arguments] == 1} {
+        set path [lindex $arguments 0]
+    } elseif {[llength $arguments] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) frontend.dat]
+    } else {
+        error "usage: frontend.tcl ?-beats 2|3? TABLE (or SIGNOFF_DIR set)"
+    }
+    set figures [analyse [waveform::read_table $path] $count]
+    dict for {name value} $figures {
+        puts [format "%s = %.4f" $name $value]
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {frontend::main $argv} message]} {
+        puts stderr "frontend: $message"
+        exit 1
+    }
+}

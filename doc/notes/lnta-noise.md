@@ -1,0 +1,16 @@
+# LNTA noise from its current sources
+
+The noise bench first gave the LNTA a noise figure of 11.4 dB at tt, where a
+common-gate stage matched to 50 ohm should come out near 3 dB to 4 dB.
+
+The fold source (1.2 mA) and the load source (0.9 mA) were plain PMOS mirrors
+in moderate inversion, with gm near 18 mS and 13 mS. Their drain noise reaches
+iout without any attenuation and, referred to the input, adds roughly
+4*gamma*gm/(Gm^2*Rs) to the noise factor, which is 3 and 2 for those devices.
+The cascode gate and the load cascode gate were also fed straight from their
+bias resistors, whose noise reached iout through the cascodes.
+
+Each PMOS source now drops 0.2 V on a res_high_po in its source (the reference
+diodes have matching resistors, so the mirror ratios hold), and both cascode
+gates have 1 pF of decoupling. The LNTA's own noise figure is now 4.3 dB at tt
+and 4.4 dB at ss_cold and ff_hot (bench/noise.sp, the f_lnta term).
