@@ -4,11 +4,11 @@
 .include $ROOT/spice/notchrx.spice
 .include $ROOT/build/sequencer/sequencer.spice
 .param tck={1/867.84e6} tedge=80p
-.param tpd=100n t16=62.5n
+.param tpd=20n t16=62.5n
 
 * pd falls 1 ns after a clk16 rising edge, the slowest phase for the synchroniser
 Vpd pd_src 0 PWL(0 {vdd} {tpd+1n} {vdd} {tpd+1.1n} 0)
-Vclk16 clk16_src 0 PULSE(0 {vdd} {tpd-t16} 1n 1n {t16/2-1n} {t16})
+Vclk16 clk16_src 0 PULSE(0 {vdd} {tpd} 1n 1n {t16/2-1n} {t16})
 Vckp ckp_src 0 PULSE(0 {vdd} 0 {tedge} {tedge} {tck/2-tedge} {tck})
 Vckn ckn_src 0 PULSE({vdd} 0 0 {tedge} {tedge} {tck/2-tedge} {tck})
 Rckp ckp_src ck_p 50
@@ -45,15 +45,15 @@ xready ready vss vss vbench vbench ready_load sky130_fd_sc_hd__inv_1
 
 .options klu trtol=20
 .control
-tran 50p 1.3u
+tran 50p 850n
 let ibias = @m.xtop.xcore.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
 let ilnta = @m.xtop.xcore.xlnta.xmcg.msky130_fd_pr__nfet_01v8_lvt[id]
 let vcm = v(xtop.xcore.vcm)
 meas tran tpd when v(pd)=0.9 fall=1
 meas tran tready when v(ready)=0.9 rise=1
-meas tran ibias_final avg ibias from=1.2u to=1.3u
-meas tran ilnta_final avg ilnta from=1.2u to=1.3u
-meas tran vcm_final avg vcm from=1.2u to=1.3u
+meas tran ibias_final avg ibias from=750n to=850n
+meas tran ilnta_final avg ilnta from=750n to=850n
+meas tran vcm_final avg vcm from=750n to=850n
 
 * settling time: the last instant outside 1% of the final value
 let bias_out = abs(ibias / ibias_final - 1) > 0.01
@@ -67,7 +67,7 @@ let ready_us = 1e6 * (tready - tpd)
 * the sampler's DC current, from the mean of iout over vcm once ready: the
 * capacitors integrate it over two taps each, so the mean offset is I*Tf/Cs
 let offset = v(xtop.xcore.iout) - v(xtop.xcore.vcm)
-meas tran offset_after avg offset from=tready to=1.3u
+meas tran offset_after avg offset from=tready to=850n
 let sampler_dc_ua = 1e6 * offset_after * 2.3e-12 / 576.13e-12
 
 let wakeup = bias_us

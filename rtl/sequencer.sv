@@ -14,9 +14,11 @@ module sequencer (
     output logic ready
 );
 
-  // Worst case from pd falling to ready is (2 + BIAS_WAIT + READY_WAIT) cycles, 875 ns
-  localparam int BIAS_WAIT = 11;
-  localparam int READY_WAIT = 1;
+  // Worst case from pd falling to ready is (2 + BIAS_WAIT + READY_WAIT) cycles, 688 ns.
+  // Bias, vcm and the LNTA settle to 1% within 0.3 us of pd falling (bench/wakeup.sp), and
+  // the LNTA's common-mode loop gets four cycles to trim after clear falls.
+  localparam int BIAS_WAIT = 5;
+  localparam int READY_WAIT = 4;
   localparam int LAST_COUNT = BIAS_WAIT + READY_WAIT - 1;
 
   // The divided ck_mon has an edge every 74 ns, so a detected edge follows the previous one
