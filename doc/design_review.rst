@@ -31,10 +31,11 @@ S1 to S5 from the second.
      - Charge left on the iout parasitic moves into the next tap. At 10% of
        Cs an ideal sampler rejects 654.27 MHz by only 26.5 dB.
      - high
-     - iout is held to 4% of Cs at cap low (80 fF). The fold source carries
-       1.2 mA so that the cascode and load on iout stay small; the eight
-       integration switches are lvt with their shared drain on iout. The
-       budget is itemised beside the devices in xschem/lnta.sch.
+     - iout is budgeted at 4% of Cs at cap low (80 fF). The fold source
+       carries 1.2 mA so that the cascode and load on iout stay small; the
+       eight integration switches are lvt with their shared drain on iout.
+       The schematic still carries 104 fF at tt and 114 fF at ff_hot, itemised
+       beside the devices in xschem/lnta.sch; the excess is on the pending list.
      - bench/s11.sp prints iout_cp_ff; bench/frontend.sp rejection at every
        corner (schematic).
    * - R3
