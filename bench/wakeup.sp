@@ -43,17 +43,19 @@ xready ready vss vss vbench vbench ready_load sky130_fd_sc_hd__inv_1
 + @m.xtop.xcore.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
 + @m.xtop.xcore.xlnta.xmcg.msky130_fd_pr__nfet_01v8_lvt[id]
 
-.options klu trtol=20
+.options klu trtol=40
 .control
-tran 50p 850n
+* trtol 40: the figures are slow settlings to 1%, the clock edges only load
+* them; see the wake-up time-step note in doc/notes
+tran 50p 800n
 let ibias = @m.xtop.xcore.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
 let ilnta = @m.xtop.xcore.xlnta.xmcg.msky130_fd_pr__nfet_01v8_lvt[id]
 let vcm = v(xtop.xcore.vcm)
 meas tran tpd when v(pd)=0.9 fall=1
 meas tran tready when v(ready)=0.9 rise=1
-meas tran ibias_final avg ibias from=750n to=850n
-meas tran ilnta_final avg ilnta from=750n to=850n
-meas tran vcm_final avg vcm from=750n to=850n
+meas tran ibias_final avg ibias from=750n to=800n
+meas tran ilnta_final avg ilnta from=750n to=800n
+meas tran vcm_final avg vcm from=750n to=800n
 
 * settling time: the last instant outside 1% of the final value
 let bias_out = abs(ibias / ibias_final - 1) > 0.01
@@ -67,7 +69,7 @@ let ready_us = 1e6 * (tready - tpd)
 * the sampler's DC current, from the mean of iout over vcm once ready: the
 * capacitors integrate it over two taps each, so the mean offset is I*Tf/Cs
 let offset = v(xtop.xcore.iout) - v(xtop.xcore.vcm)
-meas tran offset_after avg offset from=tready to=850n
+meas tran offset_after avg offset from=tready to=800n
 let sampler_dc_ua = 1e6 * offset_after * 2.3e-12 / 576.13e-12
 
 let wakeup = bias_us

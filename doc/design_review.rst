@@ -110,6 +110,9 @@ S1 to S5 from the second.
        its amplifier output, with a closed sampler path (200 to 300 ohm to
        vcm, near the 250 ohm that the running sampler averages to).
      - bench/stability.sp; bench/wakeup.sp prints lnta_us and sampler_dc_ua.
+       Still open: the sampler carries more than 20 uA after ready, so
+       wakeup_us does not yet wait for it (signoff/pending,
+       sampler_dc_current).
    * - S2
      - The bank edge that times the ADC ended the hold, so the outputs were
        already falling when the ADC sampled.
