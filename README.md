@@ -22,7 +22,38 @@ clk16, pd ─► sequencer ── bias_en, clear ──► bias ── vbn, vbp 
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no layout is drawn yet) and from one run:
+CI on a clean clone of commit f35479d, 2026-12-21, `make test`, that is
+`signoff run signoff/notchrx.toml`. Its verdict was SIGNOFF OPEN: every binding
+row that has a bench is met, and the rows whose benches are not built yet stand
+in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Conversion gain at 437.31 MHz, -60 dBm (dB) | at least 22 | 23.93 | 22.39 | 24.66 |
+| Rejection of 654.27 MHz (dB) | at least 25 | 28.97 | 30.87 | 25.29 |
+| Rejection under mismatch, 6 fixed-seed samples at tt (dB) | at least 25 | 27.51 to 29.09 | | |
+| Worst S11, 420 to 450 MHz (dB) | at most -10 | -20.07 | -26.57 | -19.85 |
+| Compression, -28 dBm against -60 dBm (dB) | -1 to 1 | 0.47 | 0.32 | -0.05 |
+| Wake-up, power-down release to ready (us) | at most 1 | 0.687 | 0.688 | 0.687 |
+| Power-down current, clocks running (uA) | at most 10 | 0.58 | 0.48 | 1.54 |
+| Active power (mW), held at tt | at most 15 | 7.05 | 4.23 | 12.01 |
+| Bias start-up (us) | at most 1 | 0.097 | 0.123 | 0.085 |
+| Smallest phase margin, vcm buffer and LNTA loop (deg) | at least 60 | 71.7 | 69.2 | 77.9 |
+| Noise figure, an estimate from .noise plus kT/C (dB, stretch) | at most 10 | 7.67 | 8.22 | 7.57 |
+| Gain formula less transistor gain (dB, stretch) | none | 3.14 | 4.68 | 2.40 |
+| Readout headroom at -28 dBm (mV, stretch) | at least 0 | 240 | 187 | 360 |
+| Model agreement, IIP3, sequencer bench and flow, drawn array area | | not built yet | | |
+
+Figures beside the rows, from the same run: the LNTA's transconductance is
+25.0 mS at tt; iout carries 104 fF at tt and 114 fF at ff_hot against the
+80 fF budget; after ready the sampler carries -14, 33 and 18 uA of DC at tt,
+ss_cold and ff_hot against 20 uA; the bank edge leads its hold end by 625 to
+698 ps. These and the other open items are in `signoff/pending`.
+
+The run's ngspice processes took 271 CPU minutes, eight side by side, and CI
+took 49 minutes of wall time on 8 cores: over the 200 CPU minutes that CI is
+meant to use (listed as ci_cpu_budget).
 
 ## Building and testing
 
