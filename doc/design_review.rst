@@ -112,9 +112,9 @@ S1 to S5 from the second.
        its amplifier output, with a closed sampler path (200 to 300 ohm to
        vcm, near the 250 ohm that the running sampler averages to).
      - bench/stability.sp; bench/wakeup.sp prints lnta_us and sampler_dc_ua.
-       Still open: the sampler carries more than 20 uA after ready, so
-       wakeup_us does not yet wait for it (signoff/pending,
-       sampler_dc_current).
+       The project's row sampler_dc holds that current within 20 uA at every
+       corner. Still open: 33 uA at ss_cold, so wakeup_us does not yet wait
+       for it (signoff/pending).
    * - S2
      - The bank edge that times the ADC ended the hold, so the outputs were
        already falling when the ADC sampled.
@@ -123,7 +123,8 @@ S1 to S5 from the second.
        are valid from the edge until 0.35 ns after it; the bench reads them
        there.
      - bench/frontend.sp and scripts/iq.tcl (read_delay_s); bank-lead in
-       tests/frontend.test.
+       tests/frontend.test; the project's row bank_lead (at least 350 ps, the
+       read instant).
    * - S3
      - Gain could be read at the capacitors' top plates, leaving the readout
        unchecked.

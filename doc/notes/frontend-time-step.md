@@ -7,7 +7,7 @@ corners of it and six mismatch samples of its two-beat sibling would have used
 most of the 200 CPU minutes that CI may spend.
 
 The frontend and mismatch decks now set trtol to 20; reltol stays at 1e-4. On
-the same netlist at tt (run folder of the lead, schematic, before the clock
+the same netlist at tt (a work folder outside CI, schematic, before the clock
 generator's last changes) the two settings gave:
 
 | Figure | trtol 7 | trtol 20 |

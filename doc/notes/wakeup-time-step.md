@@ -8,7 +8,7 @@ stopped at the bench's 30-minute limit, so CI failed with no wake-up figure.
 
 The point count is even over the run (about 52 time points a nanosecond in
 runs of 100, 250 and 400 ns at tt): the clock edges set it, not the start-up.
-On the first 100 ns at tt (lead's profile runs, schematic):
+On the first 100 ns at tt (profile runs in a work folder outside CI, schematic):
 
 | Setting | Time points | Rejected | CPU time |
 |---|---|---|---|
