@@ -69,7 +69,7 @@ S1 to S5 from the second.
      - The frontend bench has minutes = 60, the mismatch run six samples,
        every planted fault aims at a short bench.
      - scripts/run_signoff.sh prints each run's time and the total. Still
-       open: the clean-clone CI run took 271 CPU minutes against 200
+       open: the clean-clone CI run took 265 CPU minutes against 200
        (signoff/pending, ci_cpu_budget).
    * - R7
      - In power-down clk16 still clocks the sequencer, and TSPC nodes float

@@ -23,10 +23,11 @@ clk16, pd ─► sequencer ── bias_en, clear ──► bias ── vbn, vbp 
 ## Results
 
 All figures come from the schematic (no layout is drawn yet) and from one run:
-CI on a clean clone of commit f35479d, 2026-12-21, `make test`, that is
+CI on a clean clone of commit 718d7cf, 2026-12-21, `make test`, that is
 `signoff run signoff/notchrx.toml`. Its verdict was SIGNOFF OPEN: every binding
-row that has a bench is met, and the rows whose benches are not built yet stand
-in `signoff/pending`.
+row of the specification that has a bench is met; the project's own row
+sampler_dc is missed at ss_cold, and it and the rows whose benches are not
+built yet stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -44,15 +45,16 @@ in `signoff/pending`.
 | Gain formula less transistor gain (dB, stretch) | none | 3.14 | 4.68 | 2.40 |
 | Readout headroom at -28 dBm (mV, stretch) | at least 0 | 240 | 187 | 360 |
 | Model agreement, IIP3, sequencer bench and flow, drawn array area | | not built yet | | |
+| Project's row: sampler DC current after ready (uA) | -20 to 20 | -14.0 | 32.8 (missed) | 18.3 |
+| Project's row: bank edge lead over the hold end (ps) | at least 350 | 635 | 661 | 625 |
 
 Figures beside the rows, from the same run: the LNTA's transconductance is
 25.0 mS at tt; iout carries 104 fF at tt and 114 fF at ff_hot against the
-80 fF budget; after ready the sampler carries -14, 33 and 18 uA of DC at tt,
-ss_cold and ff_hot against 20 uA; the bank edge leads its hold end by 625 to
-698 ps. These and the other open items are in `signoff/pending`.
+80 fF budget; the bank edge leads its hold end by 625 to 698 ps, against the
+576.1 ps of one tap. The open items are in `signoff/pending`.
 
-The run's ngspice processes took 271 CPU minutes, eight side by side, and CI
-took 49 minutes of wall time on 8 cores: over the 200 CPU minutes that CI is
+The run's ngspice processes took 265 CPU minutes, eight side by side, and CI
+took 48 minutes of wall time on 8 cores: over the 200 CPU minutes that CI is
 meant to use (listed as ci_cpu_budget).
 
 ## Building and testing
