@@ -46,16 +46,19 @@ xready ready vss vss vbench vbench ready_load sky130_fd_sc_hd__inv_1
 .options klu trtol=40
 .control
 * trtol 40: the figures are slow settlings to 1%, the clock edges only load
-* them; see the wake-up time-step note in doc/notes
-tran 50p 800n
+* them; see the wake-up time-step note in doc/notes. Final values are the
+* means over the run's last 50 ns.
+let tstop = 800n
+let tfinal = 750n
+tran 50p $&tstop
 let ibias = @m.xtop.xcore.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
 let ilnta = @m.xtop.xcore.xlnta.xmcg.msky130_fd_pr__nfet_01v8_lvt[id]
 let vcm = v(xtop.xcore.vcm)
 meas tran tpd when v(pd)=0.9 fall=1
 meas tran tready when v(ready)=0.9 rise=1
-meas tran ibias_final avg ibias from=750n to=800n
-meas tran ilnta_final avg ilnta from=750n to=800n
-meas tran vcm_final avg vcm from=750n to=800n
+meas tran ibias_final avg ibias from=$&tfinal to=$&tstop
+meas tran ilnta_final avg ilnta from=$&tfinal to=$&tstop
+meas tran vcm_final avg vcm from=$&tfinal to=$&tstop
 
 * settling time: the last instant outside 1% of the final value
 let bias_out = abs(ibias / ibias_final - 1) > 0.01
@@ -69,7 +72,7 @@ let ready_us = 1e6 * (tready - tpd)
 * the sampler's DC current, from the mean of iout over vcm once ready: the
 * capacitors integrate it over two taps each, so the mean offset is I*Tf/Cs
 let offset = v(xtop.xcore.iout) - v(xtop.xcore.vcm)
-meas tran offset_after avg offset from=tready to=800n
+meas tran offset_after avg offset from=tready to=$&tstop
 let sampler_dc_ua = 1e6 * offset_after * 2.3e-12 / 576.13e-12
 
 let wakeup = bias_us

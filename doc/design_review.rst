@@ -34,7 +34,8 @@ S1 to S5 from the second.
      - iout is budgeted at 4% of Cs at cap low (80 fF). The fold source
        carries 1.2 mA so that the cascode and load on iout stay small; the
        eight integration switches are lvt with their shared drain on iout.
-       The schematic still carries 104 fF at tt and 114 fF at ff_hot, itemised
+       The schematic still carries 104 fF at tt and 114 fF at ff_hot (CI run
+       of 718d7cf), itemised
        beside the devices in xschem/lnta.sch; the excess is on the pending list.
      - bench/s11.sp prints iout_cp_ff; bench/frontend.sp rejection at every
        corner (schematic).
@@ -77,7 +78,10 @@ S1 to S5 from the second.
      - medium
      - The sequencer gates clk16 after its pd synchroniser; every TSPC node of
        the clock generator is driven in power-down.
-     - bench/pdcurrent.sp at ff_hot, after 10 us in power-down.
+     - bench/pdcurrent.sp at every corner: it starts from the power-down
+       operating point, where a floating node sits at its leakage balance,
+       and averages over 150 ns to 400 ns (1.54 uA at ff_hot, CI run of
+       718d7cf, schematic).
    * - R8
      - The first wake-up bench had no sampler and no vcm load; clear was
        released at a fixed cycle.

@@ -1,6 +1,6 @@
 # clock_gen: failures met in the first cut
 
-The divider makes A, its complement, B and its complement with four TSPC flops of one kind, and eight NAND3 gates with inverter drivers make the integration pulses. Every pulse edge comes from one flop edge, so the widths match as long as the four flops see the same loads, the same d timing and the same history. The bank windows come from C2MOS flops on slow clocks taken from the phase lines. The cases below each broke that in simulation and are fixed in the present cells.
+The divider makes A, its complement, B and its complement with four TSPC flops of one kind, and eight NAND3 gates with inverter drivers make the integration pulses. Every pulse edge comes from one flop edge, so the widths match as long as the four flops see the same loads, the same d timing and the same history. The bank windows come from C2MOS flops on slow clocks taken from the phase lines. The cases below each broke that in simulation and are fixed in the present cells. Their figures come from design runs of the clock generator outside CI (schematic), which were not kept.
 
 ## Held-high TSPC outputs dip at a clock edge
 

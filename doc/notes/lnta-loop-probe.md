@@ -11,6 +11,8 @@ closed, so it does not measure the loop's return ratio.
 
 The loop amplifier's output and the common-gate gate are now separate ports of
 the lnta cell (drive and vg), tied by the level above. The stability bench opens
-the loop there, where every path passes, and reads a DC loop gain of 21 to 110
-and a phase margin of 80 degrees or more. The vcm buffer is still opened at its
+the loop there, where every path passes, and reads a DC loop gain of 24 to 115
+and a phase margin of 79.7 degrees or more at tt, ss_cold and ff_hot (CI run
+of 718d7cf, schematic). The first probe's figures came from design runs
+outside CI. The vcm buffer is still opened at its
 own sense input; the LNTA loop is then part of its load, as it is in operation.

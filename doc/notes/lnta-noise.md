@@ -13,4 +13,6 @@ bias resistors, whose noise reached iout through the cascodes.
 Each PMOS source now drops 0.2 V on a res_high_po in its source (the reference
 diodes have matching resistors, so the mirror ratios hold), and both cascode
 gates have 1 pF of decoupling. The LNTA's own noise figure is now 4.3 dB at tt
-and 4.4 dB at ss_cold and ff_hot (bench/noise.sp, the f_lnta term).
+and 4.4 dB at ss_cold and ff_hot (bench/noise.sp, the nf_lnta_db figure, CI run of
+718d7cf, schematic). The 11.4 dB of the first version came from a design run
+outside CI.

@@ -1,8 +1,9 @@
 # LNTA output resistance and the clear release
 
-At ss_cold the frontend bench gave 22.39 dB of gain, 0.39 dB over the row's
+At ss_cold the frontend bench (CI run of 718d7cf, schematic) gave 22.39 dB of gain, 0.39 dB over the row's
 limit, and a readout loss of 1.8 dB against 0.5 dB at tt. The outputs were
-settled at every read instant (out over top plate 0.945 in the first windows),
+settled at every read instant (out over top plate 0.945 in the first windows,
+in a design run outside CI),
 but the common mode of the held voltages fell by about 20 mV per window early
 in the first beat, and the followers ran out of headroom as it fell.
 

@@ -1,5 +1,8 @@
 # PMOS headroom at ss_cold
 
+The figures below come from operating-point runs outside CI (schematic), which
+were not kept.
+
 At ss, 1.62 V and -40 C a regular pfet_01v8 needs about 1.2 V of Vsg for a few
 microamps per micron, and the bias's own PMOS unit runs at 1.26 V. With the
 first LNTA the load cascode gate came from a tall regular PMOS diode, which put

@@ -15,3 +15,6 @@ The buffer is now two stages: the same lvt PMOS pair at 2 uA a side into an
 lvt NMOS mirror, an lvt NMOS sink at the mirror's current density as the output
 stage, a 60 uA PMOS source, and 4 pF of Miller compensation. vcm now lies within
 1 mV of the tap at all three corners and moves 0.7 mV for 20 uA of load.
+These figures, and those of the first version, come from design runs of the
+buffer outside CI (schematic), which were not kept; under the running sampler
+vcm still sits lower at ss_cold (signoff/pending, vcm_under_load).

@@ -1,8 +1,10 @@
 # Time step and length of the wake-up deck
 
 The wake-up deck runs the whole macro with its sequencer at transistor level:
-the sequencer's 55 kit cells add 747 transistors to the core's, and each
-time point costs twice a frontend time point. With trtol 20 and 850 ns the
+the sequencer's 55 kit cells add 747 transistors to the core's, and a
+simulated nanosecond costs about twice the CPU time of the frontend deck's
+(1.65 s at tt in the profile runs below, against 0.94 s in a frontend run at
+tt alone outside CI: 905 s for 960 ns). With trtol 20 and 850 ns the
 deck took 27.8 CPU minutes at ss_cold, and CI's runs at tt and ff_hot were
 stopped at the bench's 30-minute limit, so CI failed with no wake-up figure.
 
