@@ -43,3 +43,8 @@ in both.
 In the clean-clone CI run of this deck (commit f35479d), with eight runs side
 by side, the three corners took 26 to 32 minutes each and ended within the
 limit; wakeup_us was 0.687 us at every corner, set by ready.
+
+The deck now sets its length and final window once (tstop, tfinal). A
+`signoff sim` of the wakeup bench at tt after that change gave the same
+figures as the CI run of 718d7cf to the printed digits (wakeup_us 0.68745,
+sampler_dc_ua -14.025), in about 30 CPU minutes.
