@@ -10,7 +10,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists clean
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 netlists: $(NETLISTS)
 
@@ -39,6 +39,31 @@ $(SEQUENCER)/sequencer.v: rtl/sequencer.sv syn/sequencer.tcl
 
 $(SEQUENCER)/sequencer.spice: $(SEQUENCER)/sequencer.v scripts/spice_netlist.tcl
 	tclsh scripts/spice_netlist.tcl $< $(KIT_SPICE) $@
+
+# Sampler layout. Magic writes the GDS in the session that draws it, because
+# only that session holds the generated device cells. It exits 0 after a
+# script error, so the log is checked as well.
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(BUILD)/layout
+
+.PHONY: layout picture
+
+layout: $(LAYOUT)/sampler.gds
+
+$(LAYOUT)/sampler.gds: layout/sampler.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	LAYOUT_BUILD=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl \
+		< /dev/null > $(@D)/magic.log 2>&1
+	@if grep -q '^Error' $(@D)/magic.log; then grep '^Error' $(@D)/magic.log; rm -f $@; exit 1; fi
+	@test -s $@
+
+# The committed picture of the layout, redrawn from the GDS
+picture: doc/sampler_layout.png
+
+doc/sampler_layout.png: $(LAYOUT)/sampler.gds doc/sampler_layout.py
+	$(PYTHON_EXE) doc/sampler_layout.py $< $@
 
 # Tests: the measurement scripts' cases, then sign-off on every configuration
 

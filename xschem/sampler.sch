@@ -10,7 +10,7 @@ The drain (the shared middle finger) is on iout} -400 -700 0 0 0.2 0.2 {}
 T {discharge switches: Ron near 90 ohm at the top-plate level, Ron*Cs about 0.2 ns} -400 -660 0 0 0.2 0.2 {}
 T {each Cs is four 16.8 um units (0.575 pF), drawn separately so that mismatch is per unit} -400 -620 0 0 0.2 0.2 {}
 T {bottom plates: vss while integrating, lifted to vcm for the readout hold} -400 -580 0 0 0.2 0.2 {}
-T {estimated wire and plate loads: iout bus 15 fF, top plates 5 fF, bottom plate to substrate 150 fF per bank} -400 -540 0 0 0.2 0.2 {}
+T {wire and plate loads are not drawn here: simulations take them from the extracted layout} -400 -540 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -700 -700 0 0 {name=p1 lab=vss}
 C {devices/iopin.sym} -700 -670 0 0 {name=p2 lab=vcm}
 C {devices/iopin.sym} -700 -640 0 0 {name=p3 lab=iout}
@@ -36,7 +36,7 @@ C {devices/opin.sym} -700 -70 0 0 {name=p22 lab=ib_p}
 C {devices/opin.sym} -700 -40 0 0 {name=p23 lab=qb_p}
 C {devices/opin.sym} -700 -10 0 0 {name=p24 lab=ib_n}
 C {devices/opin.sym} -700 20 0 0 {name=p25 lab=qb_n}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=MSa0 W=10 L=0.15 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=MSa0 W=4 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=ls1a0 lab=iout}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=ls2a0 lab=g_a0}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=ls3a0 lab=ia_p}
@@ -58,10 +58,7 @@ C {devices/lab_pin.sym} 0 280 0 0 {name=lc2a03 lab=bot_a}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 350 0 0 {name=Ca0_4 model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 320 0 0 {name=lc1a04 lab=ia_p}
 C {devices/lab_pin.sym} 0 380 0 0 {name=lc2a04 lab=bot_a}
-C {devices/capa.sym} 100 400 0 0 {name=CWa0 value=5f m=1}
-C {devices/lab_pin.sym} 100 370 0 0 {name=lw1a0 lab=ia_p}
-C {devices/lab_pin.sym} 100 430 0 0 {name=lw2a0 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=MSa1 W=10 L=0.15 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=MSa1 W=4 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=ls1a1 lab=iout}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=ls2a1 lab=g_a1}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=ls3a1 lab=qa_p}
@@ -83,10 +80,7 @@ C {devices/lab_pin.sym} 300 280 0 0 {name=lc2a13 lab=bot_a}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 350 0 0 {name=Ca1_4 model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 320 0 0 {name=lc1a14 lab=qa_p}
 C {devices/lab_pin.sym} 300 380 0 0 {name=lc2a14 lab=bot_a}
-C {devices/capa.sym} 400 400 0 0 {name=CWa1 value=5f m=1}
-C {devices/lab_pin.sym} 400 370 0 0 {name=lw1a1 lab=qa_p}
-C {devices/lab_pin.sym} 400 430 0 0 {name=lw2a1 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -300 0 0 {name=MSa2 W=10 L=0.15 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -300 0 0 {name=MSa2 W=4 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=ls1a2 lab=iout}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=ls2a2 lab=g_a2}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=ls3a2 lab=ia_n}
@@ -108,10 +102,7 @@ C {devices/lab_pin.sym} 600 280 0 0 {name=lc2a23 lab=bot_a}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 350 0 0 {name=Ca2_4 model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 320 0 0 {name=lc1a24 lab=ia_n}
 C {devices/lab_pin.sym} 600 380 0 0 {name=lc2a24 lab=bot_a}
-C {devices/capa.sym} 700 400 0 0 {name=CWa2 value=5f m=1}
-C {devices/lab_pin.sym} 700 370 0 0 {name=lw1a2 lab=ia_n}
-C {devices/lab_pin.sym} 700 430 0 0 {name=lw2a2 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -300 0 0 {name=MSa3 W=10 L=0.15 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -300 0 0 {name=MSa3 W=4 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -330 0 0 {name=ls1a3 lab=iout}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=ls2a3 lab=g_a3}
 C {devices/lab_pin.sym} 920 -270 0 0 {name=ls3a3 lab=qa_n}
@@ -133,10 +124,7 @@ C {devices/lab_pin.sym} 900 280 0 0 {name=lc2a33 lab=bot_a}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 350 0 0 {name=Ca3_4 model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 320 0 0 {name=lc1a34 lab=qa_n}
 C {devices/lab_pin.sym} 900 380 0 0 {name=lc2a34 lab=bot_a}
-C {devices/capa.sym} 1000 400 0 0 {name=CWa3 value=5f m=1}
-C {devices/lab_pin.sym} 1000 370 0 0 {name=lw1a3 lab=qa_n}
-C {devices/lab_pin.sym} 1000 430 0 0 {name=lw2a3 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -300 0 0 {name=MSb0 W=10 L=0.15 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -300 0 0 {name=MSb0 W=4 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -330 0 0 {name=ls1b0 lab=iout}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=ls2b0 lab=g_b0}
 C {devices/lab_pin.sym} 1220 -270 0 0 {name=ls3b0 lab=ib_p}
@@ -158,10 +146,7 @@ C {devices/lab_pin.sym} 1200 280 0 0 {name=lc2b03 lab=bot_b}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 350 0 0 {name=Cb0_4 model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 320 0 0 {name=lc1b04 lab=ib_p}
 C {devices/lab_pin.sym} 1200 380 0 0 {name=lc2b04 lab=bot_b}
-C {devices/capa.sym} 1300 400 0 0 {name=CWb0 value=5f m=1}
-C {devices/lab_pin.sym} 1300 370 0 0 {name=lw1b0 lab=ib_p}
-C {devices/lab_pin.sym} 1300 430 0 0 {name=lw2b0 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -300 0 0 {name=MSb1 W=10 L=0.15 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -300 0 0 {name=MSb1 W=4 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -330 0 0 {name=ls1b1 lab=iout}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=ls2b1 lab=g_b1}
 C {devices/lab_pin.sym} 1520 -270 0 0 {name=ls3b1 lab=qb_p}
@@ -183,10 +168,7 @@ C {devices/lab_pin.sym} 1500 280 0 0 {name=lc2b13 lab=bot_b}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 350 0 0 {name=Cb1_4 model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 320 0 0 {name=lc1b14 lab=qb_p}
 C {devices/lab_pin.sym} 1500 380 0 0 {name=lc2b14 lab=bot_b}
-C {devices/capa.sym} 1600 400 0 0 {name=CWb1 value=5f m=1}
-C {devices/lab_pin.sym} 1600 370 0 0 {name=lw1b1 lab=qb_p}
-C {devices/lab_pin.sym} 1600 430 0 0 {name=lw2b1 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -300 0 0 {name=MSb2 W=10 L=0.15 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -300 0 0 {name=MSb2 W=4 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -330 0 0 {name=ls1b2 lab=iout}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=ls2b2 lab=g_b2}
 C {devices/lab_pin.sym} 1820 -270 0 0 {name=ls3b2 lab=ib_n}
@@ -208,10 +190,7 @@ C {devices/lab_pin.sym} 1800 280 0 0 {name=lc2b23 lab=bot_b}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 350 0 0 {name=Cb2_4 model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 320 0 0 {name=lc1b24 lab=ib_n}
 C {devices/lab_pin.sym} 1800 380 0 0 {name=lc2b24 lab=bot_b}
-C {devices/capa.sym} 1900 400 0 0 {name=CWb2 value=5f m=1}
-C {devices/lab_pin.sym} 1900 370 0 0 {name=lw1b2 lab=ib_n}
-C {devices/lab_pin.sym} 1900 430 0 0 {name=lw2b2 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -300 0 0 {name=MSb3 W=10 L=0.15 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -300 0 0 {name=MSb3 W=4 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -330 0 0 {name=ls1b3 lab=iout}
 C {devices/lab_pin.sym} 2080 -300 0 0 {name=ls2b3 lab=g_b3}
 C {devices/lab_pin.sym} 2120 -270 0 0 {name=ls3b3 lab=qb_n}
@@ -233,9 +212,6 @@ C {devices/lab_pin.sym} 2100 280 0 0 {name=lc2b33 lab=bot_b}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 350 0 0 {name=Cb3_4 model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 320 0 0 {name=lc1b34 lab=qb_n}
 C {devices/lab_pin.sym} 2100 380 0 0 {name=lc2b34 lab=bot_b}
-C {devices/capa.sym} 2200 400 0 0 {name=CWb3 value=5f m=1}
-C {devices/lab_pin.sym} 2200 370 0 0 {name=lw1b3 lab=qb_n}
-C {devices/lab_pin.sym} 2200 430 0 0 {name=lw2b3 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MLOa W=40 L=0.15 nf=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=lb1a lab=bot_a}
 C {devices/lab_pin.sym} -20 600 0 0 {name=lb2a lab=lift_a_n}
@@ -246,9 +222,6 @@ C {devices/lab_pin.sym} 220 570 0 0 {name=lb5a lab=bot_a}
 C {devices/lab_pin.sym} 180 600 0 0 {name=lb6a lab=lift_a}
 C {devices/lab_pin.sym} 220 630 0 0 {name=lb7a lab=vcm}
 C {devices/lab_pin.sym} 220 600 0 0 {name=lb8a lab=vss}
-C {devices/capa.sym} 400 600 0 0 {name=CWBa value=150f m=1}
-C {devices/lab_pin.sym} 400 570 0 0 {name=lb9a lab=bot_a}
-C {devices/lab_pin.sym} 400 630 0 0 {name=lb10a lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MLOb W=40 L=0.15 nf=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=lb1b lab=bot_b}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=lb2b lab=lift_b_n}
@@ -259,9 +232,3 @@ C {devices/lab_pin.sym} 1420 570 0 0 {name=lb5b lab=bot_b}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=lb6b lab=lift_b}
 C {devices/lab_pin.sym} 1420 630 0 0 {name=lb7b lab=vcm}
 C {devices/lab_pin.sym} 1420 600 0 0 {name=lb8b lab=vss}
-C {devices/capa.sym} 1600 600 0 0 {name=CWBb value=150f m=1}
-C {devices/lab_pin.sym} 1600 570 0 0 {name=lb9b lab=bot_b}
-C {devices/lab_pin.sym} 1600 630 0 0 {name=lb10b lab=vss}
-C {devices/capa.sym} 2500 -300 0 0 {name=CWI value=15f m=1}
-C {devices/lab_pin.sym} 2500 -330 0 0 {name=lwi1 lab=iout}
-C {devices/lab_pin.sym} 2500 -270 0 0 {name=lwi2 lab=vss}
