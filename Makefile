@@ -44,6 +44,7 @@ $(SEQUENCER)/sequencer.spice: $(SEQUENCER)/sequencer.v scripts/spice_netlist.tcl
 # only that session holds the generated device cells. It exits 0 after a
 # script error, so the log is checked as well.
 
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout
 
