@@ -23,7 +23,6 @@ set rows {
     {qb_p qb_n ib_n ib_p qb_p qb_n ib_n ib_p}
     {qa_p qa_n ia_n ia_p qa_p qa_n ia_n ia_p}
 }
-set row_bank {a b b a}
 
 # Switch pairs: two integration switches share one drain on iout, drawn as one
 # two-finger device whose fingers keep their own gates (the kit's generator
