@@ -39,13 +39,13 @@ set generated [dict create]
 snap internal
 set scale [expr {1.0 / [magic::i2u 1]}]
 
-proc i {value} {
+proc internal {value} {
     return [expr {int(round($value * $::scale))}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] \
-        [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
+    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -65,8 +65,8 @@ proc via {x y from to} {
     set sizes {0 0.26 0.28 0.32}
     for {set level $from} {$level < $to} {incr level} {
         set half [expr {[lindex $sizes $level] / 2.0}]
-        box values [i [expr {$x - $half}]] [i [expr {$y - $half}]] \
-            [i [expr {$x + $half}]] [i [expr {$y + $half}]]
+        box values [internal [expr {$x - $half}]] [internal [expr {$y - $half}]] \
+            [internal [expr {$x + $half}]] [internal [expr {$y + $half}]]
         sky130::via${level}_draw
     }
     # landing pads wide enough for every rule; metal1 keeps the via's own
@@ -76,7 +76,7 @@ proc via {x y from to} {
 }
 
 # each size is generated once and placed by its origin
-proc place {name gencell parameters x y {flip 0}} {
+proc place {name gencell parameters x y} {
     set key [list $gencell $parameters]
     if {![dict exists $::generated $key]} {
         set defaults [sky130::${gencell}_defaults]
@@ -84,18 +84,14 @@ proc place {name gencell parameters x y {flip 0}} {
         load sampler
     }
     set cell [dict get $::generated $key]
-    box values [i $x] [i $y] [i $x] [i $y]
-    getcell $cell child 0 0 parent [i $x] [i $y]
+    box values [internal $x] [internal $y] [internal $x] [internal $y]
+    getcell $cell child 0 0 parent [internal $x] [internal $y]
     identify $name
-    if {$flip} {
-        select cell $name
-        sideways
-    }
     select clear
 }
 
 proc pin {name layer x y} {
-    box values [i $x] [i $y] [i $x] [i $y]
+    box values [internal $x] [internal $y] [internal $x] [internal $y]
     label $name center $layer
 }
 
