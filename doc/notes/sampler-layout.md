@@ -102,6 +102,46 @@ the held top plates as the frontend does.
 | Corner | rejection_db | gain_db | iout_sampler_ff | iout range (V) | Run |
 |---|---|---|---|---|---|
 | tt, W 4 | 33.22 | 25.65 | 25.0 | 0.435 to 0.647 | signoff sim array, extracted, layout of d7efb26 |
+| tt | 32.96 | 25.65 | 30.5 | 0.441 to 0.634 | signoff sim array, extracted, commit 0358455 |
+| ss_cold | 33.32 | 24.73 | 31.9 | 0.343 to 0.636 | signoff sim array, extracted, commit d0c6a89 |
+| ff_hot | 32.60 | 26.61 | 28.9 | 0.519 to 0.670 | signoff sim array, extracted, commit 83103ff |
+
+The layout did not change between these commits (the GDS of d0c6a89 compares
+equal to that of 0358455). Each corner took 9 to 12.5 minutes of one core on a
+loaded machine, nearly all of it in the clock generator.
+
+## The chain on the extracted array
+
+The frontend bench ran at tt on the extracted array and on the schematic
+sampler, both with W 5 switches (signoff sim frontend at tt, commit 0358455;
+the second with --schematic, commit 83103ff, same cells).
+
+| Figure | extracted | schematic |
+|---|---|---|
+| gain_db | 22.87 | 23.81 |
+| rejection_db | 29.07 | 29.44 |
+| compression_db | 0.80 | 0.32 |
+| vcm_v | 0.514 | 0.549 |
+| iout_min_v, iout_max_v | 0.313, 0.904 | 0.309, 0.877 |
+| power_mw | 6.93 | 7.03 |
+| headroom_mv | 251 | 244 |
+
+The extracted array costs 0.94 dB of gain at tt. Two parts of its netlist
+account for some of that, though neither is isolated by its own run yet.
+
+- Magic adds about 27 fF per unit between the top-plate metal4 and the
+  bottom-plate metal3, beside the MIM device itself (107 fF on ia_p to bot_a),
+  so each Cs carries 4.6% more, worth about 0.4 dB. The top-plate metal4 lies
+  within the capm area, so this looks like the metal4 to metal3 overlap term
+  counted across the capacitor. It has not been checked against another
+  extraction.
+- Each bottom plate carries 110 to 128 fF to the substrate and about 460 fF in
+  all. Lifting both banks every window draws more from vcm than the schematic's
+  150 fF estimate did, and vcm fell by 35 mV under the extracted array, on top
+  of the sag already listed for ss_cold.
+
+The top plates of different banks also couple through their tracks and bus
+lines (17 fF from ia_p to ib_p, 10 fF from ia_p to qa_p), under 1% of Cs.
 
 ## Failures met
 
