@@ -141,9 +141,12 @@ S1 to S5 from the second.
      - Gain and rejection could pass on the schematic sampler while the drawn
        iout wiring raises its capacitance.
      - medium
-     - Not built yet: the sampler is not drawn. Both rows stay judged on the
-       schematic, and the drawn array is listed in signoff/pending.
-     - signoff/pending (sampler_layout).
+     - The sampler is drawn (layout/sampler.tcl) and the frontend and
+       mismatch benches simulate its extracted capacitance in place of the
+       schematic cell. The schematic lost its estimated wire loads.
+     - signoff/notchrx.toml ([[cell]] sampler with its layout);
+       signoff/sampler.toml runs DRC, LVS, extraction and array_rejection
+       on the array alone.
    * - S5
      - Single-bin rejection leaves out the unwanted tone's image and the
        differences between banks.
