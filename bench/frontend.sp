@@ -5,7 +5,9 @@
 * three beats: 437.31 MHz at -60 dBm, 654.27 MHz at -40 dBm, 437.31 MHz at -28 dBm.
 * Segments are whole tone periods long, so every tone starts and stops at zero.
 * scripts/frontend.tcl holds the same plan and checks the pin level of each beat.
-.param t1=40n t2=346.4174n t3=653.6303n t4=960.0477n
+* The first beat starts 175 ns after clear falls, so that the common-mode loop
+* has settled before anything is read.
+.param t1=190n t2=496.4174n t3=803.6303n t4=1110.0477n
 .param e1=6.3246e-4 e2=6.3246e-3 e3=2.5179e-2
 .param w1={2*3.14159265*437.31e6} w2={2*3.14159265*654.27e6}
 .param tck={1/867.84e6} tedge=80p
@@ -58,27 +60,43 @@ xmon ck_mon vss vss vbench vbench ck_mon_load sky130_fd_sc_hd__inv_1
 + v(xcore.top_ib_p) v(xcore.top_ib_n) v(xcore.top_qb_p) v(xcore.top_qb_n) v(xcore.lift_a) v(xcore.lift_b)
 + v(xcore.iout) v(xcore.vcm) v(vdd) i(vdd)
 
-.options klu trtol=20
+* trtol 40 and a 40 ps step: see doc/notes/frontend-time-step.md
+.options klu trtol=40
 .control
 set wr_vecnames
 set wr_singlescale
+
+* each readout sink's own Vdsat, at the operating point
 op
-let vdsat_sink = @m.xcore.xro_ia_p.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-tran 20p 960n
+let vdsat_ia_p = @m.xcore.xro_ia_p.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_ia_n = @m.xcore.xro_ia_n.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_qa_p = @m.xcore.xro_qa_p.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_qa_n = @m.xcore.xro_qa_n.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_ib_p = @m.xcore.xro_ib_p.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_ib_n = @m.xcore.xro_ib_n.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_qb_p = @m.xcore.xro_qb_p.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_qb_n = @m.xcore.xro_qb_n.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+
+tran 40p 1110n
 let supply_power = -i(vdd) * v(vdd)
-meas tran power avg supply_power from=40n to=960n
+meas tran power avg supply_power from=190n to=1110n
 let power_mw = 1e3 * power
 echo "power_mw = $&power_mw"
-meas tran iout_min min v(xcore.iout) from=653.6n to=960n
-meas tran iout_max max v(xcore.iout) from=653.6n to=960n
-meas tran vcm_mean avg v(xcore.vcm) from=40n to=960n
+meas tran iout_min min v(xcore.iout) from=803.6n to=1110n
+meas tran iout_max max v(xcore.iout) from=803.6n to=1110n
+meas tran vcm_mean avg v(xcore.vcm) from=190n to=1110n
 echo "iout_min_v = $&iout_min"
 echo "iout_max_v = $&iout_max"
 echo "vcm_v = $&vcm_mean"
-let sink_vdsat = 0 * time + op1.vdsat_sink
-wrdata frontend.dat v(bank) v(rf_in) sink_vdsat v(xcore.lift_a) v(xcore.lift_b)
+foreach name ia_p ia_n qa_p qa_n ib_p ib_n qb_p qb_n
+  let sink_vdsat_$name = 0 * time + op1.vdsat_$name
+end
+wrdata frontend.dat v(bank) v(rf_in) v(xcore.lift_a) v(xcore.lift_b)
++ sink_vdsat_ia_p sink_vdsat_ia_n sink_vdsat_qa_p sink_vdsat_qa_n
++ sink_vdsat_ib_p sink_vdsat_ib_n sink_vdsat_qb_p sink_vdsat_qb_n
 + v(out_ia_p) v(out_ia_n) v(out_qa_p) v(out_qa_n) v(out_ib_p) v(out_ib_n) v(out_qb_p) v(out_qb_n)
 + v(xcore.top_ia_p) v(xcore.top_ia_n) v(xcore.top_qa_p) v(xcore.top_qa_n)
 + v(xcore.top_ib_p) v(xcore.top_ib_n) v(xcore.top_qb_p) v(xcore.top_qb_n)
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -3,8 +3,9 @@
 .include $ROOT/spice/notchrx_core.spice
 
 * the first two beats of the frontend deck: 437.31 MHz at -60 dBm, then
-* 654.27 MHz at -40 dBm. scripts/frontend.tcl -beats 2 reads them.
-.param t1=40n t2=346.4174n t3=653.6303n
+* 654.27 MHz at -40 dBm, 175 ns after clear falls. scripts/frontend.tcl -beats 2
+* reads them.
+.param t1=190n t2=496.4174n t3=803.6303n
 .param e1=6.3246e-4 e2=6.3246e-3
 .param w1={2*3.14159265*437.31e6} w2={2*3.14159265*654.27e6}
 .param tck={1/867.84e6} tedge=80p
@@ -54,19 +55,34 @@ xmon ck_mon vss vss vbench vbench ck_mon_load sky130_fd_sc_hd__inv_1
 .save v(rf_in) v(bank) v(out_ia_p) v(out_ia_n) v(out_qa_p) v(out_qa_n) v(out_ib_p) v(out_ib_n)
 + v(out_qb_p) v(out_qb_n) v(xcore.top_ia_p) v(xcore.top_ia_n) v(xcore.top_qa_p) v(xcore.top_qa_n)
 + v(xcore.top_ib_p) v(xcore.top_ib_n) v(xcore.top_qb_p) v(xcore.top_qb_n) v(xcore.lift_a) v(xcore.lift_b)
-+
 
-.options klu trtol=20
+* the time step of the frontend deck
+.options klu trtol=40
 .control
 set wr_vecnames
 set wr_singlescale
+
+* each sink's own Vdsat, with its own mismatch draw
 op
-let vdsat_sink = @m.xcore.xro_ia_p.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-tran 20p 653n
-let sink_vdsat = 0 * time + op1.vdsat_sink
-wrdata frontend.dat v(bank) v(rf_in) sink_vdsat v(xcore.lift_a) v(xcore.lift_b)
+let vdsat_ia_p = @m.xcore.xro_ia_p.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_ia_n = @m.xcore.xro_ia_n.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_qa_p = @m.xcore.xro_qa_p.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_qa_n = @m.xcore.xro_qa_n.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_ib_p = @m.xcore.xro_ib_p.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_ib_n = @m.xcore.xro_ib_n.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_qb_p = @m.xcore.xro_qb_p.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_qb_n = @m.xcore.xro_qb_n.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+
+tran 40p 803n
+foreach name ia_p ia_n qa_p qa_n ib_p ib_n qb_p qb_n
+  let sink_vdsat_$name = 0 * time + op1.vdsat_$name
+end
+wrdata frontend.dat v(bank) v(rf_in) v(xcore.lift_a) v(xcore.lift_b)
++ sink_vdsat_ia_p sink_vdsat_ia_n sink_vdsat_qa_p sink_vdsat_qa_n
++ sink_vdsat_ib_p sink_vdsat_ib_n sink_vdsat_qb_p sink_vdsat_qb_n
 + v(out_ia_p) v(out_ia_n) v(out_qa_p) v(out_qa_n) v(out_ib_p) v(out_ib_n) v(out_qb_p) v(out_qb_n)
 + v(xcore.top_ia_p) v(xcore.top_ia_n) v(xcore.top_qa_p) v(xcore.top_qa_n)
 + v(xcore.top_ib_p) v(xcore.top_ib_n) v(xcore.top_qb_p) v(xcore.top_qb_n)
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -3,18 +3,27 @@
 
 source [file join [file dirname [info script]] frontend.tcl]
 
-namespace eval array_bench {}
+namespace eval array_bench {
+    # The two beats of bench/array.sp. They start soon after clear, unlike the
+    # frontend's, because the array is driven from an ideal current source
+    # with no common-mode loop to wait for.
+    variable beats {
+        {40e-9        437.31e6 -60}
+        {346.4174e-9  654.27e6 -40}
+    }
+}
 
 # Gain and rejection of the two beats as the frontend reads them (I/Q
 # magnitude at the read instants, I - jQ for the bin), from the columns named
 # prefix plus ia_p) and so on.
 proc array_bench::analyse {table {prefix "v("}} {
+    variable beats
     set times [waveform::column $table time]
     set instants [iq::read_instants $times [waveform::column $table v(bank)]]
     set pin [waveform::column $table v(rf_in)]
     set beat_span [expr {$iq::samples_per_beat * $iq::window_s}]
     set index 0
-    foreach beat [lrange $frontend::beats 0 1] {
+    foreach beat $beats {
         lassign $beat start frequency level
         set first [expr {$start + $frontend::guard_s}]
         set amplitude [waveform::tone_amplitude $times $pin $frequency $first [expr {$first + $beat_span}]]

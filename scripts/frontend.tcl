@@ -8,9 +8,9 @@ namespace eval frontend {
     # tone (Hz) and available power (dBm). Samples start two windows and a
     # little into a segment, so that no window straddles a change of tone.
     variable beats {
-        {40e-9        437.31e6 -60}
-        {346.4174e-9  654.27e6 -40}
-        {653.6303e-9  437.31e6 -28}
+        {190e-9       437.31e6 -60}
+        {496.4174e-9  654.27e6 -40}
+        {803.6303e-9  437.31e6 -28}
     }
     variable guard_s 9.5e-9
 }
@@ -24,6 +24,20 @@ proc frontend::analyse {table {count 3}} {
     set instants [iq::read_instants $times [waveform::column $table v(bank)]]
     set pin [waveform::column $table v(rf_in)]
     set beat_span [expr {$iq::samples_per_beat * $iq::window_s}]
+
+    # held nodes and outputs of each bank, and each output's sink Vdsat
+    set held {}
+    set outputs {}
+    set vdsat {}
+    foreach bank {a b} {
+        foreach name {i q} {
+            foreach side {p n} {
+                dict lappend held $bank "v(xcore.top_${name}${bank}_${side})"
+                dict lappend outputs $bank "v(out_${name}${bank}_${side})"
+                dict set vdsat "v(out_${name}${bank}_${side})" "sink_vdsat_${name}${bank}_${side}"
+            }
+        }
+    }
 
     set index 0
     foreach beat [lrange $beats 0 [expr {$count - 1}]] {
@@ -40,7 +54,9 @@ proc frontend::analyse {table {count 3}} {
         set gain($index) [iq::db [expr {[iq::magnitude_rms $samples] / $amplitude}]]
         set bin($index) [iq::db [expr {[iq::positive_bin $samples] / $amplitude}]]
         set top_gain($index) [iq::db [expr {[iq::magnitude_rms $top] / $amplitude}]]
-        set window($index) [list $first [expr {$first + $beat_span}]]
+        set read [iq::beat_instants $instants $first]
+        set headroom($index) [lindex [iq::headroom $table $read $outputs $vdsat] 0]
+        lassign [iq::common_mode_drift $table $read $held] drift($index) common_mode($index)
         incr index
     }
 
@@ -51,6 +67,18 @@ proc frontend::analyse {table {count 3}} {
     dict set figures rejection_bin_db [expr {$bin(0) - $bin(1)}]
     dict set figures top_gain_db $top_gain(0)
     dict set figures top_rejection_db [expr {$top_gain(0) - $top_gain(1)}]
+
+    # every beat's outputs in range and its held common mode still
+    for {set index 0} {$index < $count} {incr index} {
+        set beat [expr {$index + 1}]
+        dict set figures headroom_beat${beat}_mv [expr {1e3 * $headroom($index)}]
+        dict set figures cm_drift_beat${beat}_mv [expr {1e3 * $drift($index)}]
+        dict set figures held_cm_beat${beat}_v $common_mode($index)
+        lappend headrooms $headroom($index)
+        lappend drifts $drift($index)
+    }
+    dict set figures headroom_min_mv [expr {1e3 * [tcl::mathfunc::min {*}$headrooms]}]
+    dict set figures cm_drift_max_mv [expr {1e3 * [tcl::mathfunc::max {*}$drifts]}]
     if {$count < 3} {
         return $figures
     }
@@ -58,26 +86,8 @@ proc frontend::analyse {table {count 3}} {
     dict set figures gain_shortfall_db [expr {[iq::formula_gain_db] - $gain(0)}]
     dict set figures readout_loss_db [expr {$top_gain(0) - $gain(0)}]
 
-    # headroom at -28 dBm: lowest output at a read instant above the sink's Vdsat
-    lassign $window(2) from to
-    set strong {}
-    foreach instant $instants {
-        set time [lindex $instant 0]
-        if {$time >= $from && $time < $to} {
-            lappend strong $instant
-        }
-    }
-    set outputs {}
-    foreach bank {a b} {
-        foreach name {i q} {
-            foreach side {p n} {
-                dict lappend outputs $bank "v(out_${name}${bank}_${side})"
-            }
-        }
-    }
-    lassign [iq::lowest $table $strong $outputs] lowest lowest_name
-    set vdsat [lindex [waveform::column $table sink_vdsat] end]
-    dict set figures headroom_mv [expr {1e3 * ($lowest - $vdsat)}]
+    # headroom at -28 dBm, held by its own stretch row
+    dict set figures headroom_mv [expr {1e3 * $headroom(2)}]
 
     # each bank edge leads the end of its bank's hold by one tap
     set bank_values [waveform::column $table v(bank)]

@@ -46,12 +46,9 @@ proc iq::read_instants {times bank_values} {
     return [lsort -real -index 0 $instants]
 }
 
-# Complex samples of one beat: the first samples_per_beat instants at or after
-# start. prefix names the columns, for example "v(out_" or "v(xcore.t".
-# Each output's mean over the beat is removed before I and Q are formed.
-proc iq::beat_samples {table instants start prefix} {
+# The read instants of one beat: the first samples_per_beat at or after start
+proc iq::beat_instants {instants start} {
     variable samples_per_beat
-    set times [waveform::column $table time]
     set chosen {}
     foreach instant $instants {
         if {[lindex $instant 0] >= $start} {
@@ -62,6 +59,15 @@ proc iq::beat_samples {table instants start prefix} {
     if {[llength $chosen] < $samples_per_beat} {
         error "iq: only [llength $chosen] samples after [format %.4g $start] s, a beat needs $samples_per_beat"
     }
+    return $chosen
+}
+
+# Complex samples of one beat: the first samples_per_beat instants at or after
+# start. prefix names the columns, for example "v(out_" or "v(xcore.t".
+# Each output's mean over the beat is removed before I and Q are formed.
+proc iq::beat_samples {table instants start prefix} {
+    set times [waveform::column $table time]
+    set chosen [beat_instants $instants $start]
     foreach bank {a b} {
         foreach signal {i q} {
             foreach side {p n} {
@@ -156,4 +162,67 @@ proc iq::lowest {table instants outputs} {
         }
     }
     return $lowest
+}
+
+# Lowest headroom of the outputs held by the bank being read: each output less
+# its own sink's Vdsat. vdsat maps an output column to its Vdsat column.
+# Returns {value name}.
+proc iq::headroom {table instants outputs vdsat} {
+    set times [waveform::column $table time]
+    dict for {bank names} $outputs {
+        foreach name $names {
+            set column($name) [waveform::column $table $name]
+            set limit_column($name) [waveform::column $table [dict get $vdsat $name]]
+        }
+    }
+    set lowest {}
+    foreach instant $instants {
+        lassign $instant time bank
+        if {![dict exists $outputs $bank]} {
+            error "iq: no outputs named for bank $bank"
+        }
+        foreach name [dict get $outputs $bank] {
+            set value [waveform::value_at $times $column($name) $time]
+            set limit [waveform::value_at $times $limit_column($name) $time]
+            set margin [expr {$value - $limit}]
+            if {$lowest eq "" || $margin < [lindex $lowest 0]} {
+                set lowest [list $margin $name]
+            }
+        }
+    }
+    return $lowest
+}
+
+# Drift of the held common mode over a beat: at each instant the mean of the
+# four nodes held by the bank being read, and per bank its highest less its
+# lowest. Returns the larger bank's drift and the mean common mode.
+proc iq::common_mode_drift {table instants outputs} {
+    set times [waveform::column $table time]
+    dict for {bank names} $outputs {
+        foreach name $names {
+            set column($name) [waveform::column $table $name]
+        }
+    }
+    foreach instant $instants {
+        lassign $instant time bank
+        if {![dict exists $outputs $bank]} {
+            error "iq: no outputs named for bank $bank"
+        }
+        set sum 0.0
+        foreach name [dict get $outputs $bank] {
+            set sum [expr {$sum + [waveform::value_at $times $column($name) $time]}]
+        }
+        lappend levels($bank) [expr {$sum / [llength [dict get $outputs $bank]]}]
+    }
+    set drift 0.0
+    set all {}
+    foreach bank [array names levels] {
+        set spread [expr {[tcl::mathfunc::max {*}$levels($bank)] - [tcl::mathfunc::min {*}$levels($bank)]}]
+        set drift [expr {max($drift, $spread)}]
+        lappend all {*}$levels($bank)
+    }
+    if {[llength $all] == 0} {
+        error "iq: no read instants for the common mode"
+    }
+    return [list $drift [expr {[tcl::mathop::+ {*}$all] / double([llength $all])}]]
 }

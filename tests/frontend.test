@@ -7,11 +7,11 @@ source [file join $root tests cases ideal_sampler.tcl]
 
 # the bench's three tone segments, stopping at the next one's start
 set segments {
-    {40e-9        437.31e6 -60 346.4174e-9}
-    {346.4174e-9  654.27e6 -40 653.6303e-9}
-    {653.6303e-9  437.31e6 -28 960.05e-9}
+    {190e-9       437.31e6 -60 496.4174e-9}
+    {496.4174e-9  654.27e6 -40 803.6303e-9}
+    {803.6303e-9  437.31e6 -28 1110.05e-9}
 }
-set stop 960e-9
+set stop 1110e-9
 set scratch [makeDirectory frontend_cases]
 
 proc case {name args} {
@@ -119,12 +119,61 @@ test headroom-idle-bank {outputs of the integrating bank are not taken for headr
     expr {[dict get [figures [case ideal]] headroom_mv] > 300.0}
 } -result 1
 
+test headroom-beats {every beat's headroom is printed, and the least of them} -body {
+    set result [figures [case ideal]]
+    set beats [lmap beat {1 2 3} {dict get $result headroom_beat${beat}_mv}]
+    list [expr {[tcl::mathfunc::min {*}$beats] > 300.0}] \
+        [near [dict get $result headroom_min_mv] [tcl::mathfunc::min {*}$beats] 1e-9] \
+        [near [dict get $result headroom_mv] [lindex $beats 2] 1e-9]
+} -result {1 1 1}
+
+test headroom-own-vdsat {each output is held against its own sink's Vdsat} -body {
+    set base [dict get [figures [case ideal]] headroom_min_mv]
+    set raised [dict get [figures [case raised_vdsat -vdsat {out_qb_n 0.32}]] headroom_min_mv]
+    near [expr {$base - $raised}] 200.0 0.5
+} -result 1
+
+test headroom-negative {an output under its sink's Vdsat gives a negative headroom} -body {
+    set result [figures [case starved -vdsat {out_ia_n 0.9}]]
+    list [expr {[dict get $result headroom_min_mv] < 0.0}] [expr {[dict get $result headroom_beat1_mv] < 0.0}]
+} -result {1 1}
+
+# The window's DC content of the -28 dBm tone moves the ideal common mode by
+# 2.4 mV at 3.39 MHz, so the strong beat reads a little drift of its own.
+test cm-still {an ideal sampler's held common mode stays put} -body {
+    set result [figures [case ideal]]
+    list [expr {[dict get $result cm_drift_beat1_mv] < 0.1}] [expr {[dict get $result cm_drift_max_mv] < 3.0}] \
+        [near [dict get $result held_cm_beat1_v] 1.1 0.01]
+} -result {1 1 1}
+
+test cm-drift-first {a common-mode ramp over the first beat is read there alone} -body {
+    # 100 mV a microsecond over the 286 ns between the first and last reads
+    set result [figures [case drift_first -drift {190e-9 496e-9 1e5}]]
+    list [near [dict get $result cm_drift_beat1_mv] 28.6 0.5] \
+        [expr {[dict get $result cm_drift_beat2_mv] < 1.0}] \
+        [near [dict get $result cm_drift_max_mv] [dict get $result cm_drift_beat1_mv] 1e-9]
+} -result {1 1 1}
+
+test cm-drift-two-beats {the mismatch deck's two beats give headroom and drift} -body {
+    set result [frontend::analyse [waveform::read_table [case drift_first -drift {190e-9 496e-9 1e5}]] 2]
+    list [dict exists $result headroom_min_mv] [dict exists $result headroom_beat3_mv] \
+        [near [dict get $result cm_drift_max_mv] 28.6 0.5]
+} -result {1 0 1}
+
+test missing-vdsat {a table without the sinks' Vdsat fails} -body {
+    set table [waveform::read_table [case ideal]]
+    set names [dict get $table names]
+    set index [lsearch -exact $names sink_vdsat_ib_p]
+    dict set table names [lreplace $names $index $index sink_vdsat_gone]
+    frontend::analyse $table
+} -returnCodes error -match glob -result "*no column sink_vdsat_ib_p*"
+
 test wrong-level {a pin at the wrong level is refused} -body {
     set path [file join $scratch wrong_level.dat]
     ideal_sampler::write $path {
-        {40e-9        437.31e6 -50 346.4174e-9}
-        {346.4174e-9  654.27e6 -40 653.6303e-9}
-        {653.6303e-9  437.31e6 -28 960.05e-9}
+        {190e-9       437.31e6 -50 496.4174e-9}
+        {496.4174e-9  654.27e6 -40 803.6303e-9}
+        {803.6303e-9  437.31e6 -28 1110.05e-9}
     } $stop
     figures $path
 } -returnCodes error -match glob -result "*not the planned -60 dBm"

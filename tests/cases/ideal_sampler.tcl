@@ -40,14 +40,17 @@ proc ideal_sampler::charge {segments a b} {
     return $total
 }
 
-# options: -conjugate 1 swaps the Q sign, -scale multiplies every held signal
+# options: -conjugate 1 swaps the Q sign, -scale multiplies every held signal,
+# -low_output lowers one output by 0.2 V while it is held, -vdsat gives one
+# output's sink its own Vdsat {out_ia_p 0.3}, -drift {from to slope} moves
+# every held node by slope (V/s) from its value at from, until to
 proc ideal_sampler::write {path segments stop args} {
     variable tap
     variable cs
     variable vcm
     variable shift
     variable vdd
-    array set option {-conjugate 0 -scale 1.0 -step 40e-12 -low_output {}}
+    array set option {-conjugate 0 -scale 1.0 -step 40e-12 -low_output {} -vdsat {} -drift {}}
     array set option $args
     set q_sign [expr {$option(-conjugate) ? -1.0 : 1.0}]
 
@@ -72,7 +75,20 @@ proc ideal_sampler::write {path segments stop args} {
         lappend updates [list [expr {$base + 9.0 * $tap}] $bank [array get stored]]
     }
 
-    set columns {time v(bank) v(rf_in) sink_vdsat v(xcore.lift_a) v(xcore.lift_b)}
+    set columns {time v(bank) v(rf_in) v(xcore.lift_a) v(xcore.lift_b)}
+    set vdsat_row {}
+    foreach bank {a b} {
+        foreach name {i q} {
+            foreach side {p n} {
+                lappend columns "sink_vdsat_${name}${bank}_${side}"
+                set vdsat 0.12
+                if {[dict exists $option(-vdsat) "out_${name}${bank}_${side}"]} {
+                    set vdsat [dict get $option(-vdsat) "out_${name}${bank}_${side}"]
+                }
+                lappend vdsat_row $vdsat
+            }
+        }
+    }
     foreach prefix {v(out_ v(xcore.top_} {
         foreach bank {a b} {
             foreach name {i q} {
@@ -105,7 +121,12 @@ proc ideal_sampler::write {path segments stop args} {
         set bank_level [expr {($position >= 4.0 && $position < 12.0) ? $vdd : 0.0}]
         set lift_a [expr {($position >= 9.0 && $position < 13.0) ? $vdd : 0.0}]
         set lift_b [expr {($position >= 1.0 && $position < 5.0) ? $vdd : 0.0}]
-        set row [list $time $bank_level [ideal_sampler::pin $segments $time] 0.12 $lift_a $lift_b]
+        set row [list $time $bank_level [ideal_sampler::pin $segments $time] $lift_a $lift_b {*}$vdsat_row]
+        set common 0.0
+        if {[llength $option(-drift)] == 3} {
+            lassign $option(-drift) from to slope
+            set common [expr {$slope * (min(max($time, $from), $to) - $from)}]
+        }
         foreach offset [list [expr {-$shift}] 0.0] {
             foreach bank {a b} {
                 # outside its hold a bank's plates are down at vcm and its
@@ -115,10 +136,10 @@ proc ideal_sampler::write {path segments stop args} {
                     foreach side {p n} {
                         set key $name[string index $side 0]
                         if {!$holding} {
-                            lappend row [expr {$vcm + $offset + 0.3 * $option(-scale) * $held($bank,$key)}]
+                            lappend row [expr {$vcm + $offset + $common + 0.3 * $option(-scale) * $held($bank,$key)}]
                             continue
                         }
-                        set value [expr {2.0 * $vcm + $offset + $option(-scale) * $held($bank,$key)}]
+                        set value [expr {2.0 * $vcm + $offset + $common + $option(-scale) * $held($bank,$key)}]
                         if {$offset != 0.0 && $option(-low_output) eq "out_${name}${bank}_${side}"} {
                             set value [expr {$value - 0.2}]
                         }
