@@ -83,5 +83,6 @@ meas tran iout_max max v(iout) from=40n to=653n
 echo "iout_min_v = $&iout_min"
 echo "iout_max_v = $&iout_max"
 wrdata array.dat v(bank) v(rf_in) v(ia_p) v(ia_n) v(qa_p) v(qa_n) v(ib_p) v(ib_n) v(qb_p) v(qb_n)
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

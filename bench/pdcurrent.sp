@@ -48,5 +48,6 @@ tran 100p 400n
 meas tran idd avg i(vdd) from=150n to=400n
 let idd_pd_ua = -1e6 * idd
 echo "idd_pd_ua = $&idd_pd_ua"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -152,5 +152,6 @@ echo "bias_pd_na = $&bias_pd_na"
 echo "wake_us = $&wake_us"
 echo "ramp_us = $&ramp_us"
 echo "startup_us = $&startup_us"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -39,57 +39,32 @@ Cadc_qb_n out_qb_n 0 0.5p
 Cbank bank 0 50f
 xready ready vss vss vbench vbench ready_load sky130_fd_sc_hd__inv_1
 
-.save v(pd) v(ready) v(xtop.xcore.vcm) v(xtop.xcore.iout) v(xtop.clear)
+.save v(pd) v(ready) v(xtop.xcore.vcm)
++ v(out_ia_p) v(out_ia_n) v(out_qa_p) v(out_qa_n) v(out_ib_p) v(out_ib_n) v(out_qb_p) v(out_qb_n)
 + @m.xtop.xcore.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
 + @m.xtop.xcore.xlnta.xmcg.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xtop.xcore.xlnta.xml2.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xtop.xcore.xlnta.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .options klu trtol=40
 .control
+set wr_vecnames
+set wr_singlescale
+
 * trtol 40: the figures are slow settlings to 1%, the clock edges only load
-* them; see the wake-up time-step note in doc/notes. Final values are the
-* means over the run's last 50 ns.
-let tstop = 800n
-let tfinal = 750n
-tran 50p $&tstop
+* them (doc/notes/wakeup-time-step.md). The run goes 300 ns past ready so
+* that scripts/wakeup.tcl can show its final values are final.
+tran 50p 1000n
+
+* the sampler's DC current is what the load cascode ML2 brings into iout less
+* what the common-gate cascode MC takes out; the clear dump is off after ready
+* and the loop's sense resistor carries no DC
 let ibias = @m.xtop.xcore.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
 let ilnta = @m.xtop.xcore.xlnta.xmcg.msky130_fd_pr__nfet_01v8_lvt[id]
+let isampler = @m.xtop.xcore.xlnta.xml2.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xtop.xcore.xlnta.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
 let vcm = v(xtop.xcore.vcm)
-meas tran tpd when v(pd)=0.9 fall=1
-meas tran tready when v(ready)=0.9 rise=1
-meas tran ibias_final avg ibias from=$&tfinal to=$&tstop
-meas tran ilnta_final avg ilnta from=$&tfinal to=$&tstop
-meas tran vcm_final avg vcm from=$&tfinal to=$&tstop
-
-* settling time: the last instant outside 1% of the final value
-let bias_out = abs(ibias / ibias_final - 1) > 0.01
-let lnta_out = abs(ilnta / ilnta_final - 1) > 0.01
-let vcm_out = abs(vcm / vcm_final - 1) > 0.01
-let bias_us = 1e6 * (vecmax(time * bias_out) - tpd)
-let lnta_us = 1e6 * (vecmax(time * lnta_out) - tpd)
-let vcm_us = 1e6 * (vecmax(time * vcm_out) - tpd)
-let ready_us = 1e6 * (tready - tpd)
-
-* the sampler's DC current, from the mean of iout over vcm once ready: the
-* capacitors integrate it over two taps each, so the mean offset is I*Tf/Cs
-let offset = v(xtop.xcore.iout) - v(xtop.xcore.vcm)
-meas tran offset_after avg offset from=tready to=$&tstop
-let sampler_dc_ua = 1e6 * offset_after * 2.3e-12 / 576.13e-12
-
-let wakeup = bias_us
-if lnta_us > wakeup
-  let wakeup = lnta_us
-end
-if vcm_us > wakeup
-  let wakeup = vcm_us
-end
-if ready_us > wakeup
-  let wakeup = ready_us
-end
-echo "bias_us = $&bias_us"
-echo "lnta_us = $&lnta_us"
-echo "vcm_us = $&vcm_us"
-echo "ready_us = $&ready_us"
-echo "sampler_dc_ua = $&sampler_dc_ua"
-echo "wakeup_us = $&wakeup"
+let held_cm = (v(out_ia_p) + v(out_ia_n) + v(out_qa_p) + v(out_qa_n) + v(out_ib_p) + v(out_ib_n) + v(out_qb_p) + v(out_qb_n)) / 8
+wrdata wakeup.dat v(pd) v(ready) ibias ilnta vcm isampler held_cm
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

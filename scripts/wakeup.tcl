@@ -1,0 +1,130 @@
+#!/usr/bin/env tclsh
+# Figures of the wake-up bench, from the table that its deck writes
+
+source [file join [file dirname [info script]] waveform.tcl]
+
+namespace eval wakeup {
+    # Final values are the means over the run's last window, and the window
+    # before it shows whether they are still moving.
+    variable final_window_s 50e-9
+
+    # The held common mode at ready is averaged over two bank cycles, so that
+    # both banks' holds and discharges weigh equally.
+    variable cycle_s [expr {16.0 / (4.0 * 433.92e6)}]
+
+    variable band 0.01
+}
+
+# Time-weighted mean over [from, to], by the trapezoid rule on the table's points
+proc wakeup::mean {times values from to} {
+    if {$to <= $from || [lindex $times 0] > $from || [lindex $times end] < $to} {
+        error "wakeup: no data over [format %.4g $from] to [format %.4g $to] s"
+    }
+    set area 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$t1 <= $from || $t1 == $t0} continue
+        if {$t0 >= $to} break
+        set start [expr {max($t0, $from)}]
+        set end [expr {min($t1, $to)}]
+        set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+        set start_value [expr {$v0 + $slope * ($start - $t0)}]
+        set end_value [expr {$v0 + $slope * ($end - $t0)}]
+        set area [expr {$area + 0.5 * ($end - $start) * ($start_value + $end_value)}]
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# Last instant at which values lie outside band of final, or start when none does
+proc wakeup::last_outside {times values final band start} {
+    if {$final == 0} {
+        error "wakeup: a final value of zero has no relative band"
+    }
+    set last $start
+    foreach time $times value $values {
+        if {abs($value / $final - 1.0) > $band} {
+            set last $time
+        }
+    }
+    return $last
+}
+
+# First crossing of a digital column through half its swing
+proc wakeup::edge {times values direction what} {
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    set crossings [waveform::crossings $times $values [expr {0.5 * ($low + $high)}] $direction]
+    if {$high - $low < 0.5 || [llength $crossings] == 0} {
+        error "wakeup: $what never goes [expr {$direction eq "rise" ? "high" : "low"}]"
+    }
+    return [lindex $crossings 0]
+}
+
+proc wakeup::analyse {table} {
+    variable final_window_s
+    variable cycle_s
+    variable band
+    set times [waveform::column $table time]
+    set stop [lindex $times end]
+    set tpd [edge $times [waveform::column $table v(pd)] fall "pd"]
+    set tready [edge $times [waveform::column $table v(ready)] rise "ready"]
+
+    set last_from [expr {$stop - $final_window_s}]
+    set before_from [expr {$stop - 2.0 * $final_window_s}]
+    if {$before_from <= $tready} {
+        error "wakeup: the run ends [format %.0f [expr {1e9 * ($stop - $tready)}]] ns after ready, too soon for two final windows"
+    }
+
+    # settling of bias, LNTA and vcm to 1% of their final values
+    set figures [dict create]
+    set wakeup [expr {$tready - $tpd}]
+    set shift 0.0
+    foreach {column name} {ibias bias ilnta lnta vcm vcm} {
+        set values [waveform::column $table $column]
+        set final [mean $times $values $last_from $stop]
+        set before [mean $times $values $before_from $last_from]
+        set settled [expr {[last_outside $times $values $final $band $tpd] - $tpd}]
+        dict set figures ${name}_us [expr {1e6 * $settled}]
+        set wakeup [expr {max($wakeup, $settled)}]
+        set shift [expr {max($shift, abs($final / $before - 1.0))}]
+    }
+    dict set figures ready_us [expr {1e6 * ($tready - $tpd)}]
+    dict set figures wakeup_us [expr {1e6 * $wakeup}]
+    dict set figures final_shift_pct [expr {100.0 * $shift}]
+
+    # the sampler's DC current from ready on, and whether it has come to rest
+    set current [waveform::column $table isampler]
+    dict set figures sampler_dc_ua [expr {1e6 * [mean $times $current $tready $stop]}]
+    set current_final [mean $times $current $last_from $stop]
+    dict set figures sampler_dc_final_ua [expr {1e6 * $current_final}]
+    dict set figures sampler_dc_shift_ua [expr {1e6 * ($current_final - [mean $times $current $before_from $last_from])}]
+
+    # held common mode at ready against its final value
+    set held [waveform::column $table held_cm]
+    set held_final [mean $times $held $last_from $stop]
+    set held_ready [mean $times $held $tready [expr {$tready + 2.0 * $cycle_s}]]
+    dict set figures held_cm_final_v $held_final
+    dict set figures held_cm_ready_mv [expr {1e3 * ($held_ready - $held_final)}]
+    dict set figures held_cm_shift_mv [expr {1e3 * ($held_final - [mean $times $held $before_from $last_from])}]
+    return $figures
+}
+
+# wakeup.tcl ?TABLE?; without TABLE, wakeup.dat in SIGNOFF_DIR
+proc wakeup::main {arguments} {
+    if {[llength $arguments] == 1} {
+        set path [lindex $arguments 0]
+    } elseif {[llength $arguments] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) wakeup.dat]
+    } else {
+        error "usage: wakeup.tcl TABLE (or SIGNOFF_DIR set)"
+    }
+    dict for {name value} [analyse [waveform::read_table $path]] {
+        puts [format "%s = %.5g" $name $value]
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {wakeup::main $argv} message]} {
+        puts stderr "wakeup: $message"
+        exit 1
+    }
+}

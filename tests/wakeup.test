@@ -1,0 +1,82 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts wakeup.tcl]
+source [file join $root tests cases wakeup_table.tcl]
+
+set wakeup_scratch [makeDirectory wakeup_cases]
+
+proc wakeup_figures {name args} {
+    set path [file join $::wakeup_scratch $name.dat]
+    wakeup_table::write $path {*}$args
+    return [wakeup::analyse [waveform::read_table $path]]
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# An exponential comes within 1% of its final value ln(100) time constants
+# after it starts: 0.138 us for 30 ns, 0.276 us for 60 ns.
+
+test wakeup-settling {settling times are read from exponentials} -body {
+    set result [wakeup_figures settle]
+    list [near [dict get $result bias_us] 0.1382 0.002] [near [dict get $result lnta_us] 0.2763 0.002] \
+        [near [dict get $result vcm_us] 0.1842 0.002] [near [dict get $result ready_us] 0.687 0.001]
+} -result {1 1 1 1}
+
+test wakeup-ready-sets {ready sets the wake-up time when everything settles before it} -body {
+    set result [wakeup_figures settle]
+    near [dict get $result wakeup_us] [dict get $result ready_us] 1e-9
+} -result 1
+
+test wakeup-slow-lnta {a slow LNTA sets the wake-up time} -body {
+    # 140 ns reaches 1% of a final value that is itself 0.1% short: 0.630 us
+    set result [wakeup_figures slow_lnta -tau_lnta 140e-9 -ready 500e-9]
+    list [near [dict get $result wakeup_us] 0.630 0.003] [near [dict get $result ready_us] 0.479 0.001]
+} -result {1 1}
+
+test wakeup-final {settled values show no shift between the last two windows} -body {
+    expr {[dict get [wakeup_figures settle] final_shift_pct] < 0.001}
+} -result 1
+
+test wakeup-still-moving {a current still ramping at the end shows its shift} -body {
+    # 1% a microsecond over the 50 ns between the window centres: 0.05%
+    set result [wakeup_figures moving -ramp 1e4]
+    near [dict get $result final_shift_pct] 0.0495 0.002
+} -result 1
+
+test wakeup-sampler-current {the sampler current is the mean of the measured current after ready} -body {
+    set result [wakeup_figures settle -isampler -32e-6]
+    list [near [dict get $result sampler_dc_ua] -32.0 0.05] [near [dict get $result sampler_dc_final_ua] -32.0 0.01] \
+        [near [dict get $result sampler_dc_shift_ua] 0.0 0.01]
+} -result {1 1 1}
+
+test wakeup-cm-at-ready {a held common mode still settling at ready is seen} -body {
+    # 100 mV settling with 20 ns: its mean over the first 18.4 ns is 0.653 of the step
+    set result [wakeup_figures cm_late -cm_step 0.1]
+    list [near [dict get $result held_cm_ready_mv] 65.3 1.0] [near [dict get $result held_cm_final_v] 0.45 1e-4]
+} -result {1 1}
+
+test wakeup-cm-settled {a held common mode at rest before ready reads zero} -body {
+    near [dict get [wakeup_figures settle] held_cm_ready_mv] 0.0 1e-6
+} -result 1
+
+test wakeup-short-run {a run that ends too soon after ready fails} -body {
+    wakeup_figures short -stop 780e-9
+} -returnCodes error -match glob -result "*too soon for two final windows"
+
+test wakeup-no-ready {a run in which ready never rises fails} -body {
+    wakeup_figures no_ready -ready 2e-6
+} -returnCodes error -match glob -result "*ready never goes high"
+
+test wakeup-mean {the time-weighted mean handles uneven points and clipped ends} -body {
+    near [wakeup::mean {0 1 3 4} {0 1 3 4} 0.5 3.5] 2.0 1e-12
+} -result 1
+
+test wakeup-mean-outside {a mean past the table's end fails} -body {
+    wakeup::mean {0 1 2} {0 0 0} 1 3
+} -returnCodes error -match glob -result "*no data*"
+
+cleanupTests
