@@ -63,8 +63,8 @@ let vth = @m.xref.msky130_fd_pr__nfet_01v8_lvt[vth]
 let vcm_op = v(vcm)
 echo "switch_vth_v = $&vth"
 
-* 5 ps steps: gaps of a few picoseconds are read on 80 ps edges
-tran 5p 70n
+* 10 ps steps: gaps of a few picoseconds are read on 80 ps edges
+tran 10p 60n
 let threshold = 0 * time + op1.vcm_op + op1.vth
 wrdata phases.dat threshold v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_b0) v(g_b1) v(g_b2) v(g_b3)
 shell tclsh $ROOT/scripts/cpu_time.tcl

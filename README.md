@@ -74,7 +74,7 @@ Build everything and pass the tests (the command that CI runs):
     make test
 
 `make test` runs the Tcl measurement tests (`tests/all.tcl`), then `signoff run`
-on every configuration in `signoff/`, prints the time of every ngspice run and
+on every configuration in `signoff/`, prints the CPU time of every ngspice run and
 the pending list. `.ci/run` installs what is missing, builds with `make` and
 calls `make test`.
 
