@@ -4,13 +4,13 @@
 source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval wakeup {
-    # Final values are the means over the run's last window, and the window
-    # before it shows whether they are still moving.
-    variable final_window_s 50e-9
-
-    # The held common mode at ready is averaged over two bank cycles, so that
-    # both banks' holds and discharges weigh equally.
+    # Every average spans whole bank cycles (9.219 ns), which hold whole
+    # periods of every clock but clk16, so the clocks' ripple drops out.
     variable cycle_s [expr {16.0 / (4.0 * 433.92e6)}]
+
+    # Final values are the means over the run's last six cycles, and the six
+    # before them show whether they are still moving.
+    variable final_window_s [expr {6.0 * $cycle_s}]
 
     variable band 0.01
 }
@@ -32,6 +32,37 @@ proc wakeup::mean {times values from to} {
         set area [expr {$area + 0.5 * ($end - $start) * ($start_value + $end_value)}]
     }
     return [expr {$area / ($to - $from)}]
+}
+
+# Running mean over the span that ends at each point, from a running trapezoid
+# integral; points less than one span into the table keep their own value
+proc wakeup::running_mean {times values span} {
+    set integral [list 0.0]
+    set total 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set total [expr {$total + 0.5 * ($t1 - $t0) * ($v0 + $v1)}]
+        lappend integral $total
+    }
+    set result {}
+    set back 0
+    foreach time $times value $values now $integral {
+        set from [expr {$time - $span}]
+        if {$from < [lindex $times 0]} {
+            lappend result $value
+            continue
+        }
+        while {[lindex $times [expr {$back + 1}]] <= $from} {
+            incr back
+        }
+        set t0 [lindex $times $back]
+        set t1 [lindex $times [expr {$back + 1}]]
+        set v0 [lindex $values $back]
+        set v1 [lindex $values [expr {$back + 1}]]
+        set value_from [expr {$v0 + ($v1 - $v0) * ($from - $t0) / ($t1 - $t0)}]
+        set before [expr {[lindex $integral $back] + 0.5 * ($from - $t0) * ($v0 + $value_from)}]
+        lappend result [expr {($now - $before) / $span}]
+    }
+    return $result
 }
 
 # Last instant at which values lie outside band of final, or start when none does
@@ -74,7 +105,9 @@ proc wakeup::analyse {table} {
         error "wakeup: the run ends [format %.0f [expr {1e9 * ($stop - $tready)}]] ns after ready, too soon for two final windows"
     }
 
-    # settling of bias, LNTA and vcm to 1% of their final values
+    # Settling of bias, LNTA and vcm to 1% of their final values. Each is
+    # averaged over the two bank cycles before every instant first, because
+    # the clocks put a ripple of up to 20% on the bias device's current.
     set figures [dict create]
     set wakeup [expr {$tready - $tpd}]
     set shift 0.0
@@ -82,7 +115,8 @@ proc wakeup::analyse {table} {
         set values [waveform::column $table $column]
         set final [mean $times $values $last_from $stop]
         set before [mean $times $values $before_from $last_from]
-        set settled [expr {[last_outside $times $values $final $band $tpd] - $tpd}]
+        set smooth [running_mean $times $values [expr {2.0 * $cycle_s}]]
+        set settled [expr {[last_outside $times $smooth $final $band $tpd] - $tpd}]
         dict set figures ${name}_us [expr {1e6 * $settled}]
         set wakeup [expr {max($wakeup, $settled)}]
         set shift [expr {max($shift, abs($final / $before - 1.0))}]

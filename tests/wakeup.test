@@ -18,12 +18,14 @@ proc near {value expected tolerance} {
 }
 
 # An exponential comes within 1% of its final value ln(100) time constants
-# after it starts: 0.138 us for 30 ns, 0.276 us for 60 ns.
+# after it starts, 0.138 us for 30 ns. Averaged over the 18.44 ns of two bank
+# cycles it gets there later, at tau ln(100 (tau/W)(exp(W/tau) - 1)): 0.148 us
+# for 30 ns, 0.194 us for 40 ns and 0.286 us for 60 ns.
 
 test wakeup-settling {settling times are read from exponentials} -body {
     set result [wakeup_figures settle]
-    list [near [dict get $result bias_us] 0.1382 0.002] [near [dict get $result lnta_us] 0.2763 0.002] \
-        [near [dict get $result vcm_us] 0.1842 0.002] [near [dict get $result ready_us] 0.687 0.001]
+    list [near [dict get $result bias_us] 0.1478 0.002] [near [dict get $result lnta_us] 0.2858 0.002] \
+        [near [dict get $result vcm_us] 0.1938 0.002] [near [dict get $result ready_us] 0.687 0.001]
 } -result {1 1 1 1}
 
 test wakeup-ready-sets {ready sets the wake-up time when everything settles before it} -body {
@@ -32,19 +34,29 @@ test wakeup-ready-sets {ready sets the wake-up time when everything settles befo
 } -result 1
 
 test wakeup-slow-lnta {a slow LNTA sets the wake-up time} -body {
-    # 140 ns reaches 1% of a final value that is itself 0.1% short: 0.630 us
+    # 140 ns reaches 1% of a final value that is itself 0.1% short: 0.640 us
     set result [wakeup_figures slow_lnta -tau_lnta 140e-9 -ready 500e-9]
-    list [near [dict get $result wakeup_us] 0.630 0.003] [near [dict get $result ready_us] 0.479 0.001]
+    list [near [dict get $result wakeup_us] 0.640 0.003] [near [dict get $result ready_us] 0.479 0.001]
 } -result {1 1}
+
+test wakeup-ripple {a clock ripple of 20% on the bias current does not hold up its settling} -body {
+    near [dict get [wakeup_figures ripple -ripple 0.2] bias_us] 0.1478 0.003
+} -result 1
+
+test wakeup-running-mean {the running mean of a ramp lags it by half the span} -body {
+    set times {0 1 2 3 4 5 6}
+    set means [wakeup::running_mean $times $times 2.0]
+    list [lindex $means 1] [lindex $means 4] [lindex $means 6]
+} -result {1 3.0 5.0}
 
 test wakeup-final {settled values show no shift between the last two windows} -body {
     expr {[dict get [wakeup_figures settle] final_shift_pct] < 0.001}
 } -result 1
 
 test wakeup-still-moving {a current still ramping at the end shows its shift} -body {
-    # 1% a microsecond over the 50 ns between the window centres: 0.05%
+    # 1% a microsecond over the 55.3 ns between the window centres: 0.055%
     set result [wakeup_figures moving -ramp 1e4]
-    near [dict get $result final_shift_pct] 0.0495 0.002
+    near [dict get $result final_shift_pct] 0.0548 0.002
 } -result 1
 
 test wakeup-sampler-current {the sampler current is the mean of the measured current after ready} -body {

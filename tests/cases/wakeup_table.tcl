@@ -6,11 +6,12 @@ namespace eval wakeup_table {}
 # options: -stop (s), -ready (s, a rise of ready), -tau_bias, -tau_lnta,
 # -tau_vcm and -tau_cm (s, from pd falling at 21 ns), -ramp (relative change of
 # ilnta a second, to the end), -isampler (A after ready), -cm_step (V held
-# common mode away from final when ready rises, settling with -tau_cm)
+# common mode away from final when ready rises, settling with -tau_cm),
+# -ripple (relative ripple of ibias at the 108.48 MHz bank rate)
 proc wakeup_table::write {path args} {
     array set option {
         -stop 1000e-9 -ready 708e-9 -tau_bias 30e-9 -tau_lnta 60e-9 -tau_vcm 40e-9
-        -tau_cm 20e-9 -ramp 0.0 -isampler 15e-6 -cm_step 0.0 -step 0.5e-9 -vdd 1.8
+        -tau_cm 20e-9 -ramp 0.0 -isampler 15e-6 -cm_step 0.0 -ripple 0.0 -step 0.1e-9 -vdd 1.8
     }
     array set option $args
     set tpd 21e-9
@@ -22,7 +23,8 @@ proc wakeup_table::write {path args} {
         set pd [expr {$time < $tpd ? $option(-vdd) : 0.0}]
         set ready [expr {$time < $option(-ready) ? 0.0 : $option(-vdd)}]
         set since [expr {max(0.0, $time - $tpd)}]
-        set ibias [expr {100e-6 * (1.0 - exp(-$since / $option(-tau_bias)))}]
+        set ripple [expr {1.0 + $option(-ripple) * sin(2.0 * acos(-1) * 108.48e6 * $time)}]
+        set ibias [expr {100e-6 * (1.0 - exp(-$since / $option(-tau_bias))) * $ripple}]
         set ilnta [expr {2.1e-3 * (1.0 - exp(-$since / $option(-tau_lnta))) * (1.0 + $option(-ramp) * $time)}]
         set vcm [expr {0.558 * (1.0 - exp(-$since / $option(-tau_vcm)))}]
         set isampler [expr {$time < $option(-ready) ? 0.0 : $option(-isampler)}]
