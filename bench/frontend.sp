@@ -60,8 +60,8 @@ xmon ck_mon vss vss vbench vbench ck_mon_load sky130_fd_sc_hd__inv_1
 + v(xcore.top_ib_p) v(xcore.top_ib_n) v(xcore.top_qb_p) v(xcore.top_qb_n) v(xcore.lift_a) v(xcore.lift_b)
 + v(xcore.iout) v(xcore.vcm) v(vdd) i(vdd)
 
-* trtol 40 and a 40 ps step: see doc/notes/frontend-time-step.md
-.options klu trtol=40
+* trtol 20 and a 20 ps step: see doc/notes/frontend-time-step.md
+.options klu trtol=20
 .control
 set wr_vecnames
 set wr_singlescale
@@ -77,7 +77,7 @@ let vdsat_ib_n = @m.xcore.xro_ib_n.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat_qb_p = @m.xcore.xro_qb_p.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat_qb_n = @m.xcore.xro_qb_n.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 
-tran 40p 1110n
+tran 20p 1110n
 let supply_power = -i(vdd) * v(vdd)
 meas tran power avg supply_power from=190n to=1110n
 let power_mw = 1e3 * power

@@ -57,7 +57,7 @@ xmon ck_mon vss vss vbench vbench ck_mon_load sky130_fd_sc_hd__inv_1
 + v(xcore.top_ib_p) v(xcore.top_ib_n) v(xcore.top_qb_p) v(xcore.top_qb_n) v(xcore.lift_a) v(xcore.lift_b)
 
 * the time step of the frontend deck
-.options klu trtol=40
+.options klu trtol=20
 .control
 set wr_vecnames
 set wr_singlescale
@@ -73,7 +73,7 @@ let vdsat_ib_n = @m.xcore.xro_ib_n.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat_qb_p = @m.xcore.xro_qb_p.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat_qb_n = @m.xcore.xro_qb_n.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 
-tran 40p 803n
+tran 20p 803n
 foreach name ia_p ia_n qa_p qa_n ib_p ib_n qb_p qb_n
   let sink_vdsat_$name = 0 * time + op1.vdsat_$name
 end
