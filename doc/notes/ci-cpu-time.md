@@ -30,10 +30,53 @@ without a log, or a cpu_s that is not a number, fails the report and so
 
 `signoff sim`, one bench and one corner at a time, on this machine while it
 carried about eight runs (load average near 8), so every figure is higher than
-on an idle machine.
+on an idle machine. The extracted array makes every run that holds it slower
+than the schematic sampler did.
 
-| Bench | Corner | Simulated | CPU (s) | Commit |
-|---|---|---|---|---|
-| frontend | tt | 1110 ns | 1352 | 9396d4d |
-| frontend | ss_cold | 1110 ns | 1073 | 9396d4d |
-| phases | tt, ss_cold, ff_hot | 60 ns | 101, 104, 123 | 51f8811 |
+| Bench | Corner | Simulated | Step | CPU (s) | Commit |
+|---|---|---|---|---|---|
+| frontend | tt | 1110 ns | 20 ps, trtol 20 | 1561 | c3428cc (deck) |
+| frontend | tt | 1110 ns | 40 ps, trtol 40 | 1352 | 9396d4d |
+| frontend | ss_cold | 1110 ns | 40 ps, trtol 40 | 1073 | 9396d4d |
+| wakeup | ss_cold | 1000 ns | 50 ps, trtol 40 | 2122 | 5d4987e |
+| phases | tt, ss_cold, ff_hot | 60 ns | 10 ps | 101, 104, 123 | 51f8811 |
+| phases | tt, ss_cold, ff_hot | 70 ns | 5 ps | 226, 129, 194 | 5d4987e |
+
+The coarser frontend step was dropped because it moved rejection by 0.33 dB
+(frontend-time-step.md). The phases bench went from 5 ps to 10 ps, which moved
+its gaps by under 0.8 ps.
+
+## Where CI stands
+
+CI of 718d7cf spent 265 CPU minutes: wake-up 90, mismatch 87 (six samples at
+tt), frontend 62 and power-down 25. Scaling each run by its new length gives
+an estimate for the present decks, before the extra cost of the extracted
+array:
+
+| Bench | Runs | Estimate (CPU min) |
+|---|---|---|
+| mismatch, 803 ns against 653 ns, now at tt and ff_hot | 12 | 214 |
+| wakeup, 1000 ns against 800 ns | 3 | 112 |
+| frontend, 1110 ns against 960 ns | 3 | 72 |
+| array (sampler configuration) | 3 | 33 |
+| pdcurrent | 3 | 25 |
+| phases | 3 | 6 |
+| startup, s11, stability, noise | 12 | 3 |
+| Total | | about 465 |
+
+That is more than twice the 200 CPU minutes that CI is meant to use. On 8
+cores it comes to about an hour of wall time for the spec part, with the
+wake-up run at tt (near 40 minutes alone) as the longest single run, so CI
+still ends inside two hours, but not with much to spare, and on a 2-core
+machine it would not.
+
+Two thirds of the growth is the mismatch run at ff_hot, which the locked row
+rejection_mismatch now needs, and the rest is the longer runs that settled
+reads and final wake-up values need. The time step is already set by the clock
+edges, so only the simulated length is left to cut. Once the LNTA's new
+common-mode loop is in and settles in under 100 ns, the beats of the frontend
+and mismatch decks can start at 115 ns rather than 190 ns (75 ns off fifteen
+runs, about 7% of the total), and once vcm settles before ready the wake-up
+run can end at 900 ns (about 11 CPU minutes). The held_cm_drift and
+wakeup_final rows will show whether a shorter run still reads a settled
+circuit.

@@ -19,3 +19,28 @@ generator's last changes) the two settings gave:
 
 The figures move by 0.1 dB to 0.2 dB, well inside the margins of the rows that
 they are held to, and the run costs a third less.
+
+## A coarser step, tried and dropped
+
+With the beats moved to 190 ns the run is 1110 ns long, and we tried a 40 ps
+step with trtol 40 to pay for the extra 150 ns. Both runs are `signoff sim
+frontend --corner tt` on the extracted array with the same beats (commit
+9396d4d, and the same deck with the step and trtol set back, in
+build/signoff/fe_tt and build/signoff/fe_tt_step20), on a machine loaded with
+about eight runs:
+
+| Figure | 20 ps, trtol 20 | 40 ps, trtol 40 |
+|---|---|---|
+| gain_db | 23.53 | 23.51 |
+| rejection_db | 30.12 | 30.45 |
+| compression_db | 0.12 | 0.14 |
+| headroom_min_mv | 98.2 | 97.8 |
+| cm_drift_max_mv | 174.1 | 176.7 |
+| time points | 76,925 | 56,491 |
+| CPU time | 1561 s | 1352 s |
+
+The coarser step saves 27% of the time points but only 13% of the CPU time,
+and it raises rejection by 0.33 dB. Going from trtol 7 to 20 had already
+raised it by 0.2 dB, so the looser the step, the more optimistic the figure
+that holds the least margin at ff_hot. The frontend and mismatch decks keep
+20 ps and trtol 20.
