@@ -143,27 +143,6 @@ proc iq::db {ratio} {
     return [expr {20.0 * log10($ratio)}]
 }
 
-# Lowest output held by the bank being read: at each {time bank} instant only
-# that bank's columns count. outputs maps a bank to its column names.
-# Returns {value name}.
-proc iq::lowest {table instants outputs} {
-    set times [waveform::column $table time]
-    set lowest {}
-    foreach instant $instants {
-        lassign $instant time bank
-        if {![dict exists $outputs $bank]} {
-            error "iq: no outputs named for bank $bank"
-        }
-        foreach name [dict get $outputs $bank] {
-            set value [waveform::value_at $times [waveform::column $table $name] $time]
-            if {$lowest eq "" || $value < [lindex $lowest 0]} {
-                set lowest [list $value $name]
-            }
-        }
-    }
-    return $lowest
-}
-
 # Lowest headroom of the outputs held by the bank being read: each output less
 # its own sink's Vdsat. vdsat maps an output column to its Vdsat column.
 # Returns {value name}.

@@ -103,17 +103,18 @@ test headroom-last {the lowest output is found in the last column} -body {
     near [expr {$base - $low}] 200.0 0.5
 } -result 1
 
-test lowest-order {the lowest of unequal columns wins in either order} -body {
-    set table [dict create names {time x y} rows {{0 0.3 0.2} {1 0.4 0.5}}]
-    set one [iq::lowest $table {{0.0 a}} {a {x y}}]
-    set two [iq::lowest $table {{0.0 a}} {a {y x}}]
-    list $one $two
-} -result {{0.2 y} {0.2 y}}
+test headroom-order {the lowest of unequal columns wins in either order} -body {
+    set table [dict create names {time x y vx vy} rows {{0 0.3 0.2 0.1 0.1} {1 0.4 0.5 0.1 0.1}}]
+    set one [iq::headroom $table {{0.0 a}} {a {x y}} {x vx y vy}]
+    set two [iq::headroom $table {{0.0 a}} {a {y x}} {x vx y vy}]
+    list [format %.3f [lindex $one 0]] [lindex $one 1] [format %.3f [lindex $two 0]] [lindex $two 1]
+} -result {0.100 y 0.100 y}
 
-test lowest-bank {only the bank being read counts} -body {
-    set table [dict create names {time xa xb} rows {{0 0.5 0.1} {1 0.6 0.7}}]
-    iq::lowest $table {{0.0 a} {1.0 b}} {a xa b xb}
-} -result {0.5 xa}
+test headroom-bank {only the bank being read counts} -body {
+    set table [dict create names {time xa xb v} rows {{0 0.5 0.1 0.1} {1 0.6 0.7 0.1}}]
+    set result [iq::headroom $table {{0.0 a} {1.0 b}} {a xa b xb} {xa v xb v}]
+    list [format %.3f [lindex $result 0]] [lindex $result 1]
+} -result {0.400 xa}
 
 test headroom-idle-bank {outputs of the integrating bank are not taken for headroom} -body {
     expr {[dict get [figures [case ideal]] headroom_mv] > 300.0}
