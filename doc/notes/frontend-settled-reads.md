@@ -83,3 +83,18 @@ the end of the run, a slow swing of 150 to 180 mV inside each beat. This is
 review item L9, and the fix is in the LNTA. Until it lands,
 readout_headroom_beats fails at ss_cold and held_cm_drift fails at both
 corners, which is what these rows are for.
+
+The mismatch deck was run for two samples at tt (`signoff sim mismatch
+--corner tt --samples 2`, deck of commit 863eeaa with a 40 ps step and
+trtol 40, in build/signoff/mm_tt). Both samples keep their outputs in range
+and meet gain and rejection, but the held common mode drifts by 314 to 325 mV
+over the first beat, so mismatch_cm_drift fails there as held_cm_drift does in
+the nominal runs.
+
+| Figure | Samples 1 and 2 |
+|---|---|
+| gain_db | 24.09 to 24.95 |
+| rejection_db | 31.22 to 31.99 |
+| headroom_min_mv | 128 to 142 |
+| cm_drift_beat1_mv, cm_drift_beat2_mv | 314 to 325, 117 to 123 |
+| CPU time | 1192 to 1208 s |
