@@ -37,7 +37,9 @@ than the schematic sampler did.
 |---|---|---|---|---|---|
 | frontend | tt | 1110 ns | 20 ps, trtol 20 | 1561 | c3428cc (deck) |
 | frontend | tt | 1110 ns | 40 ps, trtol 40 | 1352 | 9396d4d |
+| frontend | ss_cold | 1110 ns | 20 ps, trtol 20 | 1596 | c3428cc |
 | frontend | ss_cold | 1110 ns | 40 ps, trtol 40 | 1073 | 9396d4d |
+| mismatch, two samples | tt | 803 ns | 40 ps, trtol 40 | 1192, 1208 | 863eeaa |
 | wakeup | ss_cold | 1000 ns | 50 ps, trtol 40 | 2122 | 5d4987e |
 | phases | tt, ss_cold, ff_hot | 60 ns | 10 ps | 101, 104, 123 | 51f8811 |
 | phases | tt, ss_cold, ff_hot | 70 ns | 5 ps | 226, 129, 194 | 5d4987e |

@@ -51,22 +51,25 @@ only trustworthy when the headroom and drift rows of the same run are met.
 
 ## Results on the first cut's LNTA
 
-Both runs are `signoff sim frontend` on commit 9396d4d, extracted array, in
-build/signoff/fe_tt and build/signoff/fe_ss_cold of this worktree.
+Both runs are `signoff sim frontend` with the deck of commit c3428cc (20 ps
+step, trtol 20), extracted array, in build/signoff/fe_tt_step20 and
+build/signoff/fe_ss_cold_20p of this worktree.
 
 | Figure | tt | ss_cold |
 |---|---|---|
-| gain_db | 23.51 | 4.32 |
-| top_gain_db (top plates) | 24.08 | 21.85 |
-| rejection_db | 30.45 | 21.03 |
-| compression_db | 0.14 | 13.73 |
-| headroom_beat1_mv, beat2, beat3 | 98, 277, 217 | -82, -79, -73 |
-| cm_drift_beat1_mv, beat2, beat3 | 167, 177, 147 | 86, 121, 39 |
-| held_cm_beat1_v, beat2, beat3 | 0.893, 1.122, 1.119 | 0.565, 0.635, 0.704 |
+| gain_db | 23.53 | 4.27 |
+| top_gain_db (top plates) | 24.10 | 21.81 |
+| rejection_db | 30.12 | 20.57 |
+| compression_db | 0.12 | 13.59 |
+| headroom_beat1_mv, beat2, beat3 | 98, 279, 215 | -82, -79, -74 |
+| cm_drift_beat1_mv, beat2, beat3 | 169, 174, 148 | 84, 117, 39 |
+| held_cm_beat1_v, beat2, beat3 | 0.894, 1.123, 1.116 | 0.566, 0.635, 0.701 |
 | power_mw | 7.01 | 3.84 |
 
 The mean of the four outputs of bank A at its read instants shows what
-happens (scratch script over the same tables):
+happens (a scratch script over the tables of the 40 ps runs of commit 9396d4d,
+build/signoff/fe_tt and fe_ss_cold, whose figures differ from those above by
+at most 0.5 dB):
 
 | Time (ns) | 36 | 146 | 257 | 478 | 810 | 1087 |
 |---|---|---|---|---|---|---|
@@ -74,12 +77,12 @@ happens (scratch script over the same tables):
 | ss_cold, outputs' common mode (V) | 0.30 | 0.08 | 0.005 | 0.004 | 0.06 | 0.05 |
 
 At ss_cold the outputs sit near 0 V from 250 ns to the end of the run, so every
-beat is read with the followers cut off, 73 to 82 mV under their sinks' Vdsat.
-The top plates still carry 21.85 dB of gain, and the followers lose 17.5 dB of
-it. The compression figure of +13.7 dB is the -60 dBm beat being clipped
+beat is read with the followers cut off, 74 to 82 mV under their sinks' Vdsat.
+The top plates still carry 21.81 dB of gain, and the followers lose 17.5 dB of
+it. The compression figure of +13.6 dB is the -60 dBm beat being clipped
 harder than the -28 dBm one. At tt the outputs stay in range, but the common
 mode falls for 200 ns after clear, rises for 600 ns and is falling again at
-the end of the run, a slow swing of 150 to 180 mV inside each beat. This is
+the end of the run, a slow swing of 150 to 175 mV inside each beat. This is
 review item L9, and the fix is in the LNTA. Until it lands,
 readout_headroom_beats fails at ss_cold and held_cm_drift fails at both
 corners, which is what these rows are for.
