@@ -52,7 +52,7 @@ set wr_vecnames
 set wr_singlescale
 
 * trtol 40: the figures are slow settlings to 1%, the clock edges only load
-* them (doc/notes/wakeup-time-step.md). The run goes 300 ns past ready so
+* them (doc/notes/wakeup-time-step.md). The run goes 290 ns past ready so
 * that scripts/wakeup.tcl can show its final values are final.
 tran 50p 1000n
 

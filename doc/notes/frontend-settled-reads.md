@@ -13,7 +13,7 @@ during the reads without any row failing.
 The beats start at 190 ns, 175 ns after clear falls at 15 ns, and the runs end
 at 1110 ns (mismatch at 803 ns). The common-mode loop that is being designed
 for the LNTA settles in well under 200 ns, so 175 ns is enough for it. The
-first cut's loop is not settled at 175 ns, and the rows below show that.
+first cut's loop is not settled at 175 ns, and the results below show that.
 
 scripts/frontend.tcl prints, for every beat (1 to 3):
 

@@ -18,7 +18,7 @@ time-weighted mean of that difference from ready to the end of the run.
 
 ## Showing that final values are final
 
-The run now ends at 1000 ns, about 310 ns after ready. Final values are the
+The run now ends at 1000 ns, about 290 ns after ready. Final values are the
 means over the last six bank cycles (55.3 ns), and the six cycles before them
 give final_shift_pct, the largest relative change of bias, LNTA current and vcm
 between the two spans. The project's row wakeup_final holds it to 0.5%, half
