@@ -41,6 +41,7 @@ than the schematic sampler did.
 | frontend | ss_cold | 1110 ns | 40 ps, trtol 40 | 1073 | 9396d4d |
 | mismatch, two samples | tt | 803 ns | 40 ps, trtol 40 | 1192, 1208 | 863eeaa |
 | wakeup | ss_cold | 1000 ns | 50 ps, trtol 40 | 2122 | 5d4987e |
+| wakeup | tt, ff_hot | 1000 ns | 50 ps, trtol 40 | 2561, 2612 | ece7c38 |
 | phases | tt, ss_cold, ff_hot | 60 ns | 10 ps | 101, 104, 123 | 51f8811 |
 | phases | tt, ss_cold, ff_hot | 70 ns | 5 ps | 226, 129, 194 | 5d4987e |
 

@@ -89,3 +89,23 @@ sampler's load (vcm_under_load on the pending list), made worse by the
 extracted array, whose bottom plates draw more from vcm than the schematic's
 estimate. The outputs' common mode ends at 0.039 V, the collapse that the
 frontend bench shows at ss_cold too.
+
+## The other corners
+
+`signoff sim wakeup` at tt and ff_hot on commit ece7c38, in build/signoff/wk_tt
+and wk_ff_hot:
+
+| Figure | tt | ff_hot |
+|---|---|---|
+| wakeup_us | 0.942 (vcm) | 0.687 (ready) |
+| final_shift_pct | 3.17 | 0.03 |
+| sampler_dc_ua | 5.0 | 4.8 |
+| held_cm_ready_mv | -62.7 | -3.8 |
+| held_cm_final_v | 0.187 | 0.268 |
+| CPU | 2561 s | 2612 s |
+
+At ff_hot every value is final and the held common mode is settled at ready.
+At tt vcm is still moving at the end of the run and the held common mode is
+63 mV off its final value at ready, so wakeup_final and wakeup_held_cm fail
+there as well. The sampler's measured current stays within 9 uA at all three
+corners.
