@@ -9,7 +9,8 @@ T {0.5 pF on the tap keeps divider noise out of the loop} -600 -160 0 0 0.2 0.2 
 T {two stages: the sampler pushes up to 20 uA of DC into vcm, and a plain 5T
 follower (Zout near 2/gm, about 5 kohm) would move vcm by 100 mV} -100 -460 0 0 0.2 0.2 {}
 T {first stage: lvt PMOS pair at 2 uA a side, the inputs sit near 0.5 V} -100 -400 0 0 0.2 0.2 {}
-T {output: lvt NMOS sink at the mirror's current density, 60 uA PMOS source} 300 -400 0 0 0.2 0.2 {}
+T {output: lvt NMOS sink at the mirror's current density, 120 uA PMOS source: the lift of
+the bottom plates draws its charge from vcm every window} 300 -400 0 0 0.2 0.2 {}
 T {Miller 4 pF sets the crossover near 1.5 MHz, below the output pole that
 17 pF of decoupling makes with the sink's gm} 300 -360 0 0 0.2 0.2 {}
 T {17 pF on vcm absorbs the lift and discharge charge of each window} 600 -300 0 0 0.2 0.2 {}
@@ -61,12 +62,12 @@ C {devices/lab_pin.sym} 220 -70 0 0 {name=l29 lab=nx}
 C {devices/lab_pin.sym} 180 -40 0 0 {name=l30 lab=nmir}
 C {devices/lab_pin.sym} 220 -10 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 220 -40 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -160 0 0 {name=M6 W=48 L=1 nf=6 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -160 0 0 {name=M6 W=96 L=1 nf=12 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -190 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 380 -160 0 0 {name=l48 lab=vbp}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l49 lab=vcm}
 C {devices/lab_pin.sym} 420 -160 0 0 {name=l50 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -40 0 0 {name=M5 W=60 L=1 nf=6 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -40 0 0 {name=M5 W=120 L=1 nf=12 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l51 lab=vcm}
 C {devices/lab_pin.sym} 380 -40 0 0 {name=l52 lab=nx}
 C {devices/lab_pin.sym} 420 -10 0 0 {name=l53 lab=vss}
