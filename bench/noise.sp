@@ -27,7 +27,8 @@ xtie vss vss vbench vbench high low sky130_fd_sc_hd__conb_1
 xbias vdd vss high vbn vbp bias
 xvcm vdd vss high vbp vcm vcm vcm_buffer
 xlnta vdd vss high vbn vbp rf_in iout iout vcm low gate gate lnta
-Cintegrate iout 0 100p
+Vshort iout integrate DC 0
+Cintegrate integrate 0 100p
 
 * one readout on a held level near vcm plus the lift, into the ADC load
 Vhold hold 0 DC 1.05 AC 1
@@ -41,10 +42,9 @@ Cadc ro_out 0 0.5p
 op
 let kelvin = v(kelvin)
 ac lin 1 433.92meg 433.92meg
-let yin = -i(vrf) / v(rf_in)
-let ypad = j(1) * 2 * pi * 433.92e6 * 0.5e-12
-let ychoke = 1 / (j(1) * 2 * pi * 433.92e6 * 200e-9 + 2 * pi * 433.92e6 * 200e-9 / 30)
-let gm = mag(yin - ypad - ychoke)
+* short-circuit Gm, the current into Cs per pin volt: the input conductance
+* would count the signal current lost at the fold node as well
+let gm = mag(i(vshort) / v(rf_in))
 noise v(iout) vrf lin 1 433.92meg 433.92meg
 noise v(ro_out) vhold dec 20 1meg 20g
 let kt = 1.380649e-23 * op1.kelvin

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {common-gate input at L 0.25, whose ro keeps the signal current out of the fold node.
-1/(gm+gmb) sets Zin near 33 ohm at tt and 40 ohm at ss_cold} -60 -560 0 0 0.2 0.2 {}
+T {common-gate input at L 0.35, whose ro keeps the signal current out of the fold node and raises Rout.
+1/(gm+gmb) sets Zin near 33 ohm at tt and 39 ohm at ss_cold} -60 -560 0 0 0.2 0.2 {}
 T {fold source, 100 units, cascoded by MFC so that the fold node stays high-ohmic} 240 -600 0 0 0.2 0.2 {}
 T {PMOS sources drop 0.2 V on res_high_po, so their noise is near 4kT/R and the mirrors match} 240 -640 0 0 0.2 0.2 {}
 T {cascode and load carry 20 units, near the signal peak at -28 dBm. A peak beyond it is held
@@ -78,7 +78,7 @@ C {sky130_fd_pr/res_high_po.sym} -460 180 0 0 {name=RR5 W=0.35 L=9 model=res_hig
 C {devices/lab_pin.sym} -460 150 0 0 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} -460 210 0 0 {name=l33 lab=sr5}
 C {devices/lab_pin.sym} -480 180 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 320 0 0 {name=MR6 W=2.0 L=0.18 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 320 0 0 {name=MR6 W=2.3 L=0.25 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -580 290 0 0 {name=l35 lab=vbc}
 C {devices/lab_pin.sym} -620 320 0 0 {name=l36 lab=vbc}
 C {devices/lab_pin.sym} -580 350 0 0 {name=l37 lab=nbs}
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} -300 350 0 0 {name=l43 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -60 0 0 {name=CBPC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 -90 0 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} -300 -30 0 0 {name=l45 lab=vbpc}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=MCG W=320 L=0.25 nf=64 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=MCG W=450 L=0.35 nf=90 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l46 lab=nf}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l47 lab=vg}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l48 lab=rf_in}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 320 -410 0 0 {name=l57 lab=fd}
 C {devices/lab_pin.sym} 280 -380 0 0 {name=l58 lab=vbpc}
 C {devices/lab_pin.sym} 320 -350 0 0 {name=l59 lab=nf}
 C {devices/lab_pin.sym} 320 -380 0 0 {name=l60 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=MC W=56 L=0.18 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=MC W=64 L=0.25 nf=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l61 lab=iout}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l62 lab=vbc}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l63 lab=nf}
