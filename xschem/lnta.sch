@@ -11,7 +11,8 @@ T {PMOS sources drop 0.2 V on res_high_po, so their noise is near 4kT/R and the 
 T {cascode and load carry 20 units, near the signal peak at -28 dBm. A peak beyond it is held
 on the fold node for tens of picoseconds, well inside a tap. Their drains sit on iout,
 so both are as narrow as the ff_hot headroom allows} 560 -600 0 0 0.2 0.2 {}
-T {local reference, 20 uA. vbn comes through 60 kohm and 1 pF to keep the readouts' kick off the mirrors} -700 -560 0 0 0.2 0.2 {}
+T {local reference, 60 uA: it slews the 2.6 pF of PMOS gates within the bias wait.
+vbn comes through 60 kohm and 1 pF to keep the readouts' kick off the mirrors} -700 -560 0 0 0.2 0.2 {}
 T {PMOS cascode gate: lvt diode near the cascodes' current density under res_high_po.
 The drop is set so that ML1 and ML2 both keep 100 mV over Vdsat from ss_cold to ff_hot} -700 -100 0 0 0.2 0.2 {}
 T {NMOS cascode gate: lvt diode over res_high_po, which sets the common-gate device's Vds} -700 160 0 0 0.2 0.2 {}
@@ -41,17 +42,17 @@ C {devices/lab_pin.sym} -480 -520 0 0 {name=l3 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -360 -520 0 0 {name=CVF model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -360 -550 0 0 {name=l4 lab=vbnf}
 C {devices/lab_pin.sym} -360 -490 0 0 {name=l5 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -300 0 0 {name=MR1 W=10 L=1 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -300 0 0 {name=MR1 W=30 L=1 nf=6 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 -330 0 0 {name=l6 lab=vbpl}
 C {devices/lab_pin.sym} -620 -300 0 0 {name=l7 lab=vbnf}
 C {devices/lab_pin.sym} -580 -270 0 0 {name=l8 lab=vss}
 C {devices/lab_pin.sym} -580 -300 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -600 -420 0 0 {name=MR2 W=5 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -420 0 0 {name=MR2 W=15 L=0.5 nf=3 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 -450 0 0 {name=l10 lab=sr2}
 C {devices/lab_pin.sym} -620 -420 0 0 {name=l11 lab=vbpl}
 C {devices/lab_pin.sym} -580 -390 0 0 {name=l12 lab=vbpl}
 C {devices/lab_pin.sym} -580 -420 0 0 {name=l13 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} -460 -420 0 0 {name=RR2 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -460 -420 0 0 {name=RR2 W=0.35 L=9 model=res_high_po spiceprefix=X mult=3}
 C {devices/lab_pin.sym} -460 -450 0 0 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} -460 -390 0 0 {name=l15 lab=sr2}
 C {devices/lab_pin.sym} -480 -420 0 0 {name=l16 lab=vss}
@@ -168,7 +169,7 @@ C {devices/lab_pin.sym} 320 430 0 0 {name=l101 lab=drive}
 C {devices/lab_pin.sym} 280 460 0 0 {name=l102 lab=nmir}
 C {devices/lab_pin.sym} 320 490 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 320 460 0 0 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 280 0 0 {name=MCL W=2 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 280 0 0 {name=MCL W=6 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 250 0 0 {name=l105 lab=iout}
 C {devices/lab_pin.sym} 680 280 0 0 {name=l106 lab=clear}
 C {devices/lab_pin.sym} 720 310 0 0 {name=l107 lab=vg}

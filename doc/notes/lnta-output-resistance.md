@@ -1,23 +1,50 @@
-# LNTA output resistance and the clear release
+# LNTA output resistance
 
-At ss_cold the frontend bench (CI run of 718d7cf, schematic) gave 22.39 dB of gain, 0.39 dB over the row's
-limit, and a readout loss of 1.8 dB against 0.5 dB at tt. The outputs were
-settled at every read instant (out over top plate 0.945 in the first windows,
-in a design run outside CI),
-but the common mode of the held voltages fell by about 20 mV per window early
-in the first beat, and the followers ran out of headroom as it fell.
+The sampler integrates the LNTA's current on Cs over a 4.6 ns window, so the
+output must look like a current source for much longer than that. We ask for
+Rout of at least 20 kohm at ff_hot, which makes Rout*Cs ten windows.
 
-The cause is the LNTA's low output resistance. During clear iout sits at the
-common-gate gate voltage, near 0.8 V at ss_cold, and when clear falls it moves
-to the sampler's level near 0.46 V. The short-channel cascode, over a
-common-gate device with little Vds to spare, gives the output only about
-7 kohm, so that 0.3 V step changes the output current by about 40 uA (20 mV a
-window on each capacitor, which integrates over two taps). The common-mode
-loop, with its 0.5 MHz crossover, takes a few hundred nanoseconds to trim it.
-The same resistance costs gain: Rout*Cs, near 16 ns, is not far above the
-4.6 ns window, which is part of the 2.4 dB to 4.7 dB by which the corners fall
-short of the formula.
+## First cut
 
-Not fixed yet, and on the pending list (lnta_output_resistance). A longer
-cascode raises the resistance but adds to the iout capacitance, which is already
-over its budget, so the two are to be settled together with the corners.
+The first cut gave 3.9, 5.5 and 2.2 kohm at tt, ss_cold and ff_hot (run folder
+lnta, `h/var/s11_firstcut_s11`, the `rout_kohm` figure of bench/s11.sp on the
+first cut's netlist). Two things caused it. The PMOS load source ML1 sat in deep
+triode, because the cascode gate reference did not match the cascode
+(doc/notes/lnta-pmos-headroom.md), so the PMOS side was one short device. The
+NMOS side was a cascode at L 0.15 over a fold node that the common-gate device at
+L 0.15 held low (its ro near 300 ohm). At ss_cold the held common mode then
+drifted by about 20 mV a window after clear (CI run of 718d7cf), and the gain
+there kept only 0.39 dB over its row.
+
+## Fix
+
+Both sides now have real cascodes. ML1 has 106 mV or more over Vdsat at every
+corner, and the PMOS side is several hundred kilohms. The NMOS side is the
+cascode's gm*ro times the fold node resistance, which is the common-gate
+device's ro raised by its source impedance (50 ohm with the pad and choke) in
+parallel with the cascoded fold source. The common-gate device went to L 0.35
+and the cascode to L 0.25 for this, the fold source is cascoded by MFC, and the
+load and cascode carry 20 bias units.
+
+bench/s11.sp prints `rout_kohm`, the real part of the output impedance of the
+LNTA alone at 108.48 MHz (the window rate), with the common-mode loop in
+control, because the loop still acts there. `signoff sim signoff/notchrx.toml
+s11` at each corner, on commit 14a9826:
+
+| Corner | rout_kohm | Rout*Cs in windows |
+|---|---|---|
+| tt | 49.5 | 25 |
+| ss_cold | 60.5 | 34 (Cs +11.5%) |
+| ff_hot | 21.1 | 9.3 (Cs -11.5%) |
+
+Two intermediate steps, from design runs in run folder lnta (`h/var`): the
+common-gate device at L 0.25 with the cascode at L 0.18 gave 16.2 kohm at
+ff_hot (`s11_base`), and L 0.35 for the common-gate device alone gave 18.7 kohm
+(`s11_cgl35`). With the common-mode loop slowed to DC the same output reads
+about 19 kohm at tt and 11.5 kohm at ff_hot near 100 MHz for the `s11_base`
+sizes (`h/rout.sp`), so at the window rate the loop adds to the output
+resistance rather than taking from it.
+
+The price is capacitance on iout, through the wider output devices and through
+the fold node, which the cascode's finite gm*ro lets iout see
+(doc/notes/lnta-iout-capacitance.md).

@@ -1,18 +1,44 @@
-# PMOS headroom at ss_cold
+# PMOS headroom in the LNTA
 
-The figures below come from operating-point runs outside CI (schematic), which
-were not kept.
+The PMOS side of the LNTA is a regular-Vt source (ML1, and MF for the fold) with
+0.2 V of res_high_po in its source, under an lvt cascode (ML2, and MFC for the
+fold). Both cascode gates sit on vbpc, made by the lvt diode MR4 under the
+resistor RPC. With MR4 at the cascodes' current density, the drop on RPC less
+the 0.2 V in the sources is what the sources get as Vsd.
+
+## First cut
 
 At ss, 1.62 V and -40 C a regular pfet_01v8 needs about 1.2 V of Vsg for a few
-microamps per micron, and the bias's own PMOS unit runs at 1.26 V. With the
-first LNTA the load cascode gate came from a tall regular PMOS diode, which put
-the load source's drain at 1.51 V and left it 0.11 V of Vsd, at the edge of
-triode.
+microamps per micron. The first LNTA took the load cascode gate from a regular
+PMOS diode, which left the load source 0.11 V of Vsd. The second version made
+the diode lvt, but at W 0.42 and with its body at its source, while ML2 had its
+body at vdd. The narrow device and the missing body effect put MR4's Vsg well
+away from ML2's, and ML1 was left in deep triode at every corner (Vds less Vdsat
+of -212, -139 and -315 mV at tt, ss_cold and ff_hot, run folder lnta,
+`h/var/s11_firstcut_s11`). That is the main reason for the first cut's low output
+resistance (doc/notes/lnta-output-resistance.md).
 
-The load cascode and its gate diode are now pfet_01v8_lvt, and the gate is set
-by an lvt diode at the cascode's current density lowered by about 0.35 V on a
-res_high_po. The source itself stays a regular-Vt device, so that power-down
-still cuts the path with a regular-Vt transistor. The same limit shaped the
-vcm buffer and the LNTA's loop amplifier: both have lvt PMOS input pairs, since
-their inputs sit near 0.5 V and a regular pair would leave its tail no room at
-ss_cold.
+## Fix
+
+MR4 is now W 2 at 20 uA with its body at vdd, like ML2 (W 48, 0.37 mA at tt),
+so the two run at nearly the same density and body bias. RPC (L 26.4) was set
+by a sweep at the three corners: at ss_cold ML1 needs the drop to be large, at
+ff_hot ML2 needs it to be small, because there the PMOS Vdsat grows to 0.45 V
+with the 60% higher current of the constant-gm bias. ML2 had to be widened from
+16 to 48 um for the same reason, which costs iout capacitance
+(doc/notes/lnta-iout-capacitance.md).
+
+Vds less Vdsat in mV, `signoff sim signoff/notchrx.toml s11` at each corner on
+commit 14a9826 (the figures `margin_*_mv`):
+
+| Device | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ML1, load source | 155 | 106 | 217 |
+| ML2, load cascode (drain on iout) | 400 | 557 | 109 |
+| MF, fold source | 152 | 108 | 206 |
+| MFC, fold cascode | 713 | 880 | 388 |
+
+The vcm buffer and the LNTA's loop amplifier have lvt PMOS input pairs for the
+same reason, since their inputs sit near 0.5 V and a regular pair would leave
+its tail no room at ss_cold. The source devices stay regular-Vt, so that
+power-down still cuts every path with a regular-Vt transistor.
