@@ -50,8 +50,8 @@ Cadc_qb_n out_qb_n 0 0.5p
 Cbank bank 0 50f
 xmon ck_mon vss vss vbench vbench ck_mon_load sky130_fd_sc_hd__inv_1
 
-* 40 uA into iout at 150 ns, with 1 ns edges
-Istep 0 iout PWL(0 0 150n 0 151n 40u)
+* 40 uA into iout at 250 ns, once the start after clear has settled, with 1 ns edges
+Istep 0 iout PWL(0 0 250n 0 251n 40u)
 
 .save v(iout) v(vcm) v(gate)
 .options klu trtol=20
@@ -61,18 +61,18 @@ Istep 0 iout PWL(0 0 150n 0 151n 40u)
 * to remove the clock. The step first raises it by 40 uA times the sampler's
 * average resistance, then the loop takes it back. How far it swings past its
 * final value gives the damping, and so a phase margin for a two-pole loop.
-tran 20p 400n
+tran 20p 500n
 let twin = 9.2188e-9
 let error = v(iout) - v(vcm)
-let tstart = 150e-9 - 4 * twin
-meas tran error_before avg error from=$&tstart to=150e-9
-let tstart = 400e-9 - 4 * twin
-meas tran error_after avg error from=$&tstart to=400e-9
+let tstart = 250e-9 - 4 * twin
+meas tran error_before avg error from=$&tstart to=250e-9
+let tstart = 500e-9 - 4 * twin
+meas tran error_after avg error from=$&tstart to=500e-9
 let top = error_before
 let bottom = 1
 let k = 0
 while k < 26
-  let t1 = 150e-9 + k * twin
+  let t1 = 250e-9 + k * twin
   let t2 = t1 + twin
   meas tran window_mean avg error from=$&t1 to=$&t2
   if window_mean > top
