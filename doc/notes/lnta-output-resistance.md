@@ -18,7 +18,7 @@ there kept only 0.39 dB over its row.
 
 ## Fix
 
-Both sides now have real cascodes. ML1 has 106 mV or more over Vdsat at every
+Both sides now have real cascodes. ML1 has 104 mV or more over Vdsat at every
 corner, and the PMOS side is several hundred kilohms. The NMOS side is the
 cascode's gm*ro times the fold node resistance, which is the common-gate
 device's ro raised by its source impedance (50 ohm with the pad and choke) in
@@ -29,13 +29,13 @@ load and cascode carry 20 bias units.
 bench/s11.sp prints `rout_kohm`, the real part of the output impedance of the
 LNTA alone at 108.48 MHz (the window rate), with the common-mode loop in
 control, because the loop still acts there. `signoff sim signoff/notchrx.toml
-s11` at each corner, on commit 14a9826:
+s11` at each corner, on commit 0891ff7:
 
 | Corner | rout_kohm | Rout*Cs in windows |
 |---|---|---|
-| tt | 49.5 | 25 |
-| ss_cold | 60.5 | 34 (Cs +11.5%) |
-| ff_hot | 21.1 | 9.3 (Cs -11.5%) |
+| tt | 51.1 | 26 |
+| ss_cold | 61.9 | 34 (Cs +11.5%) |
+| ff_hot | 21.7 | 9.6 (Cs -11.5%) |
 
 Two intermediate steps, from design runs in run folder lnta (`h/var`): the
 common-gate device at L 0.25 with the cascode at L 0.18 gave 16.2 kohm at

@@ -29,13 +29,13 @@ with the 60% higher current of the constant-gm bias. ML2 had to be widened from
 (doc/notes/lnta-iout-capacitance.md).
 
 Vds less Vdsat in mV, `signoff sim signoff/notchrx.toml s11` at each corner on
-commit 14a9826 (the figures `margin_*_mv`):
+commit 0891ff7 (the figures `margin_*_mv`):
 
 | Device | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ML1, load source | 155 | 106 | 217 |
+| ML1, load source | 155 | 104 | 217 |
 | ML2, load cascode (drain on iout) | 400 | 557 | 109 |
-| MF, fold source | 152 | 108 | 206 |
+| MF, fold source | 152 | 107 | 205 |
 | MFC, fold cascode | 713 | 880 | 388 |
 
 The vcm buffer and the LNTA's loop amplifier have lvt PMOS input pairs for the

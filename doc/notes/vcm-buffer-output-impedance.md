@@ -1,20 +1,42 @@
 # vcm buffer output impedance
 
+The vcm buffer is two stages: an lvt PMOS pair at 2 uA a side into an lvt NMOS
+mirror, then an lvt NMOS sink at the mirror's current density against a PMOS
+source on vbp, with 4 pF of Miller compensation and 17 pF on vcm.
+
+## First version
+
 The first vcm buffer was a five-transistor follower with a 60 uA tail. Alone it
 sat 25 mV above the divider tap, and with the LNTA and one sampler path closed
-it sat 35 mV above it at tt.
+it sat 35 mV above it at tt. The lvt pair at L 0.5 has an intrinsic gain near 13,
+and its two halves ran at Vsd differing by 0.33 V, which alone gave the 25 mV.
+The follower's output impedance, about 2/gm or 5 kohm, added another 10 mV for
+the few microamps that the LNTA's loop left in the sampler path. Going to two
+stages brought vcm within 1 mV of the tap at all three corners. Those figures
+come from design runs of the buffer outside CI, which were not kept.
 
-Two causes added up. The lvt PMOS input pair at L 0.5 has an intrinsic gain
-near 13, and its two halves ran at Vsd differing by 0.33 V because the NMOS
-mirror diode sat at 0.9 V while the output sat at 0.58 V. That alone gave the
-25 mV. The follower's output impedance is about 2/gm, near 5 kohm, so the few
-microamps that the LNTA's loop leaves in the sampler path moved vcm by another
-10 mV, and the 20 uA allowed by the budget would have moved it by 100 mV.
+## Under the running sampler
 
-The buffer is now two stages: the same lvt PMOS pair at 2 uA a side into an
-lvt NMOS mirror, an lvt NMOS sink at the mirror's current density as the output
-stage, a 60 uA PMOS source, and 4 pF of Miller compensation. vcm now lies within
-1 mV of the tap at all three corners and moves 0.7 mV for 20 uA of load.
-These figures, and those of the first version, come from design runs of the
-buffer outside CI (schematic), which were not kept; under the running sampler
-vcm still sits lower at ss_cold (signoff/pending, vcm_under_load).
+With a 60 uA source the buffer still let vcm sit at 0.46 V in the frontend
+bench at ss_cold (CI run of 718d7cf), against 0.50 V. Each window lifts four
+bottom plates from vss to vcm, and the charge for their parasitic capacitance
+comes out of vcm, so the buffer must source a DC current of some tens of
+microamps on top of whatever the LNTA leaves in the sampler. At ss_cold the
+constant-gm bias gives the 60 uA source only about 40 uA.
+
+The source is now 120 uA at tt (M6 W 96) and the sink W 120, so the sink's
+density still matches the mirror. The buffer takes about 140 uA with its
+divider, within its 0.2 mA budget. The frontend bench at ss_cold gave a mean vcm
+of 0.484 V over the run (`vcm_v`, `signoff sim signoff/notchrx.toml frontend
+--corner ss_cold` on commit ccfee2c), against a tap of 0.496 V, and the
+stability bench gives the buffer 78 degrees of phase margin at every corner.
+
+## Start-up overshoot
+
+The stronger source makes a start-up hazard worse. The source follows vbp as
+soon as the bias starts, while the sink waits for the first stage, whose 4 uA
+tail slews the 4 pF Miller capacitor at 1 V/us. In the wake-up transient of the
+LNTA note (run folder lnta, `wk/wk.dat`, commit 0891ff7, ss_cold) vcm rises to
+0.68 V while clear is asserted and is still 0.53 V 220 ns after clear falls,
+against a tap of 0.50 V. This is not fixed. A start-up clamp on vcm, or a
+first stage that can slew faster, would remove it.
