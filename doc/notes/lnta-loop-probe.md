@@ -45,3 +45,14 @@ loop, a phase margin (`step_margin_deg`). The estimate also carries the vcm
 buffer's slower recovery, because the stepped current flows into vcm until the
 LNTA loop has taken it over, so it is a check on the AC figures rather than a
 margin of its own.
+
+At tt (`signoff sim signoff/notchrx.toml loopstep --corner tt` on commit
+b5d9375) the error sits at 2.99 mV before the step, rises to 21.6 mV, falls with
+a time constant near 30 ns to 0.49 mV about 90 ns after the step, and then comes
+back to 3.38 mV over the next 100 ns without ringing. The window means, in mV,
+are 21.3, 21.6, 18.7, 15.2, 11.7, 8.3, 5.5, 3.3, 1.8, 0.9, 0.5, 0.5, 0.7, 1.1,
+1.6, 2.1, 2.5, 2.8, 3.1, 3.3, 3.4, 3.5, 3.5, 3.5, 3.4 and 3.3. The dip of 2.9 mV
+below the final value reads as a 16% undershoot and so as 52 degrees, but its
+slow return has the vcm buffer's time scale (1.3 MHz crossover), not the LNTA
+loop's. We therefore keep the AC margins for the stability row and list no row
+on `step_margin_deg`. The step was not run at ss_cold and ff_hot.
