@@ -28,7 +28,7 @@ Cadc6 out6 vss 0.5p
 Cadc7 out7 vss 0.5p
 Cadc8 out8 vss 0.5p
 
-* LNTA and vcm buffer units on vbn
+* LNTA units on vbn (its local reference and cascode-gate sink, eight units)
 XUN1 vdd vbn vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XUN2 vdd vbn vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
@@ -46,14 +46,15 @@ XUN7 vdd vbn vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad='int((nf+1)/2) * W/
 XUN8 vdd vbn vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
-* units on vbp
+* units on vbp: one to read, then the vcm buffer's source and tail and the
+* LNTA loop's tail, at their own sizes
 XUP1 unit_p vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-XUP2 vss vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XUP2 vss vbp vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=1 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-XUP3 vss vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XUP3 vss vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.2 L=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-XUP4 vss vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XUP4 vss vbp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 .ends
 

@@ -19,8 +19,9 @@ T {NMOS cascode gate: lvt diode over res_high_po, which sets the common-gate dev
 T {common-mode loop: iout is sensed through 200 kohm, which keeps the OTA off iout, by a 20 uA lvt OTA
 that drives the common-gate gate. The 20 pF on the gate is the dominant pole. drive and vg
 are tied by the level above, so that a probe can open the loop there} -60 160 0 0 0.2 0.2 {}
-T {clear: iout is tied to the gate, so the stage biases itself as a diode, and the sense input is held
-at vcm, so that the loop starts from zero error when clear falls} 560 160 0 0 0.2 0.2 {}
+T {clear: the gate is tied to the common-gate drain, so the stage is a diode that the fold source
+charges within nanoseconds of the bias, and the sense input is held at vcm, so that the loop
+starts from zero error when clear falls} 560 160 0 0 0.2 0.2 {}
 T {power-down: every path is cut by a regular-Vt device} -700 480 0 0 0.2 0.2 {}
 T {estimated wire loads} 560 480 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -800 -600 0 0 {name=p1 lab=vdd}
@@ -169,8 +170,8 @@ C {devices/lab_pin.sym} 320 430 0 0 {name=l101 lab=drive}
 C {devices/lab_pin.sym} 280 460 0 0 {name=l102 lab=nmir}
 C {devices/lab_pin.sym} 320 490 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 320 460 0 0 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 280 0 0 {name=MCL W=6 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 250 0 0 {name=l105 lab=iout}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 280 0 0 {name=MCL W=2 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 250 0 0 {name=l105 lab=nf}
 C {devices/lab_pin.sym} 680 280 0 0 {name=l106 lab=clear}
 C {devices/lab_pin.sym} 720 310 0 0 {name=l107 lab=vg}
 C {devices/lab_pin.sym} 720 280 0 0 {name=l108 lab=vss}
