@@ -16,3 +16,21 @@ gates have 1 pF of decoupling. The LNTA's own noise figure is now 4.3 dB at tt
 and 4.4 dB at ss_cold and ff_hot (bench/noise.sp, the nf_lnta_db figure, CI run of
 718d7cf, schematic). The 11.4 dB of the first version came from a design run
 outside CI.
+
+## The current sources of the second version
+
+The second version folds 2 mA at tt into its fold source and runs its local
+reference at 60 uA, so the PMOS sources carry more noise current, and the
+LNTA's own noise figure is now 6.1, 5.7 and 6.7 dB at tt, ss_cold and ff_hot
+(`signoff sim signoff/notchrx.toml noise` at each corner on commit 94c07dc).
+
+## Gm in the estimate
+
+The bench first took the LNTA's Gm as its input conductance, the pin admittance
+less the pad and the choke. That counts the signal current lost at the fold
+node as if it reached Cs, so it made the kT/C and readout terms look smaller.
+The bench now reads the short-circuit Gm, the current into its large capacitor
+per pin volt, as bench/s11.sp does (doc/notes/lnta-gm.md). With it the DSB
+estimate is 7.8, 8.2 and 8.0 dB at tt, ss_cold and ff_hot (same runs), within
+the 10 dB stretch row.
+

@@ -29,11 +29,11 @@ load and cascode carry 20 bias units.
 bench/s11.sp prints `rout_kohm`, the real part of the output impedance of the
 LNTA alone at 108.48 MHz (the window rate), with the common-mode loop in
 control, because the loop still acts there. `signoff sim signoff/notchrx.toml
-s11` at each corner, on commit 0891ff7:
+s11` at each corner, on commit 94c07dc:
 
 | Corner | rout_kohm | Rout*Cs in windows |
 |---|---|---|
-| tt | 51.1 | 26 |
+| tt | 51.0 | 26 |
 | ss_cold | 61.9 | 34 (Cs +11.5%) |
 | ff_hot | 21.7 | 9.6 (Cs -11.5%) |
 
