@@ -19,9 +19,8 @@ T {NMOS cascode gate: lvt diode over res_high_po, which sets the common-gate dev
 T {common-mode loop: iout is sensed through 200 kohm, which keeps the OTA off iout, by a 20 uA lvt OTA
 that drives the common-gate gate. The 20 pF on the gate is the dominant pole. drive and vg
 are tied by the level above, so that a probe can open the loop there} -60 160 0 0 0.2 0.2 {}
-T {clear: gate, drain and iout are tied, so the stage is a diode carrying exactly the fold and load
-currents, set within nanoseconds of the bias. The sense input is held at vcm, so that the loop
-starts from zero error when clear falls, with the gate already at its operating point} 560 160 0 0 0.2 0.2 {}
+T {clear: iout is tied to the gate, so the stage biases itself as a diode, and the sense input is held
+at vcm, so that the loop starts from zero error when clear falls} 560 160 0 0 0.2 0.2 {}
 T {power-down: every path is cut by a regular-Vt device} -700 480 0 0 0.2 0.2 {}
 T {estimated wire loads} 560 480 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -800 -600 0 0 {name=p1 lab=vdd}
@@ -170,52 +169,47 @@ C {devices/lab_pin.sym} 320 430 0 0 {name=l101 lab=drive}
 C {devices/lab_pin.sym} 280 460 0 0 {name=l102 lab=nmir}
 C {devices/lab_pin.sym} 320 490 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 320 460 0 0 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 280 0 0 {name=MCL W=2 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 250 0 0 {name=l105 lab=nf}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 280 0 0 {name=MCL W=6 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 250 0 0 {name=l105 lab=iout}
 C {devices/lab_pin.sym} 680 280 0 0 {name=l106 lab=clear}
 C {devices/lab_pin.sym} 720 310 0 0 {name=l107 lab=vg}
 C {devices/lab_pin.sym} 720 280 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 850 280 0 0 {name=MCL2 W=2 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 870 250 0 0 {name=l109 lab=iout}
-C {devices/lab_pin.sym} 830 280 0 0 {name=l110 lab=clear}
-C {devices/lab_pin.sym} 870 310 0 0 {name=l111 lab=nf}
-C {devices/lab_pin.sym} 870 280 0 0 {name=l112 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -600 560 0 0 {name=MI1 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -580 530 0 0 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} -620 560 0 0 {name=l114 lab=en}
-C {devices/lab_pin.sym} -580 590 0 0 {name=l115 lab=en_n}
-C {devices/lab_pin.sym} -580 560 0 0 {name=l116 lab=vdd}
+C {devices/lab_pin.sym} -580 530 0 0 {name=l109 lab=vdd}
+C {devices/lab_pin.sym} -620 560 0 0 {name=l110 lab=en}
+C {devices/lab_pin.sym} -580 590 0 0 {name=l111 lab=en_n}
+C {devices/lab_pin.sym} -580 560 0 0 {name=l112 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -600 660 0 0 {name=MI2 W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -580 630 0 0 {name=l117 lab=en_n}
-C {devices/lab_pin.sym} -620 660 0 0 {name=l118 lab=en}
-C {devices/lab_pin.sym} -580 690 0 0 {name=l119 lab=vss}
-C {devices/lab_pin.sym} -580 660 0 0 {name=l120 lab=vss}
+C {devices/lab_pin.sym} -580 630 0 0 {name=l113 lab=en_n}
+C {devices/lab_pin.sym} -620 660 0 0 {name=l114 lab=en}
+C {devices/lab_pin.sym} -580 690 0 0 {name=l115 lab=vss}
+C {devices/lab_pin.sym} -580 660 0 0 {name=l116 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -400 560 0 0 {name=MPD1 W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -380 530 0 0 {name=l121 lab=vdd}
-C {devices/lab_pin.sym} -420 560 0 0 {name=l122 lab=en}
-C {devices/lab_pin.sym} -380 590 0 0 {name=l123 lab=vbpl}
-C {devices/lab_pin.sym} -380 560 0 0 {name=l124 lab=vdd}
+C {devices/lab_pin.sym} -380 530 0 0 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} -420 560 0 0 {name=l118 lab=en}
+C {devices/lab_pin.sym} -380 590 0 0 {name=l119 lab=vbpl}
+C {devices/lab_pin.sym} -380 560 0 0 {name=l120 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} -250 560 0 0 {name=MPD2 W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -230 530 0 0 {name=l125 lab=vdd}
-C {devices/lab_pin.sym} -270 560 0 0 {name=l126 lab=en}
-C {devices/lab_pin.sym} -230 590 0 0 {name=l127 lab=vbpc}
-C {devices/lab_pin.sym} -230 560 0 0 {name=l128 lab=vdd}
+C {devices/lab_pin.sym} -230 530 0 0 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} -270 560 0 0 {name=l122 lab=en}
+C {devices/lab_pin.sym} -230 590 0 0 {name=l123 lab=vbpc}
+C {devices/lab_pin.sym} -230 560 0 0 {name=l124 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -400 680 0 0 {name=MPD3 W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -380 650 0 0 {name=l129 lab=vg}
-C {devices/lab_pin.sym} -420 680 0 0 {name=l130 lab=en_n}
-C {devices/lab_pin.sym} -380 710 0 0 {name=l131 lab=vss}
-C {devices/lab_pin.sym} -380 680 0 0 {name=l132 lab=vss}
+C {devices/lab_pin.sym} -380 650 0 0 {name=l125 lab=vg}
+C {devices/lab_pin.sym} -420 680 0 0 {name=l126 lab=en_n}
+C {devices/lab_pin.sym} -380 710 0 0 {name=l127 lab=vss}
+C {devices/lab_pin.sym} -380 680 0 0 {name=l128 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -250 680 0 0 {name=MPD4 W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -230 650 0 0 {name=l133 lab=vbc}
-C {devices/lab_pin.sym} -270 680 0 0 {name=l134 lab=en_n}
-C {devices/lab_pin.sym} -230 710 0 0 {name=l135 lab=vss}
-C {devices/lab_pin.sym} -230 680 0 0 {name=l136 lab=vss}
+C {devices/lab_pin.sym} -230 650 0 0 {name=l129 lab=vbc}
+C {devices/lab_pin.sym} -270 680 0 0 {name=l130 lab=en_n}
+C {devices/lab_pin.sym} -230 710 0 0 {name=l131 lab=vss}
+C {devices/lab_pin.sym} -230 680 0 0 {name=l132 lab=vss}
 C {devices/capa.sym} 600 560 0 0 {name=CW1 value=10f m=1}
-C {devices/lab_pin.sym} 600 530 0 0 {name=l137 lab=iout}
-C {devices/lab_pin.sym} 600 590 0 0 {name=l138 lab=vss}
+C {devices/lab_pin.sym} 600 530 0 0 {name=l133 lab=iout}
+C {devices/lab_pin.sym} 600 590 0 0 {name=l134 lab=vss}
 C {devices/capa.sym} 700 560 0 0 {name=CW2 value=30f m=1}
-C {devices/lab_pin.sym} 700 530 0 0 {name=l139 lab=nf}
-C {devices/lab_pin.sym} 700 590 0 0 {name=l140 lab=vss}
+C {devices/lab_pin.sym} 700 530 0 0 {name=l135 lab=nf}
+C {devices/lab_pin.sym} 700 590 0 0 {name=l136 lab=vss}
 C {devices/capa.sym} 800 560 0 0 {name=CW3 value=20f m=1}
-C {devices/lab_pin.sym} 800 530 0 0 {name=l141 lab=rf_in}
-C {devices/lab_pin.sym} 800 590 0 0 {name=l142 lab=vss}
+C {devices/lab_pin.sym} 800 530 0 0 {name=l137 lab=rf_in}
+C {devices/lab_pin.sym} 800 590 0 0 {name=l138 lab=vss}

@@ -32,7 +32,24 @@ of vcm.
 
 The OTA now runs at 20 uA, the sense input is held at vcm during clear, the
 output resistance is 20 kohm or more (doc/notes/lnta-output-resistance.md), and
-the loop is about ten times faster.
+the loop is about ten times faster. The frontend bench no longer shows a
+collapse. Its figures on the circuit of commit 0891ff7 (`signoff sim
+signoff/notchrx.toml frontend --corner CORNER`; the tt and ff_hot runs were made
+at commits 4d3dfd2 and 09ab2b0, which change no circuit):
+
+| Corner | gain_db | rejection_db | compression_db | headroom_mv | vcm_v | power_mw |
+|---|---|---|---|---|---|---|
+| tt | 26.26 | 30.55 | -0.19 | 222 | 0.545 | 8.21 |
+| ss_cold | 23.96 | 31.26 | -0.77 | 83 | 0.484 | 4.89 |
+| ff_hot | 28.08 | 29.38 | -0.44 | 331 | 0.604 | 14.20 |
+
+At ss_cold the mean of the eight top plates moved by about 60 mV over the run
+instead of collapsing (0.55 V to 0.62 V, read from the ss_cold run on commit
+ccfee2c in 40 ns steps). The compression at ss_cold, -0.77 dB, is inside the
+row but not within 0.5 dB, and its cause has not been found. iout reaches
+0.20 V in the -28 dBm beat, which takes the cascode out of saturation at the
+bottom of the swing, and is the first suspect. The frontend was not rerun after
+the clear switches were changed (commit 94c07dc).
 
 ## Wake-up
 
