@@ -48,8 +48,7 @@ instead of collapsing (0.55 V to 0.62 V, read from the ss_cold run on commit
 ccfee2c in 40 ns steps). The compression at ss_cold, -0.77 dB, is inside the
 row but not within 0.5 dB, and its cause has not been found. iout reaches
 0.20 V in the -28 dBm beat, which takes the cascode out of saturation at the
-bottom of the swing, and is the first suspect. The frontend was not rerun after
-the clear switches were changed (commit 94c07dc).
+bottom of the swing, and is the first suspect.
 
 ## Wake-up
 
@@ -66,7 +65,7 @@ the gate at 1 V/us.
 
 The local reference now runs at 60 uA (MR1 and MR2 at three units, RR2 as three
 resistors in parallel), and MCL is W 6. In the same transient on commit 0891ff7
-(`wk/wk.dat`) the gate reaches 0.693 V before release and moves by 3 mV after
+(`wk/wk_v2.dat`) the gate reaches 0.693 V before release and moves by 3 mV after
 it, and iout is back within 15 mV of vcm 80 ns after release:
 
 | Time (ns) | iout (V) | vcm (V) | gate (V) |
@@ -77,5 +76,26 @@ it, and iout is back within 15 mV of vcm 80 ns after release:
 | 650 | 0.539 | 0.531 | 0.691 |
 | 690 | 0.528 | 0.526 | 0.692 |
 
+That transient gives the LNTA 450 ns from bias_en to the release of clear. The
+sequencer gives it about 320 ns, and the wake-up run at ss_cold on commit
+0891ff7 still fails in the same way (common-gate current 0.9 nA after ready,
+vcm at 0.573 V, `sampler_dc_ua` 2672). In both transients the fold and load
+sources turn on only about 330 ns after bias_en, and the 60 uA reference did
+not move that time. The cause of that delay is not found yet. The bias core
+settles about 220 ns after pd falls (`bias_us`), and the 60 kohm and 1 pF on
+vbn add about 60 ns.
+
+We also tried a clear state that ties the gate, the fold node and iout together,
+so that the stage becomes a diode that carries exactly the fold and load
+currents and settles within nanoseconds once the sources are on (commit
+94c07dc). With bias_en at 140 ns and clear released at 459 ns, as in the
+sequencer (`wk/wk.dat`), the sources were still off at release, the gate was at
+0.08 V, and iout ran up to 1.38 V. That version was not run through the frontend
+bench and was taken back (commit 52997ff).
+
+Open: the LNTA must be at its diode point when clear falls. Either its bias
+path gets faster, or the sequencer waits two more 16 MHz cycles (BIAS_WAIT 7,
+ready about 0.81 us after pd), which stays inside the 1 us row.
+
 vcm itself overshoots to 0.68 V while clear is asserted and is still 30 mV over
-its tap at 690 ns (doc/notes/vcm-buffer-output-impedance.md).
+its tap 220 ns after clear falls (doc/notes/vcm-buffer-output-impedance.md).

@@ -42,12 +42,12 @@ The common-gate device went from L 0.15 to L 0.35 (W 450 in 90 fingers), so its
 ro no longer shunts the fold node, and the cascode now carries 20 units of the
 bias instead of a fixed 0.9 mA share behind a triode load. The fold source takes
 100 units (2 mA at tt) and is cascoded by MFC. Results, `signoff sim
-signoff/notchrx.toml s11` at each corner on commit 94c07dc:
+signoff/notchrx.toml s11` at each corner on commit 52997ff:
 
 | Corner | gm_ms | Zin (ohm) | S11 worst (dB) | CG current (mA) |
 |---|---|---|---|---|
 | tt | 29.9 | 32.5 - j3.3 | -13.3 | 2.33 |
-| ss_cold | 24.3 | 38.9 - j5.1 | -17.1 | 1.45 |
+| ss_cold | 24.3 | 38.9 - j5.1 | -17.2 | 1.45 |
 | ff_hot | 34.0 | 29.1 - j2.7 | -11.5 | 3.73 |
 
 Zin sits below the 40 ohm of the plan at tt and ff_hot. The constant-gm bias

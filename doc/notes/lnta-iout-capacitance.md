@@ -17,8 +17,8 @@ The share has three parts:
   adding 300 fF on the fold node raised iout by 8.7, 5.9 and 15.2 fF at tt,
   ss_cold and ff_hot (run folder lnta, `h/var/s11_nocw2`), so the fold node's
   own 0.5 to 0.6 pF shows as 15 to 30 fF;
-- the clear switch MCL2, the 200 kohm sense resistor and the 10 fF wire
-  estimate, about 15 fF.
+- the clear switch, the 200 kohm sense resistor and the 10 fF wire estimate,
+  about 15 fF.
 
 The widths are set by other rows. The cascode and the load carry 20 bias units,
 near the 0.28 mA signal peak at -28 dBm (doc/notes/lnta-gm.md). At ff_hot the
@@ -34,11 +34,11 @@ Rout raise the fold node's capacitance as well.
 | First cut (for reference) | 48 / 46 / 61 | | run folder lnta, `h/var/s11_firstcut_s11` |
 | 1. Common-gate device L 0.25, cascode W 56 L 0.18 | 84 / 81 / 97 | 127 | run folder lnta, `h/var/s11_base` |
 | 2. As 3, with the fold cascode at W 60 on its own gate bias, to shrink the fold node | 87 / 85 / 102 | 131 | run folder lnta, `h/var/s11_try` |
-| 3. Common-gate device L 0.35, cascode W 64 L 0.25 (landed) | 90 / 86 / 108 | 137 | `signoff sim signoff/notchrx.toml s11` at each corner on commit 94c07dc |
+| 3. Common-gate device L 0.35, cascode W 64 L 0.25, clear switch W 6 (landed) | 92 / 89 / 110 | 139 | `signoff sim signoff/notchrx.toml s11` at each corner on commit 52997ff |
 
 Attempt 1 misses Rout at ff_hot (16.2 kohm), and attempt 2 costs the fold
 source its headroom (59 to 74 mV) for 5 fF, so attempt 3 is kept. None meets the
-budget, and iout_parasitic stays on the pending list with 137 fF at ff_hot
+budget, and iout_parasitic stays on the pending list with 139 fF at ff_hot
 against 80 fF. A smaller share needs a cascode whose gm*ro does not depend on
 its width, for example a gain-boosted cascode, which would also let the cascode
 and the load carry less current at ff_hot. That is not built.

@@ -20,7 +20,7 @@ taking Ron at its 300 ohm limit and Cs at cap low (583 ohm), beside the array
 with every switch open for its capacitance. bench/loopstep.sp steps the loop
 with the clock generator, the sampler and the readouts running.
 
-`signoff sim signoff/notchrx.toml stability` at each corner on commit 94c07dc:
+`signoff sim signoff/notchrx.toml stability` at each corner on commit 52997ff:
 
 | Corner | vcm buffer PM (deg) / crossover (MHz) | LNTA, switch path closed | LNTA, running sampler | phase_margin_deg |
 |---|---|---|---|---|

@@ -22,7 +22,7 @@ outside CI.
 The second version folds 2 mA at tt into its fold source and runs its local
 reference at 60 uA, so the PMOS sources carry more noise current, and the
 LNTA's own noise figure is now 6.1, 5.7 and 6.7 dB at tt, ss_cold and ff_hot
-(`signoff sim signoff/notchrx.toml noise` at each corner on commit 94c07dc).
+(`signoff sim signoff/notchrx.toml noise` at each corner on commit 52997ff).
 
 ## Gm in the estimate
 

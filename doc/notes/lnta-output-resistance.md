@@ -29,7 +29,7 @@ load and cascode carry 20 bias units.
 bench/s11.sp prints `rout_kohm`, the real part of the output impedance of the
 LNTA alone at 108.48 MHz (the window rate), with the common-mode loop in
 control, because the loop still acts there. `signoff sim signoff/notchrx.toml
-s11` at each corner, on commit 94c07dc:
+s11` at each corner, on commit 52997ff:
 
 | Corner | rout_kohm | Rout*Cs in windows |
 |---|---|---|

@@ -29,7 +29,7 @@ with the 60% higher current of the constant-gm bias. ML2 had to be widened from
 (doc/notes/lnta-iout-capacitance.md).
 
 Vds less Vdsat in mV, `signoff sim signoff/notchrx.toml s11` at each corner on
-commit 94c07dc (the figures `margin_*_mv`):
+commit 52997ff (the figures `margin_*_mv`):
 
 | Device | tt | ss_cold | ff_hot |
 |---|---|---|---|

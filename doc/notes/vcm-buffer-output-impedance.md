@@ -36,7 +36,7 @@ stability bench gives the buffer 78 degrees of phase margin at every corner.
 The stronger source makes a start-up hazard worse. The source follows vbp as
 soon as the bias starts, while the sink waits for the first stage, whose 4 uA
 tail slews the 4 pF Miller capacitor at 1 V/us. In the wake-up transient of the
-LNTA note (run folder lnta, `wk/wk.dat`, commit 0891ff7, ss_cold) vcm rises to
+LNTA note (run folder lnta, `wk/wk_v2.dat`, commit 0891ff7, ss_cold) vcm rises to
 0.68 V while clear is asserted and is still 0.53 V 220 ns after clear falls,
 against a tap of 0.50 V. This is not fixed. A start-up clamp on vcm, or a
 first stage that can slew faster, would remove it.
