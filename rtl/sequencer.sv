@@ -14,10 +14,11 @@ module sequencer (
     output logic ready
 );
 
-  // Worst case from pd falling to ready is (2 + BIAS_WAIT + READY_WAIT) cycles, 688 ns.
-  // Bias, vcm and the LNTA settle to 1% within 0.3 us of pd falling (bench/wakeup.sp), and
-  // the LNTA's common-mode loop gets four cycles to trim after clear falls.
-  localparam int BIAS_WAIT = 5;
+  // Worst case from pd falling to ready is (2 + BIAS_WAIT + READY_WAIT) cycles, 813 ns.
+  // At ss_cold the LNTA's fold and load sources turn on about 330 ns after bias_en, and
+  // clear must not fall before the stage sits at its diode point, so BIAS_WAIT gives it
+  // 437 ns. The common-mode loop then gets four cycles to trim after clear falls.
+  localparam int BIAS_WAIT = 7;
   localparam int READY_WAIT = 4;
   localparam int LAST_COUNT = BIAS_WAIT + READY_WAIT - 1;
 
