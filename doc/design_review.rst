@@ -5,7 +5,8 @@ The plan was reviewed before any design work, and a second set of cases came
 later from reading the plan and the specification. Each finding below names
 the case that fails, how severe it is, what was done, and the test or run in
 this repository that covers it. Findings R1 to R10 are from the first review,
-S1 to S5 from the second.
+S1 to S5 from the second, and L1 to L10 from the review of the first
+transistor-level cut, which read its netlists and the waveforms of a CI run.
 
 .. list-table::
    :header-rows: 1
@@ -155,3 +156,119 @@ S1 to S5 from the second.
        of a beat, after each output's own mean is removed.
      - ideal-rejection-magnitude in tests/frontend.test (36.5 dB, against
        37.2 dB in the bin).
+
+Review of the first transistor-level cut
+----------------------------------------
+
+LNTA figures are from `signoff sim` of bench s11, stability and frontend at
+each corner on the LNTA's second cut (commit 52997ff, frontend on 0891ff7);
+the crossings are in doc/notes/crossings.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - L1
+     - The LNTA's transconductance was read as its input conductance, and a
+       check that held iout with a source reported 18.3 mS. That source
+       opens the common-mode loop, so neither figure is the short-circuit Gm
+       that the gain formula needs.
+     - high
+     - Gm is read with iout into 1 nF, a short at the LO and open at DC, so
+       the loop keeps its bias. The common-gate device went to L 0.35 and the
+       cascode now carries 20 bias units. Gm is 29.9, 24.3 and 34.0 mS at
+       tt, ss_cold and ff_hot with Zin of 32 to 39 ohm and S11 of -11.5 dB or
+       better. The noise estimate and the README use this Gm.
+     - bench/s11.sp prints gm_ms, and the project's row lnta_gm holds at
+       least 23 mS at every corner; doc/notes/lnta-gm.md.
+   * - L2
+     - The PMOS load source sat in deep triode and the NMOS cascode had a
+       gm/gds near 5, so Rout was 2 to 4 kohm, under one window of Cs.
+     - high
+     - The PMOS cascode's reference now matches its current density and body
+       bias, and both sides are real cascodes (MC at L 0.25, ML2 at L 0.35,
+       the fold source cascoded). Rout is 51.0, 61.9 and 21.7 kohm, and the
+       devices on iout keep 211, 255 and 109 mV over Vdsat. At 1.62 V and
+       125 C with resistors low the crossings lose this (ML2 in triode,
+       10.8 kohm), which is listed.
+     - bench/s11.sp prints rout_kohm and the margins; rows lnta_rout (at
+       least 20 kohm) and lnta_iout_headroom (at least 100 mV);
+       doc/notes/lnta-output-resistance.md, lnta-pmos-headroom.md.
+   * - L3
+     - The mismatch run was made at tt alone, while ff_hot is the worst corner
+       for rejection.
+     - high
+     - The lock was copied again. rejection_mismatch runs at tt and ff_hot.
+     - The locked row rejection_mismatch; signoff's lock check.
+   * - L4
+     - iout carried 104 to 114 fF against 80 fF before any wiring was drawn.
+     - medium
+     - The array is drawn with its eight integration switches on a 25 um
+       spine and brings about 30 fF. The LNTA's output devices grew for L2,
+       and iout now carries 123, 121 and 139 fF (LNTA side 92, 89 and 110).
+       Three attempts are recorded, and the row stays listed.
+     - bench/s11.sp prints iout_cp_ff with the extracted array;
+       doc/notes/lnta-iout-capacitance.md; signoff/pending (iout_parasitic).
+   * - L5
+     - The sampler's DC current was inferred from the held offset over the
+       nominal Tf/Cs.
+     - medium
+     - The wake-up bench measures it: the drain current of the load cascode
+       ML2 less that of the NMOS cascode MC, averaged from ready to the end.
+     - scripts/wakeup.tcl (sampler_dc_ua) and tests/wakeup.test; the row
+       sampler_dc.
+   * - L6
+     - The -60 dBm beat was read 25 ns after clear, while the loop still
+       moved, and compression read as an expansion.
+     - medium
+     - The beats start 175 ns after clear falls. Every beat prints the drift
+       of the held common mode over its read instants. Compression is the
+       strong beat's gain less the weak one's, so it is negative when the
+       front end compresses; a positive figure means the weak beat was read
+       low.
+     - Rows held_cm_drift and mismatch_cm_drift (at most 20 mV);
+       doc/notes/frontend-settled-reads.md.
+   * - L7
+     - Nothing showed the clock generator's phase gaps or overlaps.
+     - low
+     - A 60 ns bench of the clock generator driving the extracted sampler
+       reads each integration gate at vcm plus a switch threshold. The least
+       gap is 49.5, 92.4 and 20.1 ps at tt, ss_cold and ff_hot, and no
+       phases overlap.
+     - bench/phases.sp, scripts/phases.tcl, tests/phases.test; the row
+       phase_gap (at least 0 ps); doc/notes/clock-phases.md.
+   * - L8
+     - CI's CPU time grows with the second mismatch corner and the
+       extracted array.
+     - low
+     - Every deck prints its ngspice CPU time and CI sums them. Runs are as
+       long as settled reads need, so the budget is still missed.
+     - scripts/cpu_time.tcl, scripts/cpu_report.tcl, tests/cpu.test;
+       doc/notes/ci-cpu-time.md; signoff/pending (ci_cpu_budget).
+   * - L9
+     - The held common mode wandered by 150 to 250 mV and collapsed at
+       ss_cold, because the loop on iout had a 0.5 MHz crossover and little
+       range.
+     - high
+     - A 20 uA OTA senses iout through 200 kohm and drives the common-gate
+       gate, with 20 pF. With the running sampler's load the loop crosses at
+       4.9, 3.6 and 6.2 MHz with 79, 82 and 77 degrees. During clear iout
+       is tied to the gate, and the sequencer now holds clear until the
+       stage has reached that diode point at ss_cold (BIAS_WAIT 7). The
+       wake-up run compares its last two windows to show its final values
+       are final.
+     - bench/stability.sp, bench/loopstep.sp, the frontend's drift rows,
+       the wake-up rows wakeup_final and wakeup_held_cm;
+       doc/notes/lnta-loop-probe.md, lnta-clear.md, wakeup-final-values.md.
+   * - L10
+     - Gain and rejection were read from outputs below their range without
+       failing.
+     - high
+     - Every beat prints the lowest output over its own sink's Vdsat.
+     - Rows readout_headroom_beats, mismatch_headroom and mismatch_gain;
+       tests/frontend.test.

@@ -57,6 +57,21 @@ The run's ngspice processes took 265 CPU minutes, eight side by side, and CI
 took 48 minutes of wall time on 8 cores: over the 200 CPU minutes that CI is
 meant to use (listed as ci_cpu_budget).
 
+## Layout
+
+The sampler is drawn by layout/sampler.tcl, a Magic script that `make` runs
+into build/layout/sampler.gds. Its 32 unit MIM capacitors (I and Q, plus and
+minus, banks A and B) sit in a 4 by 8 common-centroid array inside a ring of 28
+dummies, and the eight integration switches share their drains on a 25 um
+iout spine that was placed first. The cell measures 230.16 by 155.29 um
+(35,742 um2). signoff/sampler.toml runs its DRC, LVS and extraction, and the
+array bench reads its rejection on the extracted netlist. The frontend and
+mismatch benches simulate the extracted array (capacitance only); every other
+cell is simulated from its schematic. `make picture` redraws the picture
+below from the GDS.
+
+![Sampler layout](doc/sampler_layout.png)
+
 ## Building and testing
 
 The project needs the tools of its machine image: ngspice, xschem, yosys (with
