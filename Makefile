@@ -77,3 +77,28 @@ test:
 # The front end at typical: gain and rejection on transistors
 frontend: all
 	signoff sim signoff/notchrx.toml frontend --corner tt
+
+# Crossings: each block's shortest bench at the corners of crossings/corners.toml.
+# Run by hand, never in CI, so their configurations stay out of signoff/. The
+# frontend comes last and takes 20 to 30 CPU minutes a corner. Every bench runs
+# even after a miss, and the target fails at the end if any did.
+
+CROSSING_CORNERS := ff_hot_1v62_rc_high,ss_hot_1v62,ff_hot_1v62,ff_cold_1v98,ss_cold_rc_low,ss_hot_1v62_rc_low,ff_hot_rc_high
+CROSSING_BENCHES := startup s11 stability pdcurrent array frontend
+CROSSING_JOBS := 3
+
+.PHONY: crossings
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		config=crossings/notchrx.toml; \
+		if [ $$bench = array ]; then config=crossings/sampler.toml; fi; \
+		log=$(BUILD)/crossings/$$bench.log; \
+		echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')" | tee $$log; \
+		signoff sim $$config $$bench --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) \
+			--out $(BUILD)/crossings/$$bench 2>&1 | tee -a $$log; \
+		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
+	exit $$status
