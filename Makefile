@@ -84,7 +84,7 @@ frontend: all
 # even after a miss, and the target fails at the end if any did.
 
 CROSSING_CORNERS := ff_hot_1v62_rc_high,ss_hot_1v62,ff_hot_1v62,ff_cold_1v98,ss_cold_rc_low,ss_hot_1v62_rc_low,ff_hot_rc_high
-CROSSING_BENCHES := startup s11 stability pdcurrent array frontend
+CROSSING_BENCHES := startup s11 stability phases pdcurrent array frontend
 CROSSING_JOBS := 3
 
 .PHONY: crossings
