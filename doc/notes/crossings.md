@@ -119,3 +119,48 @@ sampler.
 | ff_hot_1v62_rc_high | 81.7 | 83.7 | 81.8 | 81.7 |
 
 Both loops keep more than 15 degrees over the row at every crossing.
+
+## LNTA headroom at 1.62 V, 125 C with resistors low
+
+At ff_hot_1v62 the load cascode ML2 is in triode and at ss_hot_1v62_rc_low
+the NMOS cascode MC keeps only 49 mV. Both cost output resistance (10.8 and
+12.1 kohm, against 20 kohm and more at the other crossings) and add
+capacitance on iout. Operating points from the s11 deck of bf6591c, run
+outside signoff with each device's Vds and Vdsat printed (run folder
+crossings, `op/`), show where the volts go:
+
+| Corner | CG current (mA) | vdd - sl, RL (V) | ML1 Vsd / Vdsat (V) | ML2 Vsd / Vdsat (V) | iout (V) | MC Vds / Vdsat (V) | MCG Vds / Vdsat (V) |
+|---|---|---|---|---|---|---|---|
+| ff_hot | 3.73 | 0.28 | 0.53 / 0.32 | 0.54 / 0.43 | 0.61 | 0.28 / 0.16 | 0.28 / 0.17 |
+| ff_hot_1v62 | 3.26 | 0.24 | 0.47 / 0.30 | 0.39 / 0.43 | 0.50 | 0.21 / 0.15 | 0.24 / 0.17 |
+| ff_hot_1v62_rc_high | 2.30 | 0.23 | 0.45 / 0.26 | 0.43 / 0.36 | 0.50 | 0.23 / 0.13 | 0.24 / 0.15 |
+| ss_hot_1v62_rc_low | 3.20 | 0.24 | 0.41 / 0.31 | 0.46 / 0.39 | 0.50 | 0.21 / 0.16 | 0.24 / 0.17 |
+| ss_hot_1v62 | 2.29 | 0.23 | 0.41 / 0.26 | 0.47 / 0.33 | 0.50 | 0.22 / 0.14 | 0.24 / 0.15 |
+
+Two things meet here. The common-mode loop holds iout at vcm, which is
+0.31 vdd, so the PMOS stack has 0.69 vdd (1.12 V at 1.62 V) and the NMOS stack
+0.31 vdd less the pin's 40 mV. The cascode reference MR4 and RPC place ML1's
+drain about 0.71 V under vdd at every supply, so the supply's loss falls on
+ML2 alone. At the same time, the constant-gm bias carries 40% more current with
+resistors low, and a hot lvt PMOS at 11 uA per um has 0.43 V of Vdsat. At
+1.62 V the load stack needs 0.24 + 0.30 + 0.43 V plus margins out of 1.12 V,
+which leaves ML1 and ML2 129 mV of margin between them, where 200 mV are
+needed for 100 mV each. The NMOS stack is short in the same way: MC and MCG
+have 0.45 V between iout and the pin, their Vdsats take 0.33 V, and 119 mV of
+margin is left for both.
+
+We do not mend the LNTA here. The fix proposed for its owner, in order of
+effect:
+
+- Take the LNTA's current reference from a bias that does not scale with the
+  poly resistors as 1/R, or cap it, since 29.6 mS at ff_hot_1v62 and 36.5 mS at
+  ff_cold_1v98 are far above the 23 mS that is needed, and the extra current
+  also pulls Zin down to 27 ohm (S11 of -10.45 dB at ff_cold_1v98). At the
+  res-high current (2.3 mA) both stacks keep 71 mV or more at 1.62 V and
+  125 C.
+- Reference ML2's gate to iout (vcm plus ML2's Vsg plus a margin) rather than
+  to vdd, so that ML1 and ML2 share the supply's loss. ML1 keeps 167 mV at
+  ff_hot_1v62 and can give up about 60 mV.
+- Lower ML2's and MC's current density. Twice the width cuts ML2's Vdsat from
+  0.43 to about 0.31 V but adds about 20 fF to iout, which already carries
+  173 fF at this corner.
