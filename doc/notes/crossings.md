@@ -139,15 +139,15 @@ crossings, `op/`), show where the volts go:
 
 Two things meet here. The common-mode loop holds iout at vcm, which is
 0.31 vdd, so the PMOS stack has 0.69 vdd (1.12 V at 1.62 V) and the NMOS stack
-0.31 vdd less the pin's 40 mV. The cascode reference MR4 and RPC place ML1's
-drain about 0.71 V under vdd at every supply, so the supply's loss falls on
-ML2 alone. At the same time, the constant-gm bias carries 40% more current with
+0.31 vdd less the pin's 40 mV. The cascode reference MR4 and RPC hold ML1's
+drain 0.72 to 0.82 V under vdd, so from 1.98 to 1.62 V ML2 loses 150 mV of
+the 250 mV that the stack loses. At the same time, the constant-gm bias carries 40% more current with
 resistors low, and a hot lvt PMOS at 11 uA per um has 0.43 V of Vdsat. At
-1.62 V the load stack needs 0.24 + 0.30 + 0.43 V plus margins out of 1.12 V,
-which leaves ML1 and ML2 129 mV of margin between them, where 200 mV are
-needed for 100 mV each. The NMOS stack is short in the same way: MC and MCG
-have 0.45 V between iout and the pin, their Vdsats take 0.33 V, and 119 mV of
-margin is left for both.
+1.62 V the drop on RL and the Vdsats of ML1 and ML2 take 0.97 V of 1.12 V,
+which leaves ML1 and ML2 about 130 mV of margin between them, where 200 mV are
+needed for 100 mV each. The NMOS stack is short in the same way. At
+ss_hot_1v62_rc_low MC and MCG have 0.45 V between iout and the pin, their
+Vdsats take 0.33 V, and 119 mV of margin is left for both.
 
 We do not mend the LNTA here. The fix proposed for its owner, in order of
 effect:
