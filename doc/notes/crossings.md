@@ -164,3 +164,35 @@ effect:
 - Lower ML2's and MC's current density. Twice the width cuts ML2's Vdsat from
   0.43 to about 0.31 V but adds about 20 fF to iout, which already carries
   173 fF at this corner.
+
+## Earlier runs
+
+The crossings first ran on commit 065cc50, with the LNTA's first cut, and the
+frontend then ran at two corners on commit 7209d6f, with the LNTA's second cut
+before its L 0.35 common-gate device and the slower benches' settled reads.
+Neither is the record, and both are kept because they show what the LNTA's
+rework changed.
+
+| Corner | S11 (dB), 065cc50 | iout (fF), 065cc50 | Least phase margin (deg), 065cc50 | pdcurrent (uA, at most 10), 065cc50 |
+|---|---|---|---|---|
+| ss_hot_1v62 | -25.43 | 104 | 70.9 | 0.55 |
+| ff_hot_1v62 | -27.46 | 102 | 81.0 | 1.05 |
+| ff_cold_1v98 | -14.80 | 77 | 69.6 | 0.69 |
+| ss_cold_rc_low | -17.27 | 79 | 71.7 | 0.48 |
+| ss_hot_1v62_rc_low | -25.69 | 119 | 73.7 | 0.55 |
+| ff_hot_rc_high | -32.34 | 83 | 74.9 | 1.53 |
+| ff_hot_1v62_rc_high | -21.92 | 92 | 80.4 | 1.05 |
+
+| Row | ff_hot_1v62_rc_high, 7209d6f | ss_hot_1v62, 7209d6f |
+|---|---|---|
+| conv_gain (dB, at least 22) | 23.48 | 23.48 |
+| rejection (dB, at least 25) | 30.38 | 30.85 |
+| compression (dB, -1 to 1) | -0.63 | -0.90 |
+| held_cm_drift (mV, at most 20) | 29.5 (missed) | 36.3 (missed) |
+| readout_headroom_beats (mV, at least 0) | 197.5 | 79.2 |
+| bank_lead (ps, at least 350) | 644 | 660 |
+
+The review expected the first cut's gain to fall near 20.7 dB at ff, 1.62 V,
+125 C with resistors and capacitors high. The first cut was not run there by
+the frontend, because its LNTA had already been replaced. The second cut keeps
+23.5 dB there on 7209d6f.
