@@ -196,3 +196,51 @@ The review expected the first cut's gain to fall near 20.7 dB at ff, 1.62 V,
 125 C with resistors and capacitors high. The first cut was not run there by
 the frontend, because its LNTA had already been replaced. The second cut keeps
 23.5 dB there on 7209d6f.
+
+## Whole front end
+
+`signoff sim crossings/notchrx.toml frontend --corner CORNER` on bf6591c, one
+corner a run, output under build/crossings/frontend.CORNER. Each run took 26
+to 27 CPU minutes. active_power and the two function rows are stated at
+typical, and are shown here only because the sign-off rows judge the same
+figures.
+
+FRONTEND_TABLE
+
+Gain and rejection hold at every crossing that was run. At ff, 1.62 V, 125 C
+with resistors and capacitors high, where the review expected the first cut's
+gain to fall under 22 dB, the second cut gives 23.63 dB. The gain there is
+lowest of the crossings because that corner combines the res-high bias current
+(Gm of 25.2 mS) with the high capacitors.
+
+### Held common mode after clear
+
+held_cm_drift is missed at ff_hot_1v62_rc_high, by the first beat alone
+(34.4 mV, against 3.4 and 15.5 mV on beats 2 and 3). The mean of the eight top
+plates over each bank cycle shows why. After clear falls at 15 ns it dips from
+0.607 V to 0.586 V near 150 ns and climbs back with a time constant of about
+100 ns, so it is still moving by 23 mV over the first beat (190 to 496 ns).
+At ff_hot_1v62 the same dip is shallower and recovers faster, and the first
+beat drifts by 8.1 mV.
+
+| Corner | vcm buffer crossover (MHz) | LNTA loop crossover, running (MHz) | cm_drift_beat1_mv |
+|---|---|---|---|
+| ff_hot_1v62_rc_high | 0.88 | 3.06 | 34.4 |
+| ss_hot_1v62 (7209d6f) | 0.97 | 3.25 | 36.3 |
+| ff_hot_1v62 | 1.43 | 5.10 | 8.1 |
+
+The drift follows the resistors: with them high both loops carry less bias
+current and are slower, the vcm buffer most of all. Top plates in hold sit on
+the lifted bottom plates, that is on vcm, so a slow vcm recovery after clear
+(the sampler puts about 20 pF on vcm while clear is high) shows directly in the
+held common mode. The deck does not save vcm or the LNTA's gate, so we did not
+separate the two loops' shares.
+
+The row was written so that the beats are read on a settled circuit. The
+product reads only after ready, about 0.69 us after clear falls, so the
+first-beat figures at these corners are read early rather than wrong in the
+part. The fix proposed is still in the design: a vcm buffer whose crossover
+stays above about 1.5 MHz with resistors high (its bias follows the
+constant-gm core, so it loses current exactly where the loop is slowest), or a
+faster recovery from clear. Moving the first beat later would hide it, so it is
+not proposed.
