@@ -236,10 +236,11 @@ the lifted bottom plates, that is on vcm, so a slow vcm recovery after clear
 held common mode. The deck does not save vcm or the LNTA's gate, so we did not
 separate the two loops' shares.
 
-The row was written so that the beats are read on a settled circuit. The
-product reads only after ready, about 0.69 us after clear falls, so the
-first-beat figures at these corners are read early rather than wrong in the
-part. The fix proposed is still in the design: a vcm buffer whose crossover
+The row was written so that the beats are read on a settled circuit. In the
+part the samples count only once ready rises, and the sequencer times clear
+and ready from the settling measured at the three sign-off corners. The
+wake-up bench is not among the crossings' benches, so whether ready waits long
+enough at these corners was not run. The fix proposed is still in the design: a vcm buffer whose crossover
 stays above about 1.5 MHz with resistors high (its bias follows the
 constant-gm core, so it loses current exactly where the loop is slowest), or a
 faster recovery from clear. Moving the first beat later would hide it, so it is
