@@ -245,3 +245,30 @@ stays above about 1.5 MHz with resistors high (its bias follows the
 constant-gm core, so it loses current exactly where the loop is slowest), or a
 faster recovery from clear. Moving the first beat later would hide it, so it is
 not proposed.
+
+## Keeping the cases
+
+A row's `at` reaches supply and temperature at a corner, so the first three
+crossings can be rows of the sign-off configuration. Rows of this form,
+
+    [[spec]]
+    name = "s11_crossings"
+    figure = "s11.s11_max_db"
+    max = -10
+    unit = "dB"
+    corners = ["ss_cold", "ff_hot"]
+    at = {vdd = [1.62, 1.98], temp = [-40, 125]}
+    reason = "each process corner with its passives over the whole supply and temperature ranges"
+
+run each process corner at all four ends of the supply and temperature ranges.
+The same form for stability and startup was run on commit 7209d6f from a
+scratch configuration (run folder crossings, `rowtest2.toml`). All three rows
+were met, and the figures at ss_cold with temp 125 and at ff_hot with vdd 1.62
+equal those of ss_hot_1v62 and ff_hot_1v62 exactly. The three benches take
+about 4 CPU minutes for the 24 runs.
+
+The frontend costs about 27 CPU minutes a corner and the power-down bench
+about 8, so they stay with `make crossings`, since CI is already over its CPU
+budget. The corners that swap the passives cannot be a row's `at`, and a
+corner added to the sign-off configuration would run every row there, so they
+also stay with `make crossings`.
