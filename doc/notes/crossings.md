@@ -5,7 +5,10 @@ slow, cold and low supply with resistors and capacitors high, and ff_hot is
 fast, hot and high supply with them low. The specification's ranges allow the
 other combinations too, and some of them are worse for a block than either
 corner. `make crossings` runs each block's shortest testbench once at seven of
-these crossings. It is run by hand and never in CI.
+these crossings: slow and hot at 1.62 V, fast and hot at 1.62 V, fast and cold
+at 1.98 V, and the two swaps of the passives (slow with them low, fast with
+them high), each at its sign-off corner's supply and temperature and again at
+1.62 V and 125 C. It is run by hand and never in CI.
 
 ## Corners
 
@@ -50,7 +53,7 @@ alone, for example:
     make crossings CROSSING_BENCHES=s11 CROSSING_CORNERS=ff_hot_1v62
 
 The frontend takes 20 to 30 CPU minutes a corner, the array and pdcurrent
-benches about 8, and the others seconds.
+benches 8 to 16, the phases bench about 2, and the others seconds.
 
 ## Results
 
