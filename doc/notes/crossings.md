@@ -123,6 +123,30 @@ sampler.
 
 Both loops keep more than 15 degrees over the row at every crossing.
 
+### Sampler array and clock generator
+
+`signoff sim crossings/sampler.toml array` on commit 065cc50, the extracted
+array driven by the clock generator and by the bench's model of the LNTA. The
+array, the clock generator and the deck's circuit are the same on bf6591c
+(only a CPU-time line and the beat table's home in the script changed), so
+these figures stand for it.
+
+| Corner | rejection_db (at least 25) | gain_db | iout, sampler's share (fF) |
+|---|---|---|---|
+| ss_hot_1v62 | 33.15 | 24.89 | 32.3 |
+| ff_hot_1v62 | 32.36 | 26.57 | 29.3 |
+| ff_cold_1v98 | 32.39 | 26.67 | 28.7 |
+| ss_cold_rc_low | 32.57 | 26.54 | 31.9 |
+| ss_hot_1v62_rc_low | 32.41 | 26.56 | 32.3 |
+| ff_hot_rc_high | 33.37 | 24.76 | 28.9 |
+| ff_hot_1v62_rc_high | 33.13 | 24.76 | 29.3 |
+
+The array keeps more than 7 dB over its row everywhere. Its gain follows the
+capacitors alone (about 1.8 dB between low and high), as the model LNTA's Gm
+does not move with the corner.
+
+PHASES_SECTION
+
 ## LNTA headroom at 1.62 V, 125 C with resistors low
 
 At ff_hot_1v62 the load cascode ML2 is in triode and at ss_hot_1v62_rc_low
