@@ -240,6 +240,24 @@ gain to fall under 22 dB, the second cut gives 23.63 dB. The gain there is
 lowest of the crossings because that corner combines the res-high bias current
 (Gm of 25.2 mS) with the high capacitors.
 
+### Compression at ss, 1.62 V, 125 C with resistors low
+
+The compression row is missed at ss_hot_1v62_rc_low: the -28 dBm beat reads
+1.42 dB under the -60 dBm beat, against a limit of 1 dB. It is a binding row
+of the specification, so the LNTA must be mended for it. Re-reading the same
+table on the top plates instead of the outputs (a scratch script over
+scripts/frontend.tcl, run folder crossings, `top_compression.tcl`) gives
+26.20 and 24.84 dB, that is 1.35 dB of the 1.42 dB before the readout. The
+followers keep 17 mV of headroom in that beat and do not clip.
+
+During the strong beat iout swings from 0.28 to 0.86 V (iout_min_v and
+iout_max_v of the deck) around its 0.50 V operating point. There MC keeps
+49 mV and ML2 73 mV over their Vdsat (see below), so each cascode leaves
+saturation early in its half of the swing and the LNTA's output resistance
+falls over a good part of every window. The corners with the most margin
+compress least: 0.54 dB at ff_hot_1v62_rc_high, 0.92 dB at ff_hot_1v62, where
+ML2 already starts in triode.
+
 ### Held common mode after clear
 
 held_cm_drift is missed at ff_hot_1v62_rc_high, by the first beat alone
