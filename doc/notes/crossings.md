@@ -254,9 +254,10 @@ During the strong beat iout swings from 0.28 to 0.86 V (iout_min_v and
 iout_max_v of the deck) around its 0.50 V operating point. There MC keeps
 49 mV and ML2 73 mV over their Vdsat (see below), so each cascode leaves
 saturation early in its half of the swing and the LNTA's output resistance
-falls over a good part of every window. The corners with the most margin
-compress least: 0.54 dB at ff_hot_1v62_rc_high, 0.92 dB at ff_hot_1v62, where
-ML2 already starts in triode.
+falls over a good part of every window. The compression follows the NMOS
+stack's margin, MC and MCG together: 119 mV and 1.42 dB at
+ss_hot_1v62_rc_low, 136 mV and 0.92 dB at ff_hot_1v62, 190 mV and 0.54 dB at
+ff_hot_1v62_rc_high.
 
 ### Held common mode after clear
 
