@@ -282,6 +282,18 @@ the lifted bottom plates, that is on vcm, so a slow vcm recovery after clear
 held common mode. The deck does not save vcm or the LNTA's gate, so we did not
 separate the two loops' shares.
 
+held_cm_drift is also missed at ss_hot_1v62_rc_low (25.8 mV) and
+ss_cold_rc_low (32.9 mV), but there by the third beat, the -28 dBm one, while
+the first beat drifts by 8.4 and 6.9 mV. When the strong tone starts at
+804 ns the top plates' mean steps down by about 20 mV within 50 ns and then
+climbs back by about 15 mV over the beat, the shape of a DC current that the
+strong signal adds at iout and the common-mode loop then removes. At
+ss_cold_rc_low the beat swings iout from 0.20 to 0.90 V, the widest of the
+runs, because the low capacitors give the most gain (27.1 dB). The NMOS
+cascode stack leaves saturation at the bottom of that swing, which rectifies
+part of the signal current. The fix is the LNTA headroom below, and a
+common-mode loop fast enough to remove such a step within a few windows.
+
 The row was written so that the beats are read on a settled circuit. In the
 part the samples count only once ready rises, and the sequencer times clear
 and ready from the settling measured at the three sign-off corners. The
