@@ -259,7 +259,7 @@ stack's margin, MC and MCG together: 119 mV and 1.42 dB at
 ss_hot_1v62_rc_low, 136 mV and 0.92 dB at ff_hot_1v62, 190 mV and 0.54 dB at
 ff_hot_1v62_rc_high.
 
-### Held common mode after clear
+### Held common mode drift
 
 held_cm_drift is missed at ff_hot_1v62_rc_high, by the first beat alone
 (34.4 mV, against 3.4 and 15.5 mV on beats 2 and 3). The mean of the eight top
