@@ -145,7 +145,23 @@ The array keeps more than 7 dB over its row everywhere. Its gain follows the
 capacitors alone (about 1.8 dB between low and high), as the model LNTA's Gm
 does not move with the corner.
 
-PHASES_SECTION
+The clock generator's phases bench, `signoff sim crossings/notchrx.toml
+phases` on bf6591c, with the extracted array as its load:
+
+| Corner | gap_min_ps (at least 0) | gap_max_ps | width_min_ps | width_max_ps | threshold_v |
+|---|---|---|---|---|---|
+| ss_hot_1v62 | 80.1 | 86.7 | 489.8 | 493.9 | 1.126 |
+| ff_hot_1v62 | 51.0 | 54.8 | 521.6 | 523.8 | 1.058 |
+| ff_cold_1v98 | 20.9 | 23.0 | 553.6 | 554.5 | 1.320 |
+| ss_cold_rc_low | 92.4 | 99.6 | 477.4 | 482.2 | 1.277 |
+| ss_hot_1v62_rc_low | 80.1 | 86.7 | 489.8 | 493.9 | 1.126 |
+| ff_hot_rc_high | 20.1 | 22.6 | 553.6 | 555.2 | 1.179 |
+| ff_hot_1v62_rc_high | 51.1 | 54.8 | 521.7 | 523.8 | 1.058 |
+
+No crossing overlaps two phases. The least gap, 20.1 ps, is the same as at
+ff_hot, and it sits at 1.98 V, where the edges are fastest. Slow and hot at
+1.62 V widens the gaps to 80 ps and narrows each conducting interval to 490 ps
+of the 576.1 ps tap.
 
 ## LNTA headroom at 1.62 V, 125 C with resistors low
 
