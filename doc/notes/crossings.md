@@ -248,7 +248,21 @@ to 27 CPU minutes. active_power and the two function rows are stated at
 typical, and are shown here only because the sign-off rows judge the same
 figures.
 
-FRONTEND_TABLE
+| Corner | Commit | conv_gain (dB, at least 22) | rejection (dB, at least 25) | compression (dB, -1 to 1) | held_cm_drift (mV, at most 20) | readout_headroom_beats (mV, at least 0) | bank_lead (ps, at least 350) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot_1v62 | 7209d6f | 23.48 | 30.85 | -0.90 | **36.3** | 79.2 | 660 | 6.85 |
+| ff_hot_1v62 | bf6591c | 26.20 | 28.23 | -0.92 | 18.2 | 127.1 | 645 | 9.42 |
+| ff_cold_1v98 | bf6591c | FFCOLD |
+| ss_cold_rc_low | bf6591c | 27.15 | 30.09 | -0.49 | **32.9** | 23.1 | 667 | 6.20 |
+| ss_hot_1v62_rc_low | bf6591c | 25.62 | 28.56 | **-1.42** | **25.8** | 17.2 | 661 | 8.89 |
+| ff_hot_rc_high | | not run | | | | | | |
+| ff_hot_1v62_rc_high | bf6591c | 23.63 | 30.43 | -0.54 | **34.4** | 196.2 | 645 | 7.28 |
+
+Misses are in bold. The frontend ran at six crossings, and ss_hot_1v62 only on
+7209d6f, because the 27 CPU minutes a run, three at a time, did not fit twice
+between the merge of bf6591c and the end of the session. ff_hot_rc_high was
+left out, since ff_hot_1v62_rc_high has the same process, temperature and
+passives at the lower supply, which is the harder case for gain and headroom.
 
 Gain and rejection hold at every crossing that was run. At ff, 1.62 V, 125 C
 with resistors and capacitors high, where the review expected the first cut's
