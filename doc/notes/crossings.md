@@ -208,6 +208,31 @@ effect:
   0.43 to about 0.31 V but adds about 20 fF to iout, which already carries
   173 fF at this corner.
 
+## Short benches on 68160b8
+
+Commit 68160b8 brings the LNTA's new clear switches, the start-up bench's new
+loads on vbp and the LNTA's own rows (lnta_gm at least 23 mS, lnta_rout at
+least 20 kohm, lnta_iout_headroom at least 100 mV). The short benches were run
+on it again (`make crossings CROSSING_BENCHES="startup s11 stability"`); the
+frontend, array and phases were not.
+
+| Row | Worst crossing | Figure | Crossings outside the row |
+|---|---|---|---|
+| s11 | ff_cold_1v98 | -10.45 dB | none |
+| lnta_gm | ss_hot_1v62 | 24.41 mS | none |
+| lnta_rout | ff_hot_1v62 | **10.77 kohm** | ff_hot_1v62, ss_hot_1v62_rc_low (12.15) |
+| lnta_iout_headroom | ff_hot_1v62 | **-38.3 mV** | ff_hot_1v62, ss_hot_1v62_rc_low (49.2), ff_hot_1v62_rc_high (71.1), ss_hot_1v62 (83.1) |
+| stability | ff_cold_1v98 | 75.7 deg | none |
+| startup | ff_cold_1v98 | 0.994 us | none |
+
+The LNTA's figures are those of bf6591c within 3 fF of iout capacitance, so
+the cause above stands. Start-up is new: with the bench's larger PMOS load on
+vbp (the vcm buffer's source at W 96), the vbp unit at ff, 1.98 V, -40 C
+settles to 1% only 0.994 us after enable, against 0.15 to 0.20 us at the
+other crossings and 0.075 us on bf6591c. It meets the row by 6 ns. We did not
+find its cause in the time left. It needs a look at vbp's settling at that
+corner, and the row at ff_hot with temp -40 proposed below would hold it in CI.
+
 ## Earlier runs
 
 The crossings first ran on commit 065cc50, with the LNTA's first cut, and the
