@@ -374,11 +374,14 @@ crossings can be rows of the sign-off configuration. Rows of this form,
     reason = "each process corner with its passives over the whole supply and temperature ranges"
 
 run each process corner at all four ends of the supply and temperature ranges.
-The same form for stability and startup was run on commit 7209d6f from a
-scratch configuration (run folder crossings, `rowtest2.toml`). All three rows
-were met, and the figures at ss_cold with temp 125 and at ff_hot with vdd 1.62
-equal those of ss_hot_1v62 and ff_hot_1v62 exactly. The three benches take
-about 4 CPU minutes for the 24 runs.
+The same form for stability and startup was run from a scratch configuration
+(run folder crossings, `rowtest2.toml`) on commits 7209d6f and 68160b8. All
+three rows were met on both, startup by 6 ns on 68160b8, and the figures at
+ss_cold with temp 125 and at ff_hot with vdd 1.62 equal those of ss_hot_1v62
+and ff_hot_1v62 exactly. The three benches take about 4 CPU minutes for the 24
+runs. The LNTA's rows lnta_rout and lnta_iout_headroom in the same form would
+fail at ff_hot with vdd 1.62 until the LNTA is mended, so they would need a
+pending line each until then.
 
 The frontend costs about 27 CPU minutes a corner and the power-down bench
 about 8, so they stay with `make crossings`, since CI is already over its CPU
