@@ -163,6 +163,12 @@ ff_hot, and it sits at 1.98 V, where the edges are fastest. Slow and hot at
 1.62 V widens the gaps to 80 ps and narrows each conducting interval to 490 ps
 of the 576.1 ps tap.
 
+### Power-down
+
+pdcurrent ran at all seven crossings on 065cc50 (see below, 0.48 to 1.53 uA)
+and again at ff_hot_rc_high, its worst, on 68160b8: 1.53 uA against 10 uA.
+The other six were not run again on the current LNTA.
+
 ## LNTA headroom at 1.62 V, 125 C with resistors low
 
 At ff_hot_1v62 the load cascode ML2 is in triode and at ss_hot_1v62_rc_low
