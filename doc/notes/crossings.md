@@ -283,13 +283,19 @@ figures.
 |---|---|---|---|---|---|---|---|---|
 | ss_hot_1v62 | 7209d6f | 23.48 | 30.85 | -0.90 | **36.3** | 79.2 | 660 | 6.85 |
 | ff_hot_1v62 | bf6591c | 26.20 | 28.23 | -0.92 | 18.2 | 127.1 | 645 | 9.42 |
-| ff_cold_1v98 | bf6591c | FFCOLD |
+| ff_cold_1v98 | bf6591c | **not measured** | | | | | | |
 | ss_cold_rc_low | bf6591c | 27.15 | 30.09 | -0.49 | **32.9** | 23.1 | 667 | 6.20 |
 | ss_hot_1v62_rc_low | bf6591c | 25.62 | 28.56 | **-1.42** | **25.8** | 17.2 | 661 | 8.89 |
 | ff_hot_rc_high | | not run | | | | | | |
 | ff_hot_1v62_rc_high | bf6591c | 23.63 | 30.43 | -0.54 | **34.4** | 196.2 | 645 | 7.28 |
 
-Misses are in bold. The frontend ran at six crossings, and ss_hot_1v62 only on
+Misses are in bold. At ff_cold_1v98 the run finished but its measurement
+refused it: the pin carried 0.221 mV at 437.31 MHz, 3.1 dB under the planned
+-60 dBm, past the script's 3 dB check, so no row has a figure there and the
+case counts as failed. The pin is low because the LNTA's input is 27 ohm at
+that crossing (Gm 36.5 mS, s11 bench), which divides the source's emf by 2.85
+instead of 2. It is the same excess current at resistors low as below, seen at
+the input. The frontend ran at six crossings, and ss_hot_1v62 only on
 7209d6f, because the 27 CPU minutes a run, three at a time, did not fit twice
 between the merge of bf6591c and the end of the session. ff_hot_rc_high was
 left out, since ff_hot_1v62_rc_high has the same process, temperature and
