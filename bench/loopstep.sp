@@ -103,5 +103,6 @@ if step_mv > 2
   let step_margin = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
   echo "step_margin_deg = $&step_margin"
 end
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -61,5 +61,6 @@ echo "nf_lnta_db = $&nf_lnta_db"
 echo "f_ktc = $&f_ktc"
 echo "f_readout = $&f_readout"
 echo "nf_db = $&nf"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

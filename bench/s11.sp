@@ -130,5 +130,6 @@ let zre = real(zin)
 let zim = imag(zin)
 meas ac zin_re find zre at=433.92e6
 meas ac zin_im find zim at=433.92e6
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -137,5 +137,6 @@ if run_pm < worst
   let worst = run_pm
 end
 echo "phase_margin_deg = $&worst"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end
