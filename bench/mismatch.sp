@@ -52,7 +52,7 @@ Cadc_qb_n out_qb_n 0 0.5p
 Cbank bank 0 50f
 xmon ck_mon vss vss vbench vbench ck_mon_load sky130_fd_sc_hd__inv_1
 
-.save v(rf_in) v(bank) v(out_ia_p) v(out_ia_n) v(out_qa_p) v(out_qa_n) v(out_ib_p) v(out_ib_n)
+.save v(emf) v(rf_in) v(bank) v(out_ia_p) v(out_ia_n) v(out_qa_p) v(out_qa_n) v(out_ib_p) v(out_ib_n)
 + v(out_qb_p) v(out_qb_n) v(xcore.top_ia_p) v(xcore.top_ia_n) v(xcore.top_qa_p) v(xcore.top_qa_n)
 + v(xcore.top_ib_p) v(xcore.top_ib_n) v(xcore.top_qb_p) v(xcore.top_qb_n) v(xcore.lift_a) v(xcore.lift_b)
 
@@ -77,7 +77,7 @@ tran 20p 803n
 foreach name ia_p ia_n qa_p qa_n ib_p ib_n qb_p qb_n
   let sink_vdsat_$name = 0 * time + op1.vdsat_$name
 end
-wrdata frontend.dat v(bank) v(rf_in) v(xcore.lift_a) v(xcore.lift_b)
+wrdata frontend.dat v(bank) v(emf) v(rf_in) v(xcore.lift_a) v(xcore.lift_b)
 + sink_vdsat_ia_p sink_vdsat_ia_n sink_vdsat_qa_p sink_vdsat_qa_n
 + sink_vdsat_ib_p sink_vdsat_ib_n sink_vdsat_qb_p sink_vdsat_qb_n
 + v(out_ia_p) v(out_ia_n) v(out_qa_p) v(out_qa_n) v(out_ib_p) v(out_ib_n) v(out_qb_p) v(out_qb_n)

@@ -23,6 +23,7 @@ proc frontend::analyse {table {count 3}} {
     set times [waveform::column $table time]
     set instants [iq::read_instants $times [waveform::column $table v(bank)]]
     set pin [waveform::column $table v(rf_in)]
+    set source [waveform::column $table v(emf)]
     set beat_span [expr {$iq::samples_per_beat * $iq::window_s}]
 
     # held nodes and outputs of each bank, and each output's sink Vdsat
@@ -43,12 +44,14 @@ proc frontend::analyse {table {count 3}} {
     foreach beat [lrange $beats 0 [expr {$count - 1}]] {
         lassign $beat start frequency level
         set first [expr {$start + $guard_s}]
-        set amplitude [waveform::tone_amplitude $times $pin $frequency $first [expr {$first + $beat_span}]]
-        # the pin must carry the planned level within 3 dB (matched: 10^(dBm/20) * 0.316 V)
-        set expected [expr {sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, $level / 10.0))}]
-        if {abs([iq::db [expr {$amplitude / $expected}]]) > 3.0} {
-            error "frontend: pin amplitude [format %.4g $amplitude] V at [format %.5g $frequency] Hz is not the planned $level dBm"
+        # The level is the source's available power, so the 50 ohm source's EMF is
+        # checked. The pin itself may sit up to 3.3 dB lower where S11 meets -10 dB.
+        set emf [waveform::tone_amplitude $times $source $frequency $first [expr {$first + $beat_span}]]
+        set expected [expr {2.0 * sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, $level / 10.0))}]
+        if {abs([iq::db [expr {$emf / $expected}]]) > 0.1} {
+            error "frontend: source amplitude [format %.4g $emf] V at [format %.5g $frequency] Hz is not the planned $level dBm"
         }
+        set amplitude [waveform::tone_amplitude $times $pin $frequency $first [expr {$first + $beat_span}]]
         set samples [iq::beat_samples $table $instants $first "v(out_"]
         set top [iq::beat_samples $table $instants $first "v(xcore.top_"]
         set gain($index) [iq::db [expr {[iq::magnitude_rms $samples] / $amplitude}]]

@@ -179,6 +179,19 @@ test wrong-level {a pin at the wrong level is refused} -body {
     figures $path
 } -returnCodes error -match glob -result "*not the planned -60 dBm"
 
+test low-input-impedance {a pin 3.2 dB under the plan is read when the source carries the plan} -body {
+    set table [waveform::read_table [case ideal]]
+    set index [lsearch -exact [dict get $table names] v(rf_in)]
+    set rows {}
+    foreach row [dict get $table rows] {
+        lappend rows [lreplace $row $index $index [expr {0.69 * [lindex $row $index]}]]
+    }
+    dict set table rows $rows
+    set low [frontend::analyse $table 2]
+    set matched [frontend::analyse [waveform::read_table [case ideal]] 2]
+    near [expr {[dict get $low gain_db] - [dict get $matched gain_db]}] 3.22 0.05
+} -result 1
+
 test two-beats {the mismatch deck's two beats give gain and rejection only} -body {
     set result [frontend::analyse [waveform::read_table [case ideal]] 2]
     list [near [dict get $result rejection_db] 36.7 0.2] [dict exists $result compression_db]

@@ -75,7 +75,7 @@ proc ideal_sampler::write {path segments stop args} {
         lappend updates [list [expr {$base + 9.0 * $tap}] $bank [array get stored]]
     }
 
-    set columns {time v(bank) v(rf_in) v(xcore.lift_a) v(xcore.lift_b)}
+    set columns {time v(bank) v(emf) v(rf_in) v(xcore.lift_a) v(xcore.lift_b)}
     set vdsat_row {}
     foreach bank {a b} {
         foreach name {i q} {
@@ -121,7 +121,8 @@ proc ideal_sampler::write {path segments stop args} {
         set bank_level [expr {($position >= 4.0 && $position < 12.0) ? $vdd : 0.0}]
         set lift_a [expr {($position >= 9.0 && $position < 13.0) ? $vdd : 0.0}]
         set lift_b [expr {($position >= 1.0 && $position < 5.0) ? $vdd : 0.0}]
-        set row [list $time $bank_level [ideal_sampler::pin $segments $time] $lift_a $lift_b {*}$vdsat_row]
+        set pin [ideal_sampler::pin $segments $time]
+        set row [list $time $bank_level [expr {2.0 * $pin}] $pin $lift_a $lift_b {*}$vdsat_row]
         set common 0.0
         if {[llength $option(-drift)] == 3} {
             lassign $option(-drift) from to slope

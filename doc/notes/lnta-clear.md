@@ -97,5 +97,32 @@ Open: the LNTA must be at its diode point when clear falls. Either its bias
 path gets faster, or the sequencer waits two more 16 MHz cycles (BIAS_WAIT 7,
 ready about 0.81 us after pd), which stays inside the 1 us row.
 
+The sequencer now waits BIAS_WAIT 7 (commit e069d20), and the wake-up run at
+ss_cold on that commit (`signoff sim signoff/notchrx.toml wakeup --corner
+ss_cold`) no longer ends with a dead stage: the sampler's DC current after ready
+is 5.9 uA and the common-gate device carries its 1.43 mA at the end of the run.
+It still does not reach its diode point before clear falls. Read from the run's
+table:
+
+| Time (ns) | Bias device (uA) | Common-gate device (mA) | vcm (V) | Outputs' mean (V) |
+|---|---|---|---|---|
+| 225, bias core up | 28 | 0.000 | 0.16 | 0.00 |
+| 500 | 28 | 0.000 | 0.68 | 0.04 |
+| 585 (clear fell at 563) | 28 | 0.22 | 0.63 | 0.02 |
+| 700 | 28 | 0.77 | 0.59 | 0.33 |
+| 846, ready | 23 | 1.41 | 0.52 | 0.04 |
+| 1000 | 23 | 1.43 | 0.47 | 0.02 |
+
+So the common-gate current starts only about 350 ns after the bias core, and
+once clear is released the loop slews the 20 pF gate at about 1 V/us for
+300 ns. vcm follows the stage's start and is still at 0.47 V, rising, at the
+end of the run, and the outputs sit near 0 V after ready. The rows
+wakeup_final (1.01% against 0.5%) and wakeup_held_cm (70.7 mV against 20 mV)
+fail there, as they should: ready does not yet mean valid samples at ss_cold.
+The delay inside the LNTA's own reference (vbn through 60 kohm and 1 pF to
+MR1, MR3 and MR5, which then have to pull the 2.6 pF of PMOS gates on vbpl and
+the 1 pF on vbpc away from vdd) is the first suspect and is not yet measured
+node by node.
+
 vcm itself overshoots to 0.68 V while clear is asserted and is still 30 mV over
 its tap 220 ns after clear falls (doc/notes/vcm-buffer-output-impedance.md).
