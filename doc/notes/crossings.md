@@ -239,6 +239,16 @@ other crossings and 0.075 us on bf6591c. It meets the row by 6 ns. We did not
 find its cause in the time left. It needs a look at vbp's settling at that
 corner, and the row at ff_hot with temp -40 proposed below would hold it in CI.
 
+CI of commit 5ca84eb gave the same 0.994 us there (row startup_crossings).
+The same deck, taken from that run's folder and run by ngspice outside
+signoff, gives 0.122 us: the unit's current overshoots to 66 uA and is within
+1% of its 11.28 uA 0.18 us after enable, while the CI run's final value is
+11.21 uA. The deck takes each final value as the single point at 12 us, so a
+ripple or drift near 1% of that value moves the last 1% crossing to the end
+of the run. The 0.994 us is then an artefact of the bench, not a start-up
+time, and it is listed (startup_final_value) until the deck takes its final
+values as means over a window, as the wake-up bench now does.
+
 ## Earlier runs
 
 The crossings first ran on commit 065cc50, with the LNTA's first cut, and the
