@@ -81,6 +81,9 @@ Vunit_ramp unit_ramp 0 0
 
 .control
 option noinit
+* Trapezoidal steps ring by 1.2% on the vbp unit at ff, 1.98 V, -40 C, which
+* keeps its 1% settling from ever ending, so this bench integrates with gear.
+option method=gear
 save v(vdd) v(en_wake) i(vbias_wake) i(vread_wake) i(vunit_wake) i(vread_ramp) i(vunit_ramp)
 tran 1n 12u 0 20n
 

@@ -240,14 +240,13 @@ find its cause in the time left. It needs a look at vbp's settling at that
 corner, and the row at ff_hot with temp -40 proposed below would hold it in CI.
 
 CI of commit 5ca84eb gave the same 0.994 us there (row startup_crossings).
-The same deck, taken from that run's folder and run by ngspice outside
-signoff, gives 0.122 us: the unit's current overshoots to 66 uA and is within
-1% of its 11.28 uA 0.18 us after enable, while the CI run's final value is
-11.21 uA. The deck takes each final value as the single point at 12 us, so a
-ripple or drift near 1% of that value moves the last 1% crossing to the end
-of the run. The 0.994 us is then an artefact of the bench, not a start-up
-time, and it is listed (startup_final_value) until the deck takes its final
-values as means over a window, as the wake-up bench now does.
+It is not a start-up time. In that run the vbp unit's current alternates
+between 11.21 and 11.34 uA from one time point to the next, a 1.2% ringing of
+the trapezoidal integration that never dies, so the last 1% crossing sits at
+the end of the run. The same deck run with gear integration settles at
+11.28 uA and reads 0.117 us. The start-up bench now integrates with gear, and
+`signoff sim signoff/notchrx.toml startup` on it gives 0.117 to 0.189 us over
+tt, ss_cold and ff_hot and their supply and temperature sweeps.
 
 ## Earlier runs
 
