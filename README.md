@@ -22,40 +22,64 @@ clk16, pd ─► sequencer ── bias_en, clear ──► bias ── vbn, vbp 
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet) and from one run:
-CI on a clean clone of commit 718d7cf, 2026-12-21, `make test`, that is
-`signoff run signoff/notchrx.toml`. Its verdict was SIGNOFF OPEN: every binding
-row of the specification that has a bench is met; the project's own row
-sampler_dc is missed at ss_cold, and it and the rows whose benches are not
-built yet stand in `signoff/pending`.
+The figures come from one run, CI on a clean clone of commit 5ca84eb,
+2026-12-21 (`make test`, that is `signoff run` on signoff/notchrx.toml and
+signoff/sampler.toml), unless a row names another run. The frontend, mismatch
+and phases benches and the array bench simulate the sampler extracted from its
+layout (capacitance only); every other cell, and the LNTA, bias and power-down
+benches, use the schematics. Its verdict was SIGNOFF FAIL for signoff/notchrx.toml. Two mismatch samples at ff_hot were refused by the measurement's pin-level check, which has since been mended (doc/notes/source-level-check.md); their figures below are from `signoff sim signoff/notchrx.toml mismatch --corner ff_hot` on commit 08aa906. The rows held_cm_drift, mismatch_cm_drift, wakeup_final and wakeup_held_cm were missed and now stand in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Sampler |
+|---|---|---|---|---|---|
+| Conversion gain at 437.31 MHz, -60 dBm (dB) | at least 22 | 26.41 | 23.72 | 28.10 | extracted |
+| Rejection of 654.27 MHz (dB) | at least 25 | 30.72 | 31.02 | 29.39 | extracted |
+| Rejection under mismatch, 6 fixed-seed samples (dB) | at least 25 | 30.51 to 30.91 | | 28.30 to 30.01 | extracted |
+| Worst S11, 420 to 450 MHz (dB) | at most -10 | -13.28 | -17.15 | -11.48 | schematic |
+| Compression, -28 dBm against -60 dBm (dB) | -1 to 1 | -0.34 | -0.53 | -0.45 | extracted |
+| Wake-up, power-down release to ready (us) | at most 1 | 0.812 | 0.938 | 0.812 | schematic |
+| Power-down current, clocks running (uA) | at most 10 | 0.58 | 0.48 | 1.55 | schematic |
+| Active power (mW), held at tt | at most 15 | 8.22 | 4.89 | 14.20 | extracted |
+| Bias start-up (us), gear integration, `signoff sim` on ed9e38b | at most 1 | 0.150 | 0.181 | 0.132 | |
+| Smallest phase margin, vcm buffer and LNTA loop (deg) | at least 60 | 78.4 | 78.1 | 77.0 | schematic |
+| Noise figure, an estimate from .noise plus kT/C (dB, stretch) | at most 10 | 7.84 | 8.20 | 7.97 | schematic |
+| Gain formula less transistor gain (dB, stretch) | none | 0.65 | 3.35 | -1.03 | extracted |
+| Readout headroom at -28 dBm (mV, stretch) | at least 0 | 224 | 80 | 331 | extracted |
+| Sampler array rejection, ideal LNTA (dB) | at least 25 | @ARRAY_TT@ | @ARRAY_SS@ | @ARRAY_FF@ | extracted |
+| Core area (um2) | | 35,742 (the sampler, 230.16 by 155.29 um) | | | drawn |
+| Model agreement, IIP3, sequencer bench and flow | | not built yet | | | |
+
+The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion gain at 437.31 MHz, -60 dBm (dB) | at least 22 | 23.93 | 22.39 | 24.66 |
-| Rejection of 654.27 MHz (dB) | at least 25 | 28.97 | 30.87 | 25.29 |
-| Rejection under mismatch, 6 fixed-seed samples at tt (dB) | at least 25 | 27.51 to 29.09 | | |
-| Worst S11, 420 to 450 MHz (dB) | at most -10 | -20.07 | -26.57 | -19.85 |
-| Compression, -28 dBm against -60 dBm (dB) | -1 to 1 | 0.47 | 0.32 | -0.05 |
-| Wake-up, power-down release to ready (us) | at most 1 | 0.687 | 0.688 | 0.687 |
-| Power-down current, clocks running (uA) | at most 10 | 0.58 | 0.48 | 1.54 |
-| Active power (mW), held at tt | at most 15 | 7.05 | 4.23 | 12.01 |
-| Bias start-up (us) | at most 1 | 0.097 | 0.123 | 0.085 |
-| Smallest phase margin, vcm buffer and LNTA loop (deg) | at least 60 | 71.7 | 69.2 | 77.9 |
-| Noise figure, an estimate from .noise plus kT/C (dB, stretch) | at most 10 | 7.67 | 8.22 | 7.57 |
-| Gain formula less transistor gain (dB, stretch) | none | 3.14 | 4.68 | 2.40 |
-| Readout headroom at -28 dBm (mV, stretch) | at least 0 | 240 | 187 | 360 |
-| Model agreement, IIP3, sequencer bench and flow, drawn array area | | not built yet | | |
-| Project's row: sampler DC current after ready (uA) | -20 to 20 | -14.0 | 32.8 (missed) | 18.3 |
-| Project's row: bank edge lead over the hold end (ps) | at least 350 | 635 | 661 | 625 |
+| LNTA short-circuit Gm (mS) | at least 23 | 29.9 | 24.3 | 34.0 |
+| LNTA output resistance at 108.48 MHz (kohm) | at least 20 | 51.0 | 61.9 | 21.7 |
+| Least margin over Vdsat of the devices on iout (mV) | at least 100 | 211 | 255 | 109 |
+| Least output margin over its sink's Vdsat, every beat (mV) | at least 0 | 224 | 80 | 331 |
+| Held common-mode drift over a beat (mV) | at most 20 | 23.1 (missed) | 48.0 (missed) | 8.4 |
+| Mismatch samples: gain (dB) | at least 22 | 24.32 to 27.69 | | 26.84 to 28.74 |
+| Mismatch samples: held common-mode drift (mV) | at most 20 | 7.9 to 32.6 (missed) | | 7.7 to 8.5 |
+| Least gap between integration phases (ps) | at least 0 | 49.5 | 92.4 | 20.1 |
+| Sampler DC current after ready (uA) | -20 to 20 | 5.8 | 5.9 | 6.2 |
+| Wake-up final values, shift between the last two windows (%) | at most 0.5 | 0.21 | 1.01 (missed) | 0.06 |
+| Held common mode at ready less its final value (mV) | -20 to 20 | -2.7 | 70.7 (missed) | -2.4 |
+| Bank edge lead over the hold end (ps) | at least 350 | 638 | 667 | 628 |
 
-Figures beside the rows, from the same run: the LNTA's transconductance is
-25.0 mS at tt; iout carries 104 fF at tt and 114 fF at ff_hot against the
-80 fF budget; the bank edge leads its hold end by 625 to 698 ps, against the
-576.1 ps of one tap. The open items are in `signoff/pending`.
+Beside the rows: iout carries 123, 121 and 139 fF at tt, ss_cold and ff_hot,
+of which the LNTA 92, 89 and 110 fF, against the 80 fF budget. The LNTA's
+transconductance is its short-circuit Gm, the iout current per pin volt with
+the common-mode loop in control (doc/notes/lnta-gm.md); its input conductance
+is larger and is not used for gain or noise. The supply and temperature
+sweeps at ss_cold and ff_hot (rows s11_crossings, stability_crossings,
+startup_crossings) and the crossings outside CI are in doc/notes/crossings.md.
 
-The run's ngspice processes took 265 CPU minutes, eight side by side, and CI
-took 48 minutes of wall time on 8 cores: over the 200 CPU minutes that CI is
-meant to use (listed as ci_cpu_budget).
+What stays open, each with its reason in `signoff/pending`: at ss_cold the
+LNTA reaches its diode point only after clear falls, so the wake-up run's
+outputs are not yet valid at ready (doc/notes/lnta-clear.md); the held common
+mode drifts by more than 20 mV over the first beat at tt and ss_cold and in
+some mismatch samples; iout is over its capacitance budget; the LNTA loses its
+headroom at 1.62 V and 125 C with resistors low; and CI's CPU time is over its
+budget. CI's ngspice runs took 473 CPU minutes, and its spec check 84 minutes of wall time on 8 cores.
 
 ## Layout
 
@@ -93,6 +117,11 @@ on every configuration in `signoff/`, prints the CPU time of every ngspice run a
 the pending list. `.ci/run` installs what is missing, builds with `make` and
 calls `make test`.
 
+The crossings (each block's shortest bench at corners that swap supply,
+temperature and passives against the process) run outside CI:
+
+    make crossings
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -103,5 +132,7 @@ calls `make test`.
 | `bench/` | ngspice testbenches, one per specification row group |
 | `scripts/` | measurement scripts (Tcl) and build helpers |
 | `tests/` | tcltest cases; `tests/cases/` holds the inputs that the project writes, `tests/faults/` the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the sampler's Magic script |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `crossings/` | corners and configurations for `make crossings`, kept out of CI |
 | `doc/` | design review, design notes |
