@@ -35,9 +35,9 @@ transistor-level cut, which read its netlists and the waveforms of a CI run.
      - iout is budgeted at 4% of Cs at cap low (80 fF). The fold source
        carries 1.2 mA so that the cascode and load on iout stay small; the
        eight integration switches are lvt with their shared drain on iout.
-       The schematic still carries 104 fF at tt and 114 fF at ff_hot (CI run
-       of 718d7cf), itemised
-       beside the devices in xschem/lnta.sch; the excess is on the pending list.
+       With the array drawn and the LNTA's second cut, iout carries 123 fF at
+       tt and 139 fF at ff_hot (CI run of 5ca84eb); the excess is on the
+       pending list (L4).
      - bench/s11.sp prints iout_cp_ff; bench/frontend.sp rejection at every
        corner (schematic).
    * - R3
@@ -70,9 +70,9 @@ transistor-level cut, which read its netlists and the waveforms of a CI run.
      - medium
      - The frontend bench has minutes = 60, the mismatch run six samples,
        every planted fault aims at a short bench.
-     - scripts/run_signoff.sh prints each run's time and the total. Still
-       open: the clean-clone CI run took 265 CPU minutes against 200
-       (signoff/pending, ci_cpu_budget).
+     - scripts/run_signoff.sh prints each run's CPU time and the total.
+       Still open: the clean-clone CI run of 5ca84eb took 473 CPU minutes
+       against 200 (signoff/pending, ci_cpu_budget).
    * - R7
      - In power-down clk16 still clocks the sequencer, and TSPC nodes float
        and drift at 125 C.
@@ -118,8 +118,8 @@ transistor-level cut, which read its netlists and the waveforms of a CI run.
        vcm, near the 250 ohm that the running sampler averages to).
      - bench/stability.sp; bench/wakeup.sp prints lnta_us and sampler_dc_ua.
        The project's row sampler_dc holds that current within 20 uA at every
-       corner. Still open: 33 uA at ss_cold, so wakeup_us does not yet wait
-       for it (signoff/pending).
+       corner. It is now measured (L5) and reads 5.8, 5.9 and 6.2 uA at tt,
+       ss_cold and ff_hot (CI run of 5ca84eb).
    * - S2
      - The bank edge that times the ADC ended the hold, so the outputs were
        already falling when the ADC sampled.
@@ -261,7 +261,11 @@ the crossings are in doc/notes/crossings.md.
        is tied to the gate, and the sequencer now holds clear until the
        stage has reached that diode point at ss_cold (BIAS_WAIT 7). The
        wake-up run compares its last two windows to show its final values
-       are final.
+       are final. Still open at ss_cold: the stage starts only after clear
+       falls, and the outputs are not yet valid at ready (wakeup_final
+       1.01%, wakeup_held_cm 70.7 mV); the held common mode still drifts by
+       48 mV over the first beat there and by 23 mV at tt (CI run of
+       5ca84eb, signoff/pending).
      - bench/stability.sp, bench/loopstep.sp, the frontend's drift rows,
        the wake-up rows wakeup_final and wakeup_held_cm;
        doc/notes/lnta-loop-probe.md, lnta-clear.md, wakeup-final-values.md.
