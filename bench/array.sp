@@ -1,5 +1,4 @@
 * sampler array: rejection of the extracted array driven by a model of the LNTA
-.include $ROOT/spice/clock_gen.spice
 
 * The two beats of the mismatch deck: 437.31 MHz at -60 dBm, then 654.27 MHz
 * at -40 dBm. rf_in carries the matched pin voltage (half the antenna emf),
@@ -26,30 +25,53 @@ Vvcm vcm_ref 0 {0.31*vdd}
 Rvcm vcm_ref vcm 35
 Cvcm vcm 0 17p
 
-* differential clock through 50 ohm, 80 ps edges
-Vckp ckp_src 0 PULSE(0 {vdd} 0 {tedge} {tedge} {tck/2-tedge} {tck})
-Vckn ckn_src 0 PULSE({vdd} 0 0 {tedge} {tedge} {tck/2-tedge} {tck})
-Rckp ckp_src ck_p 50
-Rckn ckn_src ck_n 50
-
 Vdd vdd 0 {vdd}
-Vbench vbench 0 {vdd}
 Vss vss 0 0
 
-* clear from the bench through a kit buffer; it ends at 15 ns
-Vclear clear_src 0 PWL(0 {vdd} 15n {vdd} 15.1n 0)
-Vpd pd_src 0 0
-xbuf_clear clear_src vss vss vbench vbench clear sky130_fd_sc_hd__buf_2
-xbuf_pd pd_src vss vss vbench vbench pd sky130_fd_sc_hd__buf_2
+* Ideal phases, so that the row rests on the array alone. Edges and times are
+* those of the clock generator at tt (50% points, 10-90% edges of 40 ps on the
+* gates), read from a run of this bench with clock_gen in place; each
+* integration gate pulses twice a bank cycle, four taps apart.
+.param tap={1/(4*433.92e6)} per={16*tap} tg=50p wg={540.0p-tg}
+Vg_a0_1 g_a0 g_a0_2 PULSE(0 {vdd} {17.7699n-tg/2} {tg} {tg} {wg} {per})
+Vg_a0_2 g_a0_2 0 PULSE(0 {vdd} {17.7699n+4*tap-tg/2} {tg} {tg} {wg} {per})
+Vg_a1_1 g_a1 g_a1_2 PULSE(0 {vdd} {18.3474n-tg/2} {tg} {tg} {wg} {per})
+Vg_a1_2 g_a1_2 0 PULSE(0 {vdd} {18.3474n+4*tap-tg/2} {tg} {tg} {wg} {per})
+Vg_a2_1 g_a2 g_a2_2 PULSE(0 {vdd} {18.9235n-tg/2} {tg} {tg} {wg} {per})
+Vg_a2_2 g_a2_2 0 PULSE(0 {vdd} {18.9235n+4*tap-tg/2} {tg} {tg} {wg} {per})
+Vg_a3_1 g_a3 g_a3_2 PULSE(0 {vdd} {19.5006n-tg/2} {tg} {tg} {wg} {per})
+Vg_a3_2 g_a3_2 0 PULSE(0 {vdd} {19.5006n+4*tap-tg/2} {tg} {tg} {wg} {per})
+Vg_b0_1 g_b0 g_b0_2 PULSE(0 {vdd} {22.3808n-tg/2} {tg} {tg} {wg} {per})
+Vg_b0_2 g_b0_2 0 PULSE(0 {vdd} {22.3808n+4*tap-tg/2} {tg} {tg} {wg} {per})
+Vg_b1_1 g_b1 g_b1_2 PULSE(0 {vdd} {22.9579n-tg/2} {tg} {tg} {wg} {per})
+Vg_b1_2 g_b1_2 0 PULSE(0 {vdd} {22.9579n+4*tap-tg/2} {tg} {tg} {wg} {per})
+Vg_b2_1 g_b2 g_b2_2 PULSE(0 {vdd} {23.5317n-tg/2} {tg} {tg} {wg} {per})
+Vg_b2_2 g_b2_2 0 PULSE(0 {vdd} {23.5317n+4*tap-tg/2} {tg} {tg} {wg} {per})
+Vg_b3_1 g_b3 g_b3_2 PULSE(0 {vdd} {24.1088n-tg/2} {tg} {tg} {wg} {per})
+Vg_b3_2 g_b3_2 0 PULSE(0 {vdd} {24.1088n+4*tap-tg/2} {tg} {tg} {wg} {per})
 
-xclock vdd vss ck_p ck_n pd clear g_a0 g_a1 g_a2 g_a3 g_b0 g_b1 g_b2 g_b3
-+ dis_a dis_b lift_a lift_a_n lift_b lift_b_n clear_sync bank ck_mon clock_gen
+* discharge: held high through clear until 17.26 ns, then one pulse a cycle
+.param tdr=154p tdf=104p
+Vdis_a_clear dis_a dis_a_2 PWL(0 {vdd} {17.2782n-tdf/2} {vdd} {17.2782n+tdf/2} 0)
+Vdis_a dis_a_2 0 PULSE(0 {vdd} {25.575n-tdr/2} {tdr} {tdf} {1.136n-tdr/2-tdf/2} {per})
+Vdis_b_clear dis_b dis_b_2 PWL(0 {vdd} {17.2563n-tdf/2} {vdd} {17.2563n+tdf/2} 0)
+Vdis_b dis_b_2 0 PULSE(0 {vdd} {20.9653n-tdr/2} {tdr} {tdf} {1.1366n-tdr/2-tdf/2} {per})
+
+* bottom-plate lift and its complement
+.param tlr=106p tlf=74p tnr=146p tnf=81p
+Vlift_a lift_a 0 PULSE(0 {vdd} {23.2949n-tlr/2} {tlr} {tlf} {2.2108n-tlr/2-tlf/2} {per})
+Vlift_a_n lift_a_n 0 PULSE({vdd} 0 {23.2297n-tnf/2} {tnf} {tnr} {2.3472n-tnf/2-tnr/2} {per})
+Vlift_b lift_b 0 PULSE(0 {vdd} {18.6986n-tlr/2} {tlr} {tlf} {2.1978n-tlr/2-tlf/2} {per})
+Vlift_b_n lift_b_n 0 PULSE({vdd} 0 {18.6334n-tnf/2} {tnf} {tnr} {2.3341n-tnf/2-tnr/2} {per})
+
+* bank, which the measurement reads its instants from
+.param tbr=207p tbf=140p
+Vbank bank 0 PULSE(0 {vdd} {20.2255n-tbr/2} {tbr} {tbf} {4.642n-tbr/2-tbf/2} {per})
 
 xsampler vss vcm iout g_a0 g_a1 g_a2 g_a3 g_b0 g_b1 g_b2 g_b3 dis_a dis_b
 + lift_a lift_a_n lift_b lift_b_n ia_p qa_p ia_n qa_n ib_p qb_p ib_n qb_n sampler
 
-* loads: the readout followers' gates (at most 30 fF each), the ADC clock and
-* the sequencer's first gate
+* loads: the readout followers' gates, at most 30 fF each
 Cro_ia_p ia_p 0 30f
 Cro_ia_n ia_n 0 30f
 Cro_qa_p qa_p 0 30f
@@ -58,8 +80,6 @@ Cro_ib_p ib_p 0 30f
 Cro_ib_n ib_n 0 30f
 Cro_qb_p qb_p 0 30f
 Cro_qb_n qb_n 0 30f
-Cbank bank 0 50f
-xmon ck_mon vss vss vbench vbench ck_mon_load sky130_fd_sc_hd__inv_1
 
 .save v(rf_in) v(bank) v(iout) v(ia_p) v(ia_n) v(qa_p) v(qa_n) v(ib_p) v(ib_n) v(qb_p) v(qb_n)
 
@@ -68,8 +88,8 @@ xmon ck_mon vss vss vbench vbench ck_mon_load sky130_fd_sc_hd__inv_1
 set wr_vecnames
 set wr_singlescale
 
-* the sampler's share of iout: every integration switch is open while clear
-* holds the clock generator, so the probe sees the drains and the spine
+* the sampler's share of iout: every integration switch is open before the
+* first phase, so the probe sees the drains and the spine
 op
 alter iprobe ac = 1
 ac lin 1 433.92meg 433.92meg
