@@ -44,7 +44,7 @@ benches, use the schematics. Its verdict was SIGNOFF FAIL for signoff/notchrx.to
 | Noise figure, an estimate from .noise plus kT/C (dB, stretch) | at most 10 | 7.84 | 8.20 | 7.97 | schematic |
 | Gain formula less transistor gain (dB, stretch) | none | 0.65 | 3.35 | -1.03 | extracted |
 | Readout headroom at -28 dBm (mV, stretch) | at least 0 | 224 | 80 | 331 | extracted |
-| Sampler array rejection, ideal LNTA (dB) | at least 25 | @ARRAY_TT@ | @ARRAY_SS@ | @ARRAY_FF@ | extracted |
+| Sampler array rejection, ideal LNTA and phases (dB), `signoff sim` on 1170f24 | at least 25 | 32.82 | 33.01 | 32.35 | extracted |
 | Core area (um2) | | 35,742 (the sampler, 230.16 by 155.29 um) | | | drawn |
 | Model agreement, IIP3, sequencer bench and flow | | not built yet | | | |
 

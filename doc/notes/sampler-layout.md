@@ -159,3 +159,15 @@ A script procedure named port replaced Magic's own port command, and the run
 stopped at the final `port makeall`. Magic still exited with status 0, so
 `make layout` now looks for an error in Magic's log and removes the GDS when it
 finds one.
+
+The CI run of 5ca84eb passed the sampler's DRC, LVS and extraction but failed
+its row: the array bench drove the switches from the clock generator, whose
+cells have no layout, so signoff judged array_rejection on the schematic even
+though the array itself was extracted. The bench now drives the gates,
+discharge, lift and bank nets from ideal sources timed from the clock
+generator at tt (50% points and edges read from a run of the old bench), and
+signoff/sampler.toml lists the sampler alone. `signoff sim signoff/sampler.toml
+array` on commit 1170f24 reads 32.82, 33.01 and 32.35 dB at tt, ss_cold and
+ff_hot, 0.15 to 0.3 dB under the figures with the clock generator in place,
+and each run takes one CPU minute instead of eleven. The clock generator's own
+phases at every corner are read by the phases bench of the front end.
