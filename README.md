@@ -29,14 +29,14 @@ and phases benches and the array bench simulate the sampler extracted from its
 layout (capacitance only); every other cell, and the LNTA, bias and power-down
 benches, use the schematics. Its verdict was SIGNOFF FAIL for
 signoff/notchrx.toml. Two mismatch samples at ff_hot were refused by the
-measurement's pin-level check, which has since been mended (doc/notes/source-
-level-check.md); their figures below are from `signoff sim signoff/notchrx.toml
-mismatch --corner ff_hot` on commit 08aa906. The rows held_cm_drift,
-mismatch_cm_drift, wakeup_final and wakeup_held_cm were missed and now stand in
-`signoff/pending`. For signoff/sampler.toml the run passed DRC, LVS, extraction
-and the planted layout fault, and failed its row only because the array bench
-then held the undrawn clock generator, which ideal phases have since replaced
-(doc/notes/sampler-layout.md).
+measurement's pin-level check, which has since been mended
+(doc/notes/source-level-check.md); their figures below are from `signoff sim
+signoff/notchrx.toml mismatch --corner ff_hot` on commit 08aa906. The rows
+held_cm_drift, mismatch_cm_drift, wakeup_final and wakeup_held_cm were missed
+and now stand in `signoff/pending`. For signoff/sampler.toml the run passed
+DRC, LVS, extraction and the planted layout fault, and failed its row only
+because the array bench then held the undrawn clock generator, which ideal
+phases have since replaced (doc/notes/sampler-layout.md).
 
 | Row | Limit | tt | ss_cold | ff_hot | Sampler |
 |---|---|---|---|---|---|
