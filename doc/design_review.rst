@@ -266,7 +266,8 @@ the crossings are in doc/notes/crossings.md.
        1.01%, wakeup_held_cm 70.7 mV); the held common mode still drifts by
        48 mV over the first beat there and by 23 mV at tt (CI run of
        5ca84eb, signoff/pending).
-     - bench/stability.sp, bench/loopstep.sp, the frontend's drift rows,
+     - bench/stability.sp; bench/loopstep.sp (run by `signoff sim`, no
+       row); the frontend's drift rows,
        the wake-up rows wakeup_final and wakeup_held_cm;
        doc/notes/lnta-loop-probe.md, lnta-clear.md, wakeup-final-values.md.
    * - L10
