@@ -15,9 +15,9 @@ module sequencer (
 );
 
   // Worst case from pd falling to ready is (2 + BIAS_WAIT + READY_WAIT) cycles, 813 ns.
-  // At ss_cold the LNTA's fold and load sources turn on about 330 ns after bias_en, and
-  // clear must not fall before the stage sits at its diode point, so BIAS_WAIT gives it
-  // 437 ns. The common-mode loop then gets four cycles to trim after clear falls.
+  // Clear must not fall before the LNTA sits at its diode point. BIAS_WAIT gives it 437 ns
+  // from bias_en, which is still short at ss_cold, where its current starts only after
+  // clear falls. The common-mode loop then gets four cycles to trim.
   localparam int BIAS_WAIT = 7;
   localparam int READY_WAIT = 4;
   localparam int LAST_COUNT = BIAS_WAIT + READY_WAIT - 1;
