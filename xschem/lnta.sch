@@ -12,7 +12,9 @@ T {cascode and load carry 20 units, near the signal peak at -28 dBm. A peak beyo
 on the fold node for tens of picoseconds, well inside a tap. Their drains sit on iout,
 so both are as narrow as the ff_hot headroom allows} 560 -600 0 0 0.2 0.2 {}
 T {local reference, 60 uA: it slews the 2.6 pF of PMOS gates within the bias wait.
-vbn comes through 60 kohm and 1 pF to keep the readouts' kick off the mirrors} -700 -560 0 0 0.2 0.2 {}
+vbn comes through 60 kohm and 1 pF to keep the readouts' kick off the mirrors.
+MBF shorts the 60 kohm while clear is held, so the mirrors start with the bias core
+and not 73 ns behind it (doc/notes/lnta-clear.md)} -700 -580 0 0 0.2 0.2 {}
 T {PMOS cascode gate: lvt diode near the cascodes' current density under res_high_po.
 The drop is set so that ML1 and ML2 both keep 100 mV over Vdsat from ss_cold to ff_hot} -700 -100 0 0 0.2 0.2 {}
 T {NMOS cascode gate: lvt diode over res_high_po, which sets the common-gate device's Vds} -700 160 0 0 0.2 0.2 {}
@@ -42,6 +44,11 @@ C {devices/lab_pin.sym} -480 -520 0 0 {name=l3 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -360 -520 0 0 {name=CVF model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -360 -550 0 0 {name=l4 lab=vbnf}
 C {devices/lab_pin.sym} -360 -490 0 0 {name=l5 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -260 -520 0 0 {name=MBF W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -240 -550 0 0 {name=lbf1 lab=vbn}
+C {devices/lab_pin.sym} -280 -520 0 0 {name=lbf2 lab=clear}
+C {devices/lab_pin.sym} -240 -490 0 0 {name=lbf3 lab=vbnf}
+C {devices/lab_pin.sym} -240 -520 0 0 {name=lbf4 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -300 0 0 {name=MR1 W=30 L=1 nf=6 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 -330 0 0 {name=l6 lab=vbpl}
 C {devices/lab_pin.sym} -620 -300 0 0 {name=l7 lab=vbnf}
