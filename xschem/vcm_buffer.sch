@@ -8,12 +8,13 @@ T {divider at 0.31*vdd, about 15 uA, opened in power-down} -600 -420 0 0 0.25 0.
 T {0.5 pF on the tap keeps divider noise out of the loop} -600 -160 0 0 0.2 0.2 {}
 T {two stages: the sampler pushes up to 20 uA of DC into vcm, and a plain 5T
 follower (Zout near 2/gm, about 5 kohm) would move vcm by 100 mV} -100 -460 0 0 0.2 0.2 {}
-T {first stage: lvt PMOS pair at 6 uA a side, the inputs sit near 0.5 V. The tail slews
-the Miller capacitor at 3 V/us, so the start-up overshoot of vcm is gone before clear falls} -100 -400 0 0 0.2 0.2 {}
-T {output: lvt NMOS sink at the mirror's current density, 120 uA PMOS source: the lift of
-the bottom plates draws its charge from vcm every window} 300 -400 0 0 0.2 0.2 {}
-T {Miller 4 pF sets the crossover at 2 to 3.3 MHz, below the output pole that
-17 pF of decoupling makes with the sink's gm (67 degrees or more)} 300 -360 0 0 0.2 0.2 {}
+T {first stage: lvt PMOS pair at 12 uA a side, the inputs sit near 0.5 V. The tail slews
+the Miller capacitor at 6 V/us, so the start-up overshoot of vcm is gone before clear falls} -100 -400 0 0 0.2 0.2 {}
+T {output: lvt NMOS sink at the mirror's current density, 240 uA PMOS source. Once clear
+falls the sampler draws 40 to 60 uA from vcm, and the sink must give that up without
+losing its gm, so vcm is back within 1 mV some 100 ns later} 300 -400 0 0 0.2 0.2 {}
+T {Miller 4 pF sets the crossover at 3 to 5 MHz, below the output pole that
+17 pF of decoupling makes with the sink's gm (68 degrees or more)} 300 -360 0 0 0.2 0.2 {}
 T {17 pF on vcm absorbs the lift and discharge charge of each window} 600 -300 0 0 0.2 0.2 {}
 T {sense is the feedback input, tied to vcm at the sampler by the level above} 600 -260 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -700 -600 0 0 {name=p1 lab=vdd}
@@ -38,7 +39,7 @@ C {devices/lab_pin.sym} -500 -100 0 0 {name=l10 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -360 -100 0 0 {name=CF model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -360 -130 0 0 {name=l11 lab=vdiv}
 C {devices/lab_pin.sym} -360 -70 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -280 0 0 {name=MT W=9.6 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -280 0 0 {name=MT W=19.2 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -310 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 80 -280 0 0 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} 120 -250 0 0 {name=l15 lab=ntail}
@@ -53,22 +54,22 @@ C {devices/lab_pin.sym} 220 -190 0 0 {name=l21 lab=ntail}
 C {devices/lab_pin.sym} 180 -160 0 0 {name=l22 lab=vdiv}
 C {devices/lab_pin.sym} 220 -130 0 0 {name=l23 lab=nx}
 C {devices/lab_pin.sym} 220 -160 0 0 {name=l24 lab=ntail}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -40 0 0 {name=M3 W=6 L=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -40 0 0 {name=M3 W=12 L=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l25 lab=nmir}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l26 lab=nmir}
 C {devices/lab_pin.sym} 20 -10 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 -40 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -40 0 0 {name=M4 W=6 L=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -40 0 0 {name=M4 W=12 L=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l29 lab=nx}
 C {devices/lab_pin.sym} 180 -40 0 0 {name=l30 lab=nmir}
 C {devices/lab_pin.sym} 220 -10 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 220 -40 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -160 0 0 {name=M6 W=96 L=1 nf=12 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -160 0 0 {name=M6 W=192 L=1 nf=24 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -190 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 380 -160 0 0 {name=l48 lab=vbp}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l49 lab=vcm}
 C {devices/lab_pin.sym} 420 -160 0 0 {name=l50 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -40 0 0 {name=M5 W=120 L=1 nf=12 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -40 0 0 {name=M5 W=240 L=1 nf=24 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l51 lab=vcm}
 C {devices/lab_pin.sym} 380 -40 0 0 {name=l52 lab=nx}
 C {devices/lab_pin.sym} 420 -10 0 0 {name=l53 lab=vss}
