@@ -126,3 +126,37 @@ node by node.
 
 vcm itself overshoots to 0.68 V while clear is asserted and is still 30 mV over
 its tap 220 ns after clear falls (doc/notes/vcm-buffer-output-impedance.md).
+
+## The reference filter during clear
+
+Measured node by node, the delay was the filter itself. A light deck of the
+bias core, the vcm buffer and the LNTA, with the sampler as 583 ohm switched
+from iout to vcm when clear falls (run folder lead, `wk2/`, about 4 s a run),
+shows it at ss_cold with bias_en at 140 ns and clear falling at 563 ns, as in
+the sequencer. The bias core is up at 200 ns. vbnf then follows vbn with the
+filter's 73 ns (52 kohm on 1 pF and the gates of MR1 and MR3), and MR1, which
+sits near its threshold at ss_cold, passes almost no current until vbnf is
+within some 50 mV of vbn. That takes about 200 ns, so vbpl leaves vdd only at
+350 ns. vbc and vbpc follow, and the common-gate stage is still far from its
+diode point when clear falls.
+
+The switch MBF (W 2, L 0.15) now shorts the 60 kohm while clear is asserted.
+The filter is still in place whenever the sampler runs, which is when the
+readouts kick vbn. In the same deck:
+
+| Node at ss_cold | Filter kept | Filter shorted during clear |
+|---|---|---|
+| vbpl below 0.5 V | 430 ns | 245 ns |
+| vbc within 2 mV of final | 700 ns | 400 ns |
+| Gate (cg_gate) at clear's fall | 0.41 V, final 0.76 V | 0.760 V, final 0.760 V |
+| Gate at 1000 ns | 0.64 V, still slewing | 0.760 V |
+
+The wake-up run at ss_cold on commit a1ea7f2, which also has the faster vcm
+buffer of doc/notes/vcm-buffer-output-impedance.md (`signoff sim
+signoff/notchrx.toml wakeup --corner ss_cold`), now meets its rows: wakeup
+0.813 us, wakeup_final 0.078% (was 1.01%), wakeup_held_cm -2.4 mV (was
+70.7 mV), sampler_dc 6.2 uA.
+
+With the vcm buffer's doubled output stage as well (commit b29e0ff) the same
+run gives wakeup 0.813 us, wakeup_final 0.063%, wakeup_held_cm 0.14 mV and
+sampler_dc 5.3 uA, so ready now means valid samples at ss_cold.
