@@ -7,7 +7,7 @@ E {}
 T {common-gate input at L 0.35, whose ro keeps the signal current out of the fold node and raises Rout.
 1/(gm+gmb) sets Zin near 33 ohm at tt and 39 ohm at ss_cold} -60 -560 0 0 0.2 0.2 {}
 T {fold source, 100 units, cascoded by MFC so that the fold node stays high-ohmic} 240 -600 0 0 0.2 0.2 {}
-T {PMOS sources drop 0.2 V on res_high_po, so their noise is near 4kT/R and the mirrors match} 240 -640 0 0 0.2 0.2 {}
+T {PMOS sources drop 0.2 V on res_high_po (ML1 0.1 V), so their noise is near 4kT/R and the mirrors match} 240 -640 0 0 0.2 0.2 {}
 T {cascode and load carry 20 units, near the signal peak at -28 dBm. A peak beyond it is held
 on the fold node for tens of picoseconds, well inside a tap. Their drains sit on iout,
 so both are as narrow as the ff_hot headroom allows} 560 -600 0 0 0.2 0.2 {}
@@ -15,8 +15,8 @@ T {local reference, 60 uA: it slews the 2.6 pF of PMOS gates within the bias wai
 vbn comes through 60 kohm and 1 pF to keep the readouts' kick off the mirrors.
 MBF shorts the 60 kohm while clear is held, so the mirrors start with the bias core
 and not 73 ns behind it (doc/notes/lnta-clear.md)} -700 -580 0 0 0.2 0.2 {}
-T {PMOS cascode gate: lvt diode near the cascodes' current density under res_high_po.
-The drop is set so that ML1 and ML2 both keep 100 mV over Vdsat from ss_cold to ff_hot} -700 -100 0 0 0.2 0.2 {}
+T {fold cascode gate: lvt diode near MFC's current density under res_high_po.
+The drop keeps MF and MFC over 100 mV at every corner} -700 -100 0 0 0.2 0.2 {}
 T {NMOS cascode gate: lvt diode over res_high_po, which sets the common-gate device's Vds} -700 160 0 0 0.2 0.2 {}
 T {common-mode loop: iout is sensed through 200 kohm, which keeps the OTA off iout, by a 20 uA lvt OTA
 that drives the common-gate gate. The 20 pF on the gate is the dominant pole. drive and vg
@@ -127,16 +127,16 @@ C {devices/lab_pin.sym} 620 -170 0 0 {name=l63 lab=nf}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l64 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -440 0 0 {name=ML1 W=100 L=0.5 nf=20 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -470 0 0 {name=l65 lab=sl}
-C {devices/lab_pin.sym} 580 -440 0 0 {name=l66 lab=vbpl}
+C {devices/lab_pin.sym} 580 -440 0 0 {name=l66 lab=vbplb}
 C {devices/lab_pin.sym} 620 -410 0 0 {name=l67 lab=nl}
 C {devices/lab_pin.sym} 620 -440 0 0 {name=l68 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 720 -500 0 0 {name=RL W=3.21 L=3.66 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 -500 0 0 {name=RL W=6.42 L=3.66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 -530 0 0 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 720 -470 0 0 {name=l70 lab=sl}
 C {devices/lab_pin.sym} 700 -500 0 0 {name=l71 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -340 0 0 {name=ML2 W=48 L=0.35 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -340 0 0 {name=ML2 W=34 L=0.35 nf=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l72 lab=nl}
-C {devices/lab_pin.sym} 580 -340 0 0 {name=l73 lab=vbpc}
+C {devices/lab_pin.sym} 580 -340 0 0 {name=l73 lab=vbpo}
 C {devices/lab_pin.sym} 620 -310 0 0 {name=l74 lab=iout}
 C {devices/lab_pin.sym} 620 -340 0 0 {name=l75 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -200 0 0 {name=CDEC model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
@@ -220,3 +220,53 @@ C {devices/lab_pin.sym} 700 590 0 0 {name=l136 lab=vss}
 C {devices/capa.sym} 800 560 0 0 {name=CW3 value=20f m=1}
 C {devices/lab_pin.sym} 800 530 0 0 {name=l137 lab=rf_in}
 C {devices/lab_pin.sym} 800 590 0 0 {name=l138 lab=vss}
+T {load cascode gate from vcm: MRV in weak inversion sits about one threshold under vcm,
+and 2.5 uA on RPO lifts it by 0.15 V, so ML2 keeps about its Vdsat plus 100 mV whatever the
+supply, and ML1 takes the rest. Body at vdd like ML2, so both see the same body effect} 160 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -140 0 0 {name=MRV W=8 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 -170 0 0 {name=l139 lab=vcm}
+C {devices/lab_pin.sym} 180 -140 0 0 {name=l140 lab=npo}
+C {devices/lab_pin.sym} 220 -110 0 0 {name=l141 lab=vbpo}
+C {devices/lab_pin.sym} 220 -140 0 0 {name=l142 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 340 -140 0 0 {name=RPO W=0.35 L=64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 340 -170 0 0 {name=l143 lab=vbpo}
+C {devices/lab_pin.sym} 340 -110 0 0 {name=l144 lab=npo}
+C {devices/lab_pin.sym} 320 -140 0 0 {name=l145 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -20 0 0 {name=MR7 W=2.5 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -50 0 0 {name=l146 lab=npo}
+C {devices/lab_pin.sym} 180 -20 0 0 {name=l147 lab=vbnf}
+C {devices/lab_pin.sym} 220 10 0 0 {name=l148 lab=vss}
+C {devices/lab_pin.sym} 220 -20 0 0 {name=l149 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -140 0 0 {name=CBPO model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 440 -170 0 0 {name=l150 lab=vbpo}
+C {devices/lab_pin.sym} 440 -110 0 0 {name=l151 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -100 680 0 0 {name=MPD5 W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 650 0 0 {name=l152 lab=vbpo}
+C {devices/lab_pin.sym} -120 680 0 0 {name=l153 lab=en_n}
+C {devices/lab_pin.sym} -80 710 0 0 {name=l154 lab=vss}
+C {devices/lab_pin.sym} -80 680 0 0 {name=l155 lab=vss}
+T {load source reference: ML1 has its own diode, 20 uA and 0.1 V on its resistors, so it gives
+ML2 the room at 1.62 V and 125 C. Its gate is decoupled, where a shared gate with MF let the fold
+node's swing modulate the load current} 160 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=MR8 W=10 L=1 nf=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 110 0 0 {name=l156 lab=vbplb}
+C {devices/lab_pin.sym} 180 140 0 0 {name=l157 lab=vbnf}
+C {devices/lab_pin.sym} 220 170 0 0 {name=l158 lab=vss}
+C {devices/lab_pin.sym} 220 140 0 0 {name=l159 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 60 0 0 {name=MR9 W=5 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l160 lab=sr9}
+C {devices/lab_pin.sym} 180 60 0 0 {name=l161 lab=vbplb}
+C {devices/lab_pin.sym} 220 90 0 0 {name=l162 lab=vbplb}
+C {devices/lab_pin.sym} 220 60 0 0 {name=l163 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 340 40 0 0 {name=RR9 W=0.35 L=9 model=res_high_po spiceprefix=X mult=2}
+C {devices/lab_pin.sym} 340 10 0 0 {name=l164 lab=vdd}
+C {devices/lab_pin.sym} 340 70 0 0 {name=l165 lab=sr9}
+C {devices/lab_pin.sym} 320 40 0 0 {name=l166 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 40 0 0 {name=CBPL model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 440 10 0 0 {name=l167 lab=vdd}
+C {devices/lab_pin.sym} 440 70 0 0 {name=l168 lab=vbplb}
+C {sky130_fd_pr/pfet_01v8.sym} 50 560 0 0 {name=MPD6 W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 70 530 0 0 {name=l169 lab=vdd}
+C {devices/lab_pin.sym} 30 560 0 0 {name=l170 lab=en}
+C {devices/lab_pin.sym} 70 590 0 0 {name=l171 lab=vbplb}
+C {devices/lab_pin.sym} 70 560 0 0 {name=l172 lab=vdd}
