@@ -42,3 +42,10 @@ The vcm buffer and the LNTA's loop amplifier have lvt PMOS input pairs for the
 same reason, since their inputs sit near 0.5 V and a regular pair would leave
 its tail no room at ss_cold. The source devices stay regular-Vt, so that
 power-down still cuts every path with a regular-Vt transistor.
+
+## Load cascode from vcm
+
+vbpc now biases only the fold cascode MFC. ML2's gate is made from vcm and ML1
+has its own reference with 0.1 V of degeneration, because a gate that sits a
+fixed drop under vdd left ML2 in triode at ff, 1.62 V and 125 C
+(doc/notes/lnta-headroom-1v62.md).
