@@ -214,6 +214,53 @@ effect:
   0.43 to about 0.31 V but adds about 20 fF to iout, which already carries
   173 fF at this corner.
 
+## The LNTA's load cascode from vcm
+
+Commit 2a7fb7c takes ML2's gate from vcm and gives ML1 its own reference with
+0.1 V of degeneration (doc/notes/lnta-headroom-1v62.md). `make crossings
+CROSSING_BENCHES=s11 CROSSING_JOBS=2` on 0ff8e6d, which holds the same
+schematic:
+
+| Corner | S11 (dB) | Zin (ohm) | gm_ms | rout_kohm | MC (mV) | ML2 (mV) | ML1 (mV) | MCG (mV) | iout (fF) | CG current (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_1v62 | -17.12 | 39.0 - j5.5 | 24.5 | 28.0 | 84 | 113 | 228 | 91 | 148 | 2.30 |
+| ff_hot_1v62 | -13.70 | 33.4 - j4.6 | 29.6 | **13.3** | **60** | 109 | 87 | 76 | 155 | 3.26 |
+| ff_cold_1v98 | -10.42 | 26.9 - j2.1 | 36.6 | 324 | 312 | 156 | 627 | 92 | 114 | 2.52 |
+| ss_cold_rc_low | -13.19 | 32.4 - j3.9 | 29.9 | 169 | 233 | 229 | 374 | 65 | 124 | 2.09 |
+| ss_hot_1v62_rc_low | -14.46 | 35.1 - j5.8 | 28.2 | **13.4** | **51** | 95 | 116 | 65 | 170 | 3.23 |
+| ff_hot_rc_high | -14.53 | 34.5 - j3.4 | 28.2 | 41.9 | 166 | 152 | 385 | 121 | 121 | 2.57 |
+| ff_hot_1v62_rc_high | -16.81 | 38.3 - j4.8 | 25.2 | 25.4 | 95 | 114 | 208 | 95 | 136 | 2.30 |
+
+Against the LNTA section above, ML2 now keeps 95 mV or more at every
+crossing, where it was 38 mV into triode at ff_hot_1v62, and the output
+resistance rises at each of them (10.8 to 13.3 kohm at ff_hot_1v62, 20.5 to
+25.4 kohm at ff_hot_1v62_rc_high). iout with the array falls from 173 to
+155 fF at ff_hot_1v62. The NMOS stack is unchanged, so MC still keeps only 60
+and 51 mV at the two hot, low-supply corners with resistors low, and
+lnta_rout and lnta_iout_headroom stay missed there. S11 and Gm are within
+0.1 dB and 0.2 mS of the figures above. signoff sim ended with a non-zero
+status for the missed rows, which fails the make target, and all 42 runs
+gave their figures.
+
+The other short benches ran on 2a7fb7c at the sign-off corners with their
+supply and temperature sweeps (`signoff sim signoff/notchrx.toml BENCH`, run
+folder lnta2). The noise figure is 7.82, 8.17 and 7.95 dB at tt, ss_cold and
+ff_hot (7.83, 8.18 and 7.96 dB on a1ea7f2). The least phase margin is 68.8,
+67.3 and 69.6 deg (67.9 deg at tt on a1ea7f2), and start-up takes 0.150,
+0.181 and 0.132 us. The wake-up deck of bias, vcm buffer, LNTA and a switched
+583 ohm (run folder lnta2, `wk2`) shows iout and vg settled at clear's fall
+at all three corners, moving by less than 0.5 mV over the last 100 ns, and
+within 1 mV of their values on a1ea7f2. vcm is the same on both commits, and
+at ss_cold it still falls 31 mV over the last 100 ns before clear falls.
+
+The frontend on 2a7fb7c (`signoff sim signoff/notchrx.toml frontend`), with
+the figures of the main branch from the CI run of 5ca84eb in parentheses:
+
+| Corner | conv_gain (dB) | rejection (dB) | compression (dB) | headroom_min_mv | cm_drift_max_mv |
+|---|---|---|---|---|---|
+| ff_hot | 28.18 (28.10) | 29.74 (29.39) | -0.45 (-0.45) | 331 (331) | 8.3 (8.4) |
+| ss_cold | 23.82 (23.72) | 31.13 (31.02) | -0.52 (-0.53) | 84 (80) | **33.6** (48.0) |
+
 ## Short benches on 68160b8
 
 Commit 68160b8 brings the LNTA's new clear switches, the start-up bench's new
