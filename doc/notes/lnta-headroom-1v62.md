@@ -70,7 +70,12 @@ lnta2, `h/res/t_8`). With the PMOS load replaced by an ideal source the NMOS
 side alone gives 15.7 kohm there (`h/res/nside`), so Rout is held by the
 NMOS side. A wider MC costs about 0.8 fF of iout per micron (`h/res/mc96`).
 What is left is the first fix in doc/notes/crossings.md: an LNTA current that
-does not grow as 1/R with resistors low.
+does not grow as 1/R with resistors low. Scaling every LNTA current to 0.7 of
+its value at ff_hot with 1.62 V, which is about the current there with
+resistors high, gives MC 99 mV, MCG 85 mV, ML2 93 mV, Rout 28.2 kohm and Gm
+24.2 mS once RBS is lengthened to L 13 (`h/res/q2_13`, sizes scaled by hand,
+so not a circuit). Such a reference must keep its current with resistors high,
+because Gm is only 1.5 mS over its row at ss_cold and at ss_cold with 125 C.
 
 ## Attempts
 
