@@ -247,7 +247,8 @@ supply and temperature sweeps (`signoff sim signoff/notchrx.toml BENCH`, run
 folder lnta2). The noise figure is 7.82, 8.17 and 7.95 dB at tt, ss_cold and
 ff_hot (7.83, 8.18 and 7.96 dB on a1ea7f2). The least phase margin is 68.8,
 67.3 and 69.6 deg (67.9 deg at tt on a1ea7f2), and start-up takes 0.150,
-0.181 and 0.132 us. The wake-up deck of bias, vcm buffer, LNTA and a switched
+0.181 and 0.132 us. The power-down current at ff_hot is 1.54 uA, and
+pdcurrent was not run at the other corners. The wake-up deck of bias, vcm buffer, LNTA and a switched
 583 ohm (run folder lnta2, `wk2`) shows iout and vg settled at clear's fall
 at all three corners, moving by less than 0.5 mV over the last 100 ns, and
 within 1 mV of their values on a1ea7f2. vcm is the same on both commits, and
