@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 800 530 0 0 {name=l137 lab=rf_in}
 C {devices/lab_pin.sym} 800 590 0 0 {name=l138 lab=vss}
 T {load cascode gate from vcm: MRV in weak inversion sits about one threshold under vcm,
 and 2.5 uA on RPO lifts it by 0.15 V, so ML2 keeps about its Vdsat plus 100 mV whatever the
-supply, and ML1 takes the rest. Body at vdd like ML2, so both see the same body effect} 160 -260 0 0 0.2 0.2 {}
+supply, and ML1 takes the rest. Body at vdd as for ML2, so both carry a body effect} 160 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -140 0 0 {name=MRV W=8 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l139 lab=vcm}
 C {devices/lab_pin.sym} 180 -140 0 0 {name=l140 lab=npo}
