@@ -81,8 +81,8 @@ frontend: all
 # Crossings: each block's shortest bench at the corners of crossings/corners.toml.
 # Run by hand, never in CI, so their configurations stay out of signoff/. The
 # frontend comes last and takes 20 to 30 CPU minutes a corner. signoff sim
-# prints every row as met or missed and exits 0 either way; a bench that can't
-# run fails the target, after the other benches have run.
+# prints every row as met or missed and exits 1 when a row is missed or a bench
+# can't run, so the target fails after the other benches have run.
 
 CROSSING_CORNERS := ff_hot_1v62_rc_high,ss_hot_1v62,ff_hot_1v62,ff_cold_1v98,ss_cold_rc_low,ss_hot_1v62_rc_low,ff_hot_rc_high
 CROSSING_BENCHES := startup s11 stability phases pdcurrent array frontend
