@@ -13,13 +13,98 @@ Samples 1 and 5 at ff_hot were refused by the pin-level check in that run
 (doc/notes/source-level-check.md). Every sample keeps the gain row (22 dB)
 with more than 2.3 dB to spare, and rejection hardly moves.
 
-The spread is already on the top plates, so it comes before the readout: the
-LNTA's short-circuit Gm or the sampler, not the followers. The first cut spread
-from 22.19 to 24.78 dB at tt, so the second cut keeps the size of the spread
-and moves it up by about 2 dB. Its cause is not found yet. The suspects are the
-split of the signal current at the fold node, which depends on the cascode's
-current (the difference of two mismatched PMOS sources, MF and ML2, through
-the common-mode loop), and the loop amplifier's offset, which moves iout
-against vcm and with it the cascode's and the load's margins. A mismatch run
-of the s11 bench, which prints gm_ms and the margins, would separate them and
-has not been made.
+## Cause: the bias core's offset
+
+The spread comes from the constant-gm core in xschem/bias.sch, not from the
+LNTA's own devices or the sampler. The first cut's core is one copy of M1, M2
+(pfet_01v8 8/1), M3 and M4 to M7 (nfet_01v8_lvt 2/0.5) and R1. The kit draws
+one threshold offset per device, 5.5 mV (one sigma) for a 2/0.5 lvt NMOS and
+2.1 mV for an 8/1 PMOS. The core holds only about 75 mV across R1, so an
+offset of a few millivolts between M3 and M4 to M7, or between M1 and M2,
+moves the reference current by ten percent or more. Every current of the LNTA
+is mirrored from vbn, and its short-circuit Gm follows.
+
+The six tt samples of the CI run, read at the start of each run (the first
+transient point, which the run logs print):
+
+| Sample | 1 | 5 | 2 | 4 | 3 | 6 |
+|---|---|---|---|---|---|---|
+| Voltage on R1 (mV) | 88.2 | 82.8 | 75.8 | 74.1 | 62.8 | 59.2 |
+| vbn (mV) | 719.2 | 713.6 | 705.1 | 701.4 | 687.4 | 688.9 |
+| gain_db | 27.69 | 27.22 | 26.35 | 26.16 | 24.68 | 24.32 |
+| cm_drift_beat1_mv | 7.9 | 16.4 | 26.3 | 23.8 | 29.8 | 32.6 |
+
+The core current spreads by a factor of 1.49 (59.2 to 88.2 mV on the same
+resistor), and the gain follows it at almost 1 dB per dB: a straight line
+through samples 1 and 6 predicts the other four within 0.15 dB. The nominal
+core holds 75.2 mV. The samples with a weak bias also drift most, so the held
+common mode's drift in beat 1 has the same cause.
+
+## The runs that show it
+
+Two of the CI decks were run again by hand (ngspice, one thread, the CI
+deck and cells of commit 5ca84eb, 437.31 MHz beat only, ending at 500 ns, in
+/work/runs/spread/runs/s1_nomm and s6_nomm). The bias cell's devices were
+pointed at renamed copies of the kit's models whose mismatch factor is 0. The
+copies still draw their random numbers, so every other device keeps the draw
+it had in CI: a copy with the factor left at 1 reproduces the CI operating
+point to every printed digit. Beat 1 is read with the procedures of
+scripts/frontend.tcl (scripts in /work/runs/spread/beat1.tcl).
+
+| Sample | gain_db in CI | gain_db, bias without mismatch | top_gain_db, same | cm_drift_beat1_mv, same |
+|---|---|---|---|---|
+| 1 | 27.69 | 26.44 | 26.96 | 16.4 |
+| 6 | 24.32 | 26.12 | 26.64 | 15.2 |
+
+With the bias's mismatch removed, the two extreme samples come within 0.32 dB
+of each other (from 3.37 dB), both within 0.3 dB of the nominal 26.41 dB.
+
+A fixed-seed mismatch run of the LNTA's short-circuit Gm (the xlnta3 circuit
+of bench/s11.sp with bias and vcm_buffer, op and one AC point, 40 seeds at tt,
+the cells of this branch, /work/runs/spread/mc) splits the blocks the same
+way:
+
+| Mismatch in | Bias current (M9) sigma | Gm sigma | Gm range over 40 seeds |
+|---|---|---|---|
+| every device | 9.4% | 7.8% | 2.48 dB |
+| every device but the bias | 0 | 1.9% | 0.73 dB |
+| the bias core's NMOS only (M3 to M7) | 7.5% | | |
+| the bias core's PMOS only (M1, M2) | 5.6% (by difference) | | |
+
+## Fix
+
+The core is now eight copies of the first cut's core in parallel (M1 to M7
+and R1, copies M1_2 to R1_8), on the same nodes vbp, core_gate and degen. Each
+device keeps the first cut's geometry, so every node voltage, every mirrored
+current and the corner tracking stay as they were; only the core's own current
+is eight times larger. The core's
+offset then averages over eight draws per device.
+
+Two other mends were tried first and dropped, both on this mismatch bench and
+the start-up deck (bench/startup.sp at ss_cold, by hand, in
+/work/runs/spread/su):
+
+| Attempt | Bias current sigma (40 seeds) | Start-up at ss_cold (us) | Nominal M9 current tt, ss_cold, ff_hot (uA) |
+|---|---|---|---|
+| First cut | 9.4% | 0.181 | 41.7, 28.1, 63.2 |
+| Longer devices, 48/6 PMOS and 16/4 lvt NMOS, own core node and an output copy | 2.4 to 2.9% | 0.704 | 41.6, 27.3, 63.9 |
+| Same with 16/2 PMOS and 8/2 NMOS | 5.1% | 0.184 | |
+| One core of 8 times the width (W 16 lvt, 64/1 PMOS) | | | 40.0, 26.1, 63.0 |
+| Eight copies (the fix) | 3.3 to 4.0% | 0.144 | 41.7, 28.1, 63.5 |
+
+Longer devices slow the core by their gate area: the bias then settles in
+0.70 us at ss_cold, which the sequencer's 437 ns wait before clear does not
+cover. Wider devices change the lvt device's narrow-width threshold term and
+lose 7% of the current at ss_cold, where the Gm row has 5% to spare.
+
+The fix costs power. The bias cell alone draws 209 uA at tt (63 uA before),
+141 uA at ss_cold (43) and 319 uA at ff_hot (96), that is 0.26, 0.16 and
+0.44 mW more (operating point of the bias cell alone, /work/runs/spread/pw).
+At ff_hot the CI run's 14.20 mW becomes about 14.64 mW of the 15 mW row, an
+estimate that the frontend bench at ff_hot has not yet confirmed.
+
+## What is left
+
+With the fix, the bias current's sigma over 40 seeds is 3.3 to 4.0% and the
+LNTA's own mismatch gives 1.9% of Gm. Samples' figures on this branch are in
+the next section once run.
