@@ -103,6 +103,49 @@ The fix costs power. The bias cell alone draws 209 uA at tt (63 uA before),
 At ff_hot the CI run's 14.20 mW becomes about 14.64 mW of the 15 mW row, an
 estimate that the frontend bench at ff_hot has not yet confirmed.
 
+## Results with the fix
+
+Tt samples of this branch (commit c4eb495: the fix, the vcm buffer's first
+stage at three times the current and the LNTA's switch MBF), run by hand as
+above with the mismatch deck of 5ca84eb, the 437.31 MHz beat only, ending at
+500 ns (/work/runs/spread/runs/new_sN). The bias has more devices, so sample N
+here draws other offsets than sample N in CI, as the CI run of this branch
+will. The samples were run in the order of their bias operating points,
+lowest and highest vbn first (op runs in /work/runs/spread/op/br_newbias_sN).
+
+| Sample | 6 | 4 | 5 | 1 | 2 | 3 |
+|---|---|---|---|---|---|---|
+| Voltage on R1 at the start (mV) | 71.3 | 80.8 | 77.3 | 77.0 | 75.1 | 74.9 |
+| vbn at the start (mV) | 699.3 | 709.9 | 707.7 | 707.0 | 705.5 | 703.3 |
+| gain_db | 25.83 | 26.77 | 26.75 | RUN1 | RUN2 | RUN3 |
+| top_gain_db | 26.35 | 27.29 | 27.27 | TOP1 | TOP2 | TOP3 |
+| cm_drift_beat1_mv | 11.7 | 3.0 | 1.6 | DR1 | DR2 | DR3 |
+
+The same six seeds on this branch with the first cut's bias hold 59.2 to
+88.2 mV on R1 at the start (op runs in /work/runs/spread/op/br_oldbias_sN),
+as in CI, since the first 19 draws still fall on the bias.
+
+The frontend bench at ss_cold (`signoff sim signoff/notchrx.toml frontend
+--corner ss_cold` on c4eb495, build/signoff/notchrx.sim.frontend of this
+worktree) gives gain 23.75 dB, rejection 31.05 dB, compression -0.55 dB,
+power 5.07 mW, least headroom 84.6 mV and held common-mode drift 33.8 mV (CI on
+5ca84eb: 23.72, 31.02, -0.53, 4.89 mW, 80 mV and 48.0 mV). held_cm_drift is
+still missed there and stays pending.
+
+The short benches, run by hand from the CI decks of 5ca84eb with this branch's
+cells and either bias (/work/runs/spread/hand), move by little:
+
+| Figure, first cut's bias to the fix | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gm_ms | 29.93 to 29.93 | 24.31 to 24.31 | 34.03 to 34.16 |
+| s11_max_db | -13.28 to -13.27 | -17.15 to -17.15 | -11.47 to -11.42 |
+| iout_margin_mv | 211 to 211 | 256 to 256 | 108.2 to 103.8 |
+| smallest phase margin (deg) | 67.9 to 68.4 | 67.2 to 67.8 | 69.7 to 70.1 |
+| nf_db | 7.83 to 7.71 | 8.18 to 8.01 | 7.96 to 7.86 |
+
+At ff_hot the eight cores leak a little more, and the LNTA runs 0.5% more
+current, which costs 4.4 mV of the load cascode's margin (row at least 100 mV).
+
 ## What is left
 
 With the fix, the bias current's sigma over 40 seeds is 3.3 to 4.0% and the
