@@ -148,6 +148,28 @@ current, which costs 4.4 mV of the load cascode's margin (row at least 100 mV).
 
 ## What is left
 
-With the fix, the bias current's sigma over 40 seeds is 3.3 to 4.0% and the
-LNTA's own mismatch gives 1.9% of Gm. Samples' figures on this branch are in
-the next section once run.
+With the fix, the bias current's sigma over 40 seeds is 3.3 to 4.0% (the
+eight cores' offset, 2.6% NMOS and 2.0% PMOS, and the M2 to M8 mirror). More
+copies would cost 55 uA at ff_hot each, and the power row has about 0.35 mW
+left there.
+
+The LNTA's own devices give 1.9% of Gm (sigma, 40 seeds, bias without
+mismatch). Splitting them on the same bench (each group alone with mismatch):
+
+| Devices with mismatch | Gm sigma |
+|---|---|
+| MR6, the lvt diode (2.3/0.25) that sets the NMOS cascode's gate vbc | 1.22% |
+| MR1 (mirror of vbn) | 0.65% |
+| MR2, RR2 (the PMOS reference and its resistor) | 0.48%, 0.42% |
+| MR5, RBS | 0.39%, 0.36% |
+| MCG, MF and MFC, MC, ML1 and ML2, the loop amplifier, each group | 0.2% or less |
+
+MR6 has 0.58 um2 of gate and a 7 mV offset (one sigma). It moves vbc, and with
+it the common-gate device's drain, which has less than 100 mV over its Vdsat at
+tt and ss_cold, so its output conductance and the fold node's split move the
+Gm. xschem/lnta.sch is not this branch's to edit. Proposed there: MR6 at four
+times the length and width (9.2/1, the same W/L and current density, 16 times
+the area) would take its share from 1.2% to about 0.3%.
+
+The loop amplifier's offset (MO1, MO2, 4/1 lvt PMOS) moves iout against vcm by
+10.5 mV (one sigma) but leaves Gm alone.
