@@ -150,8 +150,8 @@ current, which costs 4.4 mV of the load cascode's margin (row at least 100 mV).
 
 With the fix, the bias current's sigma over 40 seeds is 3.3 to 4.0% (the
 eight cores' offset, 2.6% NMOS and 2.0% PMOS, and the M2 to M8 mirror). More
-copies would cost 55 uA at ff_hot each, and the power row has about 0.35 mW
-left there.
+copies would cost about 32 uA (63 uW) at ff_hot each, and the power row has
+about 0.35 mW left there.
 
 The LNTA's own devices give 1.9% of Gm (sigma, 40 seeds, bias without
 mismatch). Splitting them on the same bench (each group alone with mismatch):
@@ -169,7 +169,8 @@ it the common-gate device's drain, which has less than 100 mV over its Vdsat at
 tt and ss_cold, so its output conductance and the fold node's split move the
 Gm. xschem/lnta.sch is not this branch's to edit. Proposed there: MR6 at four
 times the length and width (9.2/1, the same W/L and current density, 16 times
-the area) would take its share from 1.2% to about 0.3%.
+the area) would take its share from 1.2% to about 0.3%; a longer lvt device has another
+threshold, so RBS would need retuning for the same vbc at every corner.
 
 The loop amplifier's offset (MO1, MO2, 4/1 lvt PMOS) moves iout against vcm by
 10.5 mV (one sigma) but leaves Gm alone.
