@@ -117,9 +117,9 @@ lowest and highest vbn first (op runs in /work/runs/spread/op/br_newbias_sN).
 |---|---|---|---|---|---|---|
 | Voltage on R1 at the start (mV) | 71.3 | 80.8 | 77.3 | 77.0 | 75.1 | 74.9 |
 | vbn at the start (mV) | 699.3 | 709.9 | 707.7 | 707.0 | 705.5 | 703.3 |
-| gain_db | 25.83 | 26.77 | 26.75 | 26.62 | RUN2 | RUN3 |
-| top_gain_db | 26.35 | 27.29 | 27.27 | 27.14 | TOP2 | TOP3 |
-| cm_drift_beat1_mv | 11.7 | 3.0 | 1.6 | 3.6 | DR2 | DR3 |
+| gain_db | 25.83 | 26.77 | 26.75 | 26.62 | 26.37 | RUN3 |
+| top_gain_db | 26.35 | 27.29 | 27.27 | 27.14 | 26.89 | TOP3 |
+| cm_drift_beat1_mv | 11.7 | 3.0 | 1.6 | 3.6 | 2.8 | DR3 |
 
 The same six seeds on this branch with the first cut's bias hold 59.2 to
 88.2 mV on R1 at the start (op runs in /work/runs/spread/op/br_oldbias_sN),
