@@ -117,9 +117,15 @@ lowest and highest vbn first (op runs in /work/runs/spread/op/br_newbias_sN).
 |---|---|---|---|---|---|---|
 | Voltage on R1 at the start (mV) | 71.3 | 80.8 | 77.3 | 77.0 | 75.1 | 74.9 |
 | vbn at the start (mV) | 699.3 | 709.9 | 707.7 | 707.0 | 705.5 | 703.3 |
-| gain_db | 25.83 | 26.77 | 26.75 | 26.62 | 26.37 | RUN3 |
-| top_gain_db | 26.35 | 27.29 | 27.27 | 27.14 | 26.89 | TOP3 |
-| cm_drift_beat1_mv | 11.7 | 3.0 | 1.6 | 3.6 | 2.8 | DR3 |
+| gain_db | 25.83 | 26.77 | 26.75 | 26.62 | 26.37 | 26.38 |
+| top_gain_db | 26.35 | 27.29 | 27.27 | 27.14 | 26.89 | 26.90 |
+| cm_drift_beat1_mv | 11.7 | 3.0 | 1.6 | 3.6 | 2.8 | 3.7 |
+
+Over the six samples the gain spreads from 25.83 to 26.77 dB, 0.94 dB (3.37 dB
+in CI), and the held common mode drifts by 1.6 to 11.7 mV over beat 1 (7.9 to
+32.6 mV in CI). The aim of 0.5 dB is still missed; sample 6 is the low one,
+with the weakest bias (71.3 mV on R1, 5% under nominal) and the LNTA's own
+share on top. Only beat 1 was run, so these runs give no rejection figure.
 
 The same six seeds on this branch with the first cut's bias hold 59.2 to
 88.2 mV on R1 at the start (op runs in /work/runs/spread/op/br_oldbias_sN),
@@ -130,7 +136,11 @@ The frontend bench at ss_cold (`signoff sim signoff/notchrx.toml frontend
 worktree) gives gain 23.75 dB, rejection 31.05 dB, compression -0.55 dB,
 power 5.07 mW, least headroom 84.6 mV and held common-mode drift 33.8 mV (CI on
 5ca84eb: 23.72, 31.02, -0.53, 4.89 mW, 80 mV and 48.0 mV). held_cm_drift is
-still missed there and stays pending.
+still missed there and stays pending. At ff_hot (`signoff sim
+signoff/notchrx.toml frontend --corner ff_hot` on c4eb495) the fix gives gain
+28.12 dB, rejection 29.36 dB, compression -0.45 dB, power 14.73 mW (of 15),
+least headroom 331.6 mV and drift 8.0 mV (CI on 5ca84eb: 28.10, 29.39, -0.45,
+14.20 mW, 331 mV, 8.4 mV). The power row keeps 0.27 mW at ff_hot.
 
 The short benches, run by hand from the CI decks of 5ca84eb with this branch's
 cells and either bias (/work/runs/spread/hand), move by little:
