@@ -100,8 +100,8 @@ lose 7% of the current at ss_cold, where the Gm row has 5% to spare.
 The fix costs power. The bias cell alone draws 209 uA at tt (63 uA before),
 141 uA at ss_cold (43) and 319 uA at ff_hot (96), that is 0.26, 0.16 and
 0.44 mW more (operating point of the bias cell alone, /work/runs/spread/pw).
-At ff_hot the CI run's 14.20 mW becomes about 14.64 mW of the 15 mW row, an
-estimate that the frontend bench at ff_hot has not yet confirmed.
+At ff_hot the frontend bench reads 14.73 mW of the 15 mW row on this branch
+(14.20 mW in CI on 5ca84eb, before the vcm buffer's change as well).
 
 ## Results with the fix
 
@@ -161,7 +161,7 @@ current, which costs 4.4 mV of the load cascode's margin (row at least 100 mV).
 With the fix, the bias current's sigma over 40 seeds is 3.3 to 4.0% (the
 eight cores' offset, 2.6% NMOS and 2.0% PMOS, and the M2 to M8 mirror). More
 copies would cost about 32 uA (63 uW) at ff_hot each, and the power row has
-about 0.35 mW left there.
+0.27 mW left there.
 
 The LNTA's own devices give 1.9% of Gm (sigma, 40 seeds, bias without
 mismatch). Splitting them on the same bench (each group alone with mismatch):
