@@ -37,8 +37,10 @@ transient point, which the run logs print):
 The core current spreads by a factor of 1.49 (59.2 to 88.2 mV on the same
 resistor), and the gain follows it at almost 1 dB per dB: a straight line
 through samples 1 and 6 predicts the other four within 0.15 dB. The nominal
-core holds 75.2 mV. The samples with a weak bias also drift most, so the held
-common mode's drift in beat 1 has the same cause.
+core holds 75.2 mV (the bias without mismatch, /work/runs/spread/op/s6_nomm).
+The drift of the held common mode in beat 1 follows the bias current too: weak
+bias, more drift. With the bias's mismatch removed, samples 1 and 6 both drift
+by 15 to 16 mV (next section).
 
 ## The runs that show it
 
