@@ -155,6 +155,11 @@ cells and either bias (/work/runs/spread/hand), move by little:
 | smallest phase margin (deg) | 67.9 to 68.4 | 67.2 to 67.8 | 69.7 to 70.1 |
 | nf_db | 7.83 to 7.71 | 8.18 to 8.01 | 7.96 to 7.86 |
 
+Not run with the fix: the power-down current (a hand run at ff_hot was cut off
+by its own 400 s time-out, so it gives no figure), wakeup, phases and the
+mismatch deck's rejection beat. In power-down the copies sit behind the same
+clamps as the first core (vbp to vdd, core_gate to vss).
+
 At ff_hot the eight cores leak a little more, and the LNTA runs 0.5% more
 current, which costs 4.4 mV of the load cascode's margin (row at least 100 mV).
 
