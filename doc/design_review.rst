@@ -192,13 +192,16 @@ the crossings are in doc/notes/crossings.md.
      - high
      - The PMOS cascode's reference now matches its current density and body
        bias, and both sides are real cascodes (MC at L 0.25, ML2 at L 0.35,
-       the fold source cascoded). Rout is 51.0, 61.9 and 21.7 kohm, and the
-       devices on iout keep 211, 255 and 109 mV over Vdsat. At 1.62 V and
-       125 C with resistors low the crossings lose this (ML2 in triode,
-       10.8 kohm), which is listed.
+       the fold source cascoded). ML2's gate is now taken from vcm and ML1
+       has its own decoupled reference, so ML2 follows the supply. Rout is
+       72.6, 89.8 and 29.6 kohm, and the devices on iout keep 131, 221 and
+       117 mV over Vdsat (`signoff sim` s11 on 2a7fb7c). At 1.62 V and 125 C
+       with resistors low MC keeps 60 mV and Rout is 13.3 kohm, because the
+       constant-gm bias runs the LNTA 40% harder there; this is listed.
      - bench/s11.sp prints rout_kohm and the margins; rows lnta_rout (at
        least 20 kohm) and lnta_iout_headroom (at least 100 mV);
-       doc/notes/lnta-output-resistance.md, lnta-pmos-headroom.md.
+       doc/notes/lnta-output-resistance.md, lnta-pmos-headroom.md,
+       lnta-headroom-1v62.md.
    * - L3
      - The mismatch run was made at tt alone, while ff_hot is the worst corner
        for rejection.
@@ -261,15 +264,19 @@ the crossings are in doc/notes/crossings.md.
        is tied to the gate, and the sequencer now holds clear until the
        stage has reached that diode point at ss_cold (BIAS_WAIT 7). The
        wake-up run compares its last two windows to show its final values
-       are final. Still open at ss_cold: the stage starts only after clear
-       falls, and the outputs are not yet valid at ready (wakeup_final
-       1.01%, wakeup_held_cm 70.7 mV); the held common mode still drifts by
-       48 mV over the first beat there and by 23 mV at tt (CI run of
-       5ca84eb, signoff/pending).
+       are final. The LNTA's reference filter is shorted while clear is
+       asserted, so the stage is at its diode point some 200 ns before clear
+       falls at ss_cold, and the vcm buffer's doubled output stage brings vcm
+       back within 1 mV some 100 ns after the sampler starts to load it. The
+       wake-up run at ss_cold then reads wakeup_final 0.063% and
+       wakeup_held_cm 0.14 mV (1.01% and 70.7 mV before), and the held
+       common mode drifts by at most 15.6 mV over a beat at ss_cold and
+       5.1 mV at tt (48.0 and 23.1 mV before; `signoff sim` on b29e0ff).
      - bench/stability.sp; bench/loopstep.sp (run by `signoff sim`, no
        row); the frontend's drift rows,
        the wake-up rows wakeup_final and wakeup_held_cm;
-       doc/notes/lnta-loop-probe.md, lnta-clear.md, wakeup-final-values.md.
+       doc/notes/lnta-loop-probe.md, lnta-clear.md, wakeup-final-values.md,
+       vcm-buffer-output-impedance.md.
    * - L10
      - Gain and rejection were read from outputs below their range without
        failing.

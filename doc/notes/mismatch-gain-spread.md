@@ -73,10 +73,11 @@ way:
 | the bias core's NMOS only (M3 to M7) | 7.5% | | |
 | the bias core's PMOS only (M1, M2) | 5.6% (by difference) | | |
 
-## Fix
+## Eight cores, tried and taken back
 
-The core is now eight copies of the first cut's core in parallel (M1 to M7
-and R1, copies M1_2 to R1_8), on the same nodes vbp, core_gate and degen. Each
+Commit c4eb495 made the core eight copies of the first cut's core in parallel
+(M1 to M7 and R1, copies M1_2 to R1_8), on the same nodes vbp, core_gate and
+degen. Each
 device keeps the first cut's geometry, so every node voltage, every mirrored
 current and the corner tracking stay as they were; only the core's own current
 is eight times larger. The core's
@@ -92,22 +93,22 @@ the start-up deck (bench/startup.sp at ss_cold, by hand, in
 | Longer devices, 48/6 PMOS and 16/4 lvt NMOS, own core node and an output copy | 2.4 to 2.9% | 0.704 | 41.6, 27.3, 63.9 |
 | Same with 16/2 PMOS and 8/2 NMOS | 5.1% | 0.184 | |
 | One core of 8 times the width (W 16 lvt, 64/1 PMOS) | | | 40.0, 26.1, 63.0 |
-| Eight copies (the fix) | 3.3 to 4.0% | 0.144 | 41.7, 28.1, 63.5 |
+| Eight copies | 3.3 to 4.0% | 0.144 | 41.7, 28.1, 63.5 |
 
 Longer devices slow the core by their gate area: the bias then settles in
 0.70 us at ss_cold, which the sequencer's 437 ns wait before clear does not
 cover. Wider devices change the lvt device's narrow-width threshold term and
 lose 7% of the current at ss_cold, where the Gm row has 5% to spare.
 
-The fix costs power. The bias cell alone draws 209 uA at tt (63 uA before),
+The eight cores cost power. The bias cell alone draws 209 uA at tt (63 uA before),
 141 uA at ss_cold (43) and 319 uA at ff_hot (96), that is 0.26, 0.16 and
 0.44 mW more (operating point of the bias cell alone, /work/runs/spread/pw).
 At ff_hot the frontend bench reads 14.73 mW of the 15 mW row on this branch
 (14.20 mW in CI on 5ca84eb, before the vcm buffer's change as well).
 
-## Results with the fix
+## Results with eight cores
 
-Tt samples of this branch (commit c4eb495: the fix, the vcm buffer's first
+Tt samples of commit c4eb495 (eight cores, the vcm buffer's first
 stage at three times the current and the LNTA's switch MBF), run by hand as
 above with the mismatch deck of 5ca84eb, the 437.31 MHz beat only, ending at
 500 ns (/work/runs/spread/runs/new_sN). The bias has more devices, so sample N
@@ -139,7 +140,7 @@ worktree) gives gain 23.75 dB, rejection 31.05 dB, compression -0.55 dB,
 power 5.07 mW, least headroom 84.6 mV and held common-mode drift 33.8 mV (CI on
 5ca84eb: 23.72, 31.02, -0.53, 4.89 mW, 80 mV and 48.0 mV). held_cm_drift is
 still missed there and stays pending. At ff_hot (`signoff sim
-signoff/notchrx.toml frontend --corner ff_hot` on c4eb495) the fix gives gain
+signoff/notchrx.toml frontend --corner ff_hot` on c4eb495) eight cores give gain
 28.12 dB, rejection 29.36 dB, compression -0.45 dB, power 14.73 mW (of 15),
 least headroom 331.6 mV and drift 8.0 mV (CI on 5ca84eb: 28.10, 29.39, -0.45,
 14.20 mW, 331 mV, 8.4 mV). The power row keeps 0.27 mW at ff_hot.
@@ -147,7 +148,7 @@ least headroom 331.6 mV and drift 8.0 mV (CI on 5ca84eb: 28.10, 29.39, -0.45,
 The short benches, run by hand from the CI decks of 5ca84eb with this branch's
 cells and either bias (/work/runs/spread/hand), move by little:
 
-| Figure, first cut's bias to the fix | tt | ss_cold | ff_hot |
+| Figure, first cut's bias to eight cores | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | gm_ms | 29.93 to 29.93 | 24.31 to 24.31 | 34.03 to 34.16 |
 | s11_max_db | -13.28 to -13.27 | -17.15 to -17.15 | -11.47 to -11.42 |
@@ -155,7 +156,7 @@ cells and either bias (/work/runs/spread/hand), move by little:
 | smallest phase margin (deg) | 67.9 to 68.4 | 67.2 to 67.8 | 69.7 to 70.1 |
 | nf_db | 7.83 to 7.71 | 8.18 to 8.01 | 7.96 to 7.86 |
 
-Not run with the fix: the power-down current (a hand run at ff_hot was cut off
+Not run with eight cores: the power-down current (a hand run at ff_hot was cut off
 by its own 400 s time-out, so it gives no figure), wakeup, phases and the
 mismatch deck's rejection beat. In power-down the copies sit behind the same
 clamps as the first core (vbp to vdd, core_gate to vss).
@@ -165,7 +166,7 @@ current, which costs 4.4 mV of the load cascode's margin (row at least 100 mV).
 
 ## What is left
 
-With the fix, the bias current's sigma over 40 seeds is 3.3 to 4.0% (the
+With eight cores the bias current's sigma over 40 seeds is 3.3 to 4.0% (the
 eight cores' offset, 2.6% NMOS and 2.0% PMOS, and the M2 to M8 mirror). More
 copies would cost about 32 uA (63 uW) at ff_hot each, and the power row has
 0.27 mW left there.
@@ -191,3 +192,16 @@ threshold, so RBS would need retuning for the same vbc at every corner.
 
 The loop amplifier's offset (MO1, MO2, 4/1 lvt PMOS) moves iout against vcm by
 10.5 mV (one sigma) but leaves Gm alone.
+
+## Why the product keeps one core
+
+The vcm buffer's output stage was doubled at the same time (commit b29e0ff,
+doc/notes/vcm-buffer-output-impedance.md), which adds about 0.45 mW at ff_hot.
+With both, the power row at ff_hot would read about 15.2 mW against 15 mW, so
+the bias is back to its single core (the merge that brought c4eb495 in takes it
+back) and the gain spread under mismatch stays as the CI run reads it. The
+cause is known and the figures above stand for the next attempt, which needs
+the power first: an LNTA current that does not grow as 1/R with resistors low
+(doc/notes/lnta-headroom-1v62.md) would free more than 1 mW at ff_hot, since the
+LNTA's common-gate device carries 3.3 mA at ff, 1.62 V and 125 C with
+resistors low against 2.3 mA with them high (doc/notes/crossings.md).
