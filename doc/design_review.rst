@@ -35,9 +35,9 @@ transistor-level cut, which read its netlists and the waveforms of a CI run.
      - iout is budgeted at 4% of Cs at cap low (80 fF). The fold source
        carries 1.2 mA so that the cascode and load on iout stay small; the
        eight integration switches are lvt with their shared drain on iout.
-       With the array drawn and the LNTA's second cut, iout carries 123 fF at
-       tt and 139 fF at ff_hot (CI run of 5ca84eb); the excess is on the
-       pending list (L4).
+       With the array drawn and the LNTA's second cut, iout carries 122.5 fF
+       at tt and 131.9 fF at ff_hot (`signoff sim` of s11 on 2a7fb7c); the
+       excess is on the pending list (L4).
      - bench/s11.sp prints iout_cp_ff; bench/frontend.sp rejection at every
        corner (schematic).
    * - R3
@@ -71,7 +71,7 @@ transistor-level cut, which read its netlists and the waveforms of a CI run.
      - The frontend bench has minutes = 60, the mismatch run six samples,
        every planted fault aims at a short bench.
      - scripts/run_signoff.sh prints each run's CPU time and the total.
-       Still open: the clean-clone CI run of 5ca84eb took 473 CPU minutes
+       Still open: the clean-clone CI run of 8578409 took 442 CPU minutes
        against 200 (signoff/pending, ci_cpu_budget).
    * - R7
      - In power-down clk16 still clocks the sequencer, and TSPC nodes float
@@ -118,8 +118,8 @@ transistor-level cut, which read its netlists and the waveforms of a CI run.
        vcm, near the 250 ohm that the running sampler averages to).
      - bench/stability.sp; bench/wakeup.sp prints lnta_us and sampler_dc_ua.
        The project's row sampler_dc holds that current within 20 uA at every
-       corner. It is now measured (L5) and reads 5.8, 5.9 and 6.2 uA at tt,
-       ss_cold and ff_hot (CI run of 5ca84eb).
+       corner. It is now measured (L5) and reads 5.1, 5.3 and 6.5 uA at tt,
+       ss_cold and ff_hot (CI run of 8578409).
    * - S2
      - The bank edge that times the ADC ended the hold, so the outputs were
        already falling when the ADC sampled.
@@ -181,9 +181,9 @@ the crossings are in doc/notes/crossings.md.
      - high
      - Gm is read with iout into 1 nF, a short at the LO and open at DC, so
        the loop keeps its bias. The common-gate device went to L 0.35 and the
-       cascode now carries 20 bias units. Gm is 29.9, 24.3 and 34.0 mS at
+       cascode now carries 20 bias units. Gm is 30.0, 24.4 and 34.1 mS at
        tt, ss_cold and ff_hot with Zin of 32 to 39 ohm and S11 of -11.5 dB or
-       better. The noise estimate and the README use this Gm.
+       better (CI run of 8578409). The noise estimate and the README use this Gm.
      - bench/s11.sp prints gm_ms, and the project's row lnta_gm holds at
        least 23 mS at every corner; doc/notes/lnta-gm.md.
    * - L2
@@ -194,8 +194,8 @@ the crossings are in doc/notes/crossings.md.
        bias, and both sides are real cascodes (MC at L 0.25, ML2 at L 0.35,
        the fold source cascoded). ML2's gate is now taken from vcm and ML1
        has its own decoupled reference, so ML2 follows the supply. Rout is
-       72.6, 89.8 and 29.6 kohm, and the devices on iout keep 131, 221 and
-       117 mV over Vdsat (`signoff sim` s11 on 2a7fb7c). At 1.62 V and 125 C
+       72.6, 90.0 and 29.6 kohm, and the devices on iout keep 131, 221 and
+       117 mV over Vdsat (CI run of 8578409). At 1.62 V and 125 C
        with resistors low MC keeps 60 mV and Rout is 13.3 kohm, because the
        constant-gm bias runs the LNTA 40% harder there; this is listed.
      - bench/s11.sp prints rout_kohm and the margins; rows lnta_rout (at
@@ -213,8 +213,9 @@ the crossings are in doc/notes/crossings.md.
      - medium
      - The array is drawn with its eight integration switches on a 25 um
        spine and brings about 30 fF. The LNTA's output devices grew for L2,
-       and iout now carries 123, 121 and 139 fF (LNTA side 92, 89 and 110).
-       Three attempts are recorded, and the row stays listed.
+       and iout now carries 122.5, 119.6 and 131.9 fF (LNTA side 91.9, 87.6
+       and 102.5; `signoff sim` of s11 on 2a7fb7c). Four attempts are
+       recorded, and the item stays listed.
      - bench/s11.sp prints iout_cp_ff with the extracted array;
        doc/notes/lnta-iout-capacitance.md; signoff/pending (iout_parasitic).
    * - L5
@@ -250,7 +251,8 @@ the crossings are in doc/notes/crossings.md.
        extracted array.
      - low
      - Every deck prints its ngspice CPU time and CI sums them. Runs are as
-       long as settled reads need, so the budget is still missed.
+       long as settled reads need, so the budget is still missed: 442 CPU
+       minutes in the CI run of 8578409.
      - scripts/cpu_time.tcl, scripts/cpu_report.tcl, tests/cpu.test;
        doc/notes/ci-cpu-time.md; signoff/pending (ci_cpu_budget).
    * - L9
@@ -268,10 +270,11 @@ the crossings are in doc/notes/crossings.md.
        asserted, so the stage is at its diode point some 200 ns before clear
        falls at ss_cold, and the vcm buffer's doubled output stage brings vcm
        back within 1 mV some 100 ns after the sampler starts to load it. The
-       wake-up run at ss_cold then reads wakeup_final 0.063% and
-       wakeup_held_cm 0.14 mV (1.01% and 70.7 mV before), and the held
-       common mode drifts by at most 15.6 mV over a beat at ss_cold and
-       5.1 mV at tt (48.0 and 23.1 mV before; `signoff sim` on b29e0ff).
+       wake-up run at ss_cold then reads wakeup_final 0.069% and
+       wakeup_held_cm 0.10 mV (1.01% and 70.7 mV before), and the held
+       common mode drifts by at most 15.9 mV over a beat at ss_cold, 5.0 mV
+       at tt and 4.6 mV in any mismatch sample (48.0, 23.1 and 32.6 mV
+       before; CI run of 8578409).
      - bench/stability.sp; bench/loopstep.sp (run by `signoff sim`, no
        row); the frontend's drift rows,
        the wake-up rows wakeup_final and wakeup_held_cm;

@@ -22,38 +22,30 @@ clk16, pd ─► sequencer ── bias_en, clear ──► bias ── vbn, vbp 
 
 ## Results
 
-The figures come from one run, CI on a clean clone of commit 5ca84eb,
-2026-12-21 (`make test`, that is `signoff run` on signoff/notchrx.toml and
+The figures come from one run, CI on a clean clone of commit 8578409,
+2026-12-22 (`make test`, that is `signoff run` on signoff/notchrx.toml and
 signoff/sampler.toml), unless a row names another run. The frontend, mismatch
 and phases benches and the array bench simulate the sampler extracted from its
 layout (capacitance only); every other cell, and the LNTA, bias and power-down
-benches, use the schematics. Its verdict was SIGNOFF FAIL for
-signoff/notchrx.toml. Two mismatch samples at ff_hot were refused by the
-measurement's pin-level check, which has since been mended
-(doc/notes/source-level-check.md); their figures below are from `signoff sim
-signoff/notchrx.toml mismatch --corner ff_hot` on commit 08aa906. The rows
-held_cm_drift, mismatch_cm_drift, wakeup_final and wakeup_held_cm were missed
-and now stand in `signoff/pending`. For signoff/sampler.toml the run passed
-DRC, LVS, extraction and the planted layout fault, and failed its row only
-because the array bench then held the undrawn clock generator, which ideal
-phases have since replaced (doc/notes/sampler-layout.md).
+benches, use the schematics. signoff/notchrx.toml ended SIGNOFF OPEN, with
+every failure on the pending list, and signoff/sampler.toml ended SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | Sampler |
 |---|---|---|---|---|---|
-| Conversion gain at 437.31 MHz, -60 dBm (dB) | at least 22 | 26.41 | 23.72 | 28.10 | extracted |
-| Rejection of 654.27 MHz (dB) | at least 25 | 30.72 | 31.02 | 29.39 | extracted |
-| Rejection under mismatch, 6 fixed-seed samples (dB) | at least 25 | 30.51 to 30.91 | | 28.30 to 30.01 | extracted |
-| Worst S11, 420 to 450 MHz (dB) | at most -10 | -13.28 | -17.15 | -11.48 | schematic |
-| Compression, -28 dBm against -60 dBm (dB) | -1 to 1 | -0.34 | -0.53 | -0.45 | extracted |
-| Wake-up, power-down release to ready (us) | at most 1 | 0.812 | 0.938 | 0.812 | schematic |
-| Power-down current, clocks running (uA) | at most 10 | 0.58 | 0.48 | 1.55 | schematic |
-| Active power (mW), held at tt | at most 15 | 8.22 | 4.89 | 14.20 | extracted |
-| Bias start-up (us), gear integration, `signoff sim` on ed9e38b | at most 1 | 0.150 | 0.181 | 0.132 | |
-| Smallest phase margin, vcm buffer and LNTA loop (deg) | at least 60 | 78.4 | 78.1 | 77.0 | schematic |
-| Noise figure, an estimate from .noise plus kT/C (dB, stretch) | at most 10 | 7.84 | 8.20 | 7.97 | schematic |
-| Gain formula less transistor gain (dB, stretch) | none | 0.65 | 3.35 | -1.03 | extracted |
-| Readout headroom at -28 dBm (mV, stretch) | at least 0 | 224 | 80 | 331 | extracted |
-| Sampler array rejection, ideal LNTA and phases (dB), `signoff sim` on 1170f24 | at least 25 | 32.82 | 33.01 | 32.35 | extracted |
+| Conversion gain at 437.31 MHz, -60 dBm (dB) | at least 22 | 26.46 | 23.83 | 28.19 | extracted |
+| Rejection of 654.27 MHz (dB) | at least 25 | 30.74 | 31.15 | 29.73 | extracted |
+| Rejection under mismatch, 6 fixed-seed samples (dB) | at least 25 | 30.64 to 30.90 | | 29.29 to 30.20 | extracted |
+| Worst S11, 420 to 450 MHz (dB) | at most -10 | -13.25 | -17.08 | -11.49 | schematic |
+| Compression, -28 dBm against -60 dBm (dB) | -1 to 1 | -0.34 | -0.52 | -0.44 | extracted |
+| Wake-up, power-down release to ready (us) | at most 1 | 0.812 | 0.813 | 0.812 | schematic |
+| Power-down current, clocks running (uA) | at most 10 | 0.59 | 0.47 | 1.53 | schematic |
+| Active power (mW), held at tt | at most 15 | 8.55 | 5.09 | 14.71 | extracted |
+| Bias start-up (us), gear integration | at most 1 | 0.150 | 0.181 | 0.132 | |
+| Smallest phase margin, vcm buffer and LNTA loop (deg) | at least 60 | 69.5 | 68.5 | 70.3 | schematic |
+| Noise figure, an estimate from .noise plus kT/C (dB, stretch) | at most 10 | 7.72 | 8.03 | 7.87 | schematic |
+| Gain formula less transistor gain (dB, stretch) | none | 0.60 | 3.23 | -1.12 | extracted |
+| Readout headroom at -28 dBm (mV, stretch) | at least 0 | 232 | 107 | 335 | extracted |
+| Sampler array rejection, ideal LNTA and phases (dB) | at least 25 | 32.82 | 33.01 | 32.35 | extracted |
 | Core area (um2) | | 35,742 (the sampler, 230.16 by 155.29 um) | | | drawn |
 | Model agreement, IIP3, sequencer bench and flow | | not built yet | | | |
 
@@ -61,34 +53,46 @@ The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| LNTA short-circuit Gm (mS) | at least 23 | 29.9 | 24.3 | 34.0 |
-| LNTA output resistance at 108.48 MHz (kohm) | at least 20 | 51.0 | 61.9 | 21.7 |
-| Least margin over Vdsat of the devices on iout (mV) | at least 100 | 211 | 255 | 109 |
-| Least output margin over its sink's Vdsat, every beat (mV) | at least 0 | 224 | 80 | 331 |
-| Held common-mode drift over a beat (mV) | at most 20 | 23.1 (missed) | 48.0 (missed) | 8.4 |
-| Mismatch samples: gain (dB) | at least 22 | 24.32 to 27.69 | | 26.84 to 28.74 |
-| Mismatch samples: held common-mode drift (mV) | at most 20 | 7.9 to 32.6 (missed) | | 7.7 to 8.5 |
+| LNTA short-circuit Gm (mS) | at least 23 | 30.0 | 24.4 | 34.1 |
+| LNTA output resistance at 108.48 MHz (kohm) | at least 20 | 72.6 | 90.0 | 29.6 |
+| Least margin over Vdsat of the devices on iout (mV) | at least 100 | 131 | 221 | 117 |
+| LNTA at 1.62 V: Rout (kohm) and least margin on iout (mV) | 20 and 100 | | | 13.3 and 60 (missed) |
+| Least output margin over its sink's Vdsat, every beat (mV) | at least 0 | 232 | 107 | 335 |
+| Held common-mode drift over a beat (mV) | at most 20 | 5.0 | 15.9 | 5.0 |
+| Mismatch samples: gain (dB) | at least 22 | 24.47 to 27.57 | | 27.01 to 28.84 |
+| Mismatch samples: held common-mode drift (mV) | at most 20 | 3.1 to 4.0 | | 4.1 to 4.6 |
 | Least gap between integration phases (ps) | at least 0 | 49.5 | 92.4 | 20.1 |
-| Sampler DC current after ready (uA) | -20 to 20 | 5.8 | 5.9 | 6.2 |
-| Wake-up final values, shift between the last two windows (%) | at most 0.5 | 0.21 | 1.01 (missed) | 0.06 |
-| Held common mode at ready less its final value (mV) | -20 to 20 | -2.7 | 70.7 (missed) | -2.4 |
+| Sampler DC current after ready (uA) | -20 to 20 | 5.1 | 5.3 | 6.5 |
+| Wake-up final values, shift between the last two windows (%) | at most 0.5 | 0.03 | 0.07 | 0.005 |
+| Held common mode at ready less its final value (mV) | -20 to 20 | -0.16 | 0.10 | -0.03 |
 | Bank edge lead over the hold end (ps) | at least 350 | 638 | 667 | 628 |
 
-Beside the rows: iout carries 123, 121 and 139 fF at tt, ss_cold and ff_hot,
-of which the LNTA 92, 89 and 110 fF, against the 80 fF budget. The LNTA's
+Beside the rows: iout carries 122.5, 119.6 and 131.9 fF at tt, ss_cold and
+ff_hot, of which the LNTA 91.9, 87.6 and 102.5 fF, against the 80 fF budget
+(`signoff sim` of s11 on 2a7fb7c, the same LNTA). The LNTA's
 transconductance is its short-circuit Gm, the iout current per pin volt with
 the common-mode loop in control (doc/notes/lnta-gm.md); its input conductance
 is larger and is not used for gain or noise. The supply and temperature
 sweeps at ss_cold and ff_hot (rows s11_crossings, stability_crossings,
-startup_crossings) and the crossings outside CI are in doc/notes/crossings.md.
+startup_crossings and the LNTA's two rows at 1.62 V) and the crossings outside
+CI are in doc/notes/crossings.md.
 
-What stays open, each with its reason in `signoff/pending`: at ss_cold the
-LNTA reaches its diode point only after clear falls, so the wake-up run's
-outputs are not yet valid at ready (doc/notes/lnta-clear.md); the held common
-mode drifts by more than 20 mV over the first beat at tt and ss_cold and in
-some mismatch samples; iout is over its capacitance budget; the LNTA loses its
-headroom at 1.62 V and 125 C with resistors low; and CI's CPU time is over its
-budget. CI's ngspice runs took 473 CPU minutes, and its spec check 84 minutes of wall time on 8 cores.
+The wake-up at ss_cold and the held common mode were mended in this run's
+circuit. The LNTA's reference filter is shorted while clear is asserted, so the
+stage reaches its diode point before clear falls (doc/notes/lnta-clear.md), and
+the vcm buffer now recovers from the running sampler's load within about
+100 ns (doc/notes/vcm-buffer-output-impedance.md). The power row keeps only
+0.29 mW at ff_hot.
+
+What stays open, each with its reason in `signoff/pending`: the LNTA's output
+resistance and headroom at 1.62 V and 125 C with resistors low, where the
+constant-gm bias runs it 40% harder (doc/notes/lnta-headroom-1v62.md); iout
+over its capacitance budget; the crossings that CI cannot run; and CI's CPU
+time, 442 CPU minutes in this run against its 200-minute budget, with 76
+minutes of wall time for the spec check on 8 cores. The gain spread under
+mismatch, 3.1 dB at tt against an aim of 0.5 dB, comes from the bias core's offset; eight cores in parallel bring it to
+0.94 dB but do not fit the power row together with the faster vcm buffer
+(doc/notes/mismatch-gain-spread.md).
 
 ## Layout
 

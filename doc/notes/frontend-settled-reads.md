@@ -101,3 +101,12 @@ the nominal runs.
 | headroom_min_mv | 128 to 142 |
 | cm_drift_beat1_mv, cm_drift_beat2_mv | 314 to 325, 117 to 123 |
 | CPU time | 1192 to 1208 s |
+
+## Mended
+
+The drift came from vcm, which fell by some 25 mV when the sampler started to
+load it at clear's fall and took about 260 ns to come back
+(doc/notes/vcm-buffer-output-impedance.md). With the vcm buffer's doubled
+output stage the CI run of 8578409 reads held_cm_drift of 5.0, 15.9 and 5.0 mV
+at tt, ss_cold and ff_hot, the largest in the -28 dBm beat at ss_cold, and
+mismatch_cm_drift of 3.1 to 4.6 mV over the twelve samples.

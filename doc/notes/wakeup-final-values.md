@@ -109,3 +109,11 @@ At tt vcm is still moving at the end of the run and the held common mode is
 63 mV off its final value at ready, so wakeup_final and wakeup_held_cm fail
 there as well. The sampler's measured current stays within 9 uA at all three
 corners.
+
+## Mended
+
+The LNTA's reference filter is now shorted while clear is asserted, and the vcm
+buffer recovers from the sampler's load within about 100 ns
+(doc/notes/lnta-clear.md, doc/notes/vcm-buffer-output-impedance.md). In the CI
+run of 8578409 wakeup_final reads 0.03%, 0.07% and 0.005% and wakeup_held_cm
+-0.16, 0.10 and -0.03 mV at tt, ss_cold and ff_hot.
