@@ -14,7 +14,7 @@ so both are as narrow as the ff_hot headroom allows} 560 -600 0 0 0.2 0.2 {}
 T {local reference, 60 uA: it slews the 2.6 pF of PMOS gates within the bias wait.
 vbn comes through 60 kohm and 1 pF to keep the readouts' kick off the mirrors.
 MBF shorts the 60 kohm while clear is held, so the mirrors start with the bias core
-and not 73 ns behind it (doc/notes/lnta-clear.md)} -700 -580 0 0 0.2 0.2 {}
+and not some 200 ns after it (doc/notes/lnta-clear.md)} -700 -580 0 0 0.2 0.2 {}
 T {fold cascode gate: lvt diode near MFC's current density under res_high_po.
 The drop keeps MF and MFC over 100 mV at every corner} -700 -100 0 0 0.2 0.2 {}
 T {NMOS cascode gate: lvt diode over res_high_po, which sets the common-gate device's Vds} -700 160 0 0 0.2 0.2 {}

@@ -198,8 +198,8 @@ The loop amplifier's offset (MO1, MO2, 4/1 lvt PMOS) moves iout against vcm by
 The vcm buffer's output stage was doubled at the same time (commit b29e0ff,
 doc/notes/vcm-buffer-output-impedance.md), which adds about 0.45 mW at ff_hot.
 With both, the power row at ff_hot would read about 15.2 mW against 15 mW, so
-the bias is back to its single core (the merge that brought c4eb495 in takes it
-back) and the gain spread under mismatch stays as the CI run reads it. The
+the bias is back to its single core (commit 8578409, right after the merge
+that brought c4eb495 in, takes it back) and the gain spread under mismatch stays as the CI run reads it. The
 cause is known and the figures above stand for the next attempt, which needs
 the power first: an LNTA current that does not grow as 1/R with resistors low
 (doc/notes/lnta-headroom-1v62.md) would free more than 1 mW at ff_hot, since the
