@@ -40,6 +40,17 @@ $(SEQUENCER)/sequencer.v: rtl/sequencer.sv syn/sequencer.tcl
 $(SEQUENCER)/sequencer.spice: $(SEQUENCER)/sequencer.v scripts/spice_netlist.tcl
 	tclsh scripts/spice_netlist.tcl $< $(KIT_SPICE) $@
 
+# Sequencer checks outside sign-off: the testbench and reset test in Icarus,
+# and the stock OpenROAD flow with its own timing at the slow and fast corners
+
+.PHONY: sequencer-bench flow
+
+sequencer-bench: sequencer
+	scripts/sequencer_bench.sh
+
+flow:
+	flow/sequencer/flow.sh
+
 # Sampler layout. Magic writes the GDS in the session that draws it, because
 # only that session holds the generated device cells. It exits 0 after a
 # script error, so the log is checked as well.
