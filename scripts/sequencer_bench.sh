@@ -16,16 +16,22 @@ figure() {
     echo "$value"
 }
 
-# Self-checking testbench on the RTL
-"${compile[@]}" -o "$work/bench.vvp" tb/sequencer_tb.sv rtl/sequencer.sv "${models[@]}"
-vvp -n "$work/bench.vvp" > "$work/bench.log"
-failures=$(figure failures "$work/bench.log")
-
-# Reset test on the RTL and on the gate netlist, each entered both ways
 test -s "$netlist" || { echo "sequencer: no gate netlist $netlist (make sequencer)" >&2; exit 1; }
+failures=0
 unknown=0
-for design in rtl "$netlist"; do
-    if [[ $design == rtl ]]; then source=rtl/sequencer.sv; name=rtl; else source=$design; name=gates; fi
+for name in rtl gates; do
+    if [[ $name == rtl ]]; then source=rtl/sequencer.sv; settle=2.0; else source=$netlist; settle=5.0; fi
+
+    # Testbench against the reference model
+    # The kit's unit delays put the gate outputs up to 5 ns behind the clock.
+    "${compile[@]}" -Psequencer_tb.OUTPUT_DELAY=$settle -o "$work/bench_$name.vvp" \
+        tb/sequencer_tb.sv "$source" "${models[@]}"
+    vvp -n "$work/bench_$name.vvp" > "$work/bench_$name.log"
+    count=$(figure failures "$work/bench_$name.log")
+    echo "testbench, $name: $count failures"
+    failures=$((failures + count))
+
+    # Reset test, entered both ways
     "${compile[@]}" -o "$work/reset_$name.vvp" tb/sequencer_reset_tb.sv "$source" "${models[@]}"
     for entry in pd_raised pd_from_start; do
         log=$work/reset_${name}_$entry.log
@@ -36,6 +42,6 @@ for design in rtl "$netlist"; do
     done
 done
 
-grep -h '^normal wake-ups' "$work/bench.log" || true
+grep -h '^normal wake-ups' "$work/bench_rtl.log" || true
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"

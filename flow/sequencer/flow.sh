@@ -25,12 +25,21 @@ make -C "$FLOW_HOME" DESIGN_CONFIG="$config" > "$WORK_HOME/make.log" 2>&1 || {
     exit 1
 }
 
-# Detailed-route DRC
-# The router writes its report even when clean, so a missing report fails.
+# Detailed-route DRC and antennas
+# The router writes its report even when clean, and its own count in the
+# stage metrics must agree with the report.
 drc=$reports/5_route_drc.rpt
 test -r "$drc" || { echo "flow: no DRC report $drc" >&2; exit 1; }
-violations=$(grep -c '^ *violation type' "$drc" || true)
-echo "route_violations = $violations"
+markers=$(grep -c '^violation type' "$drc" || true)
+metric=$(sed -n 's/.*"detailedroute__route__drc_errors": *\([0-9][0-9]*\).*/\1/p' "$logs/5_2_route.json")
+[[ -n $metric && $metric == "$markers" ]] || {
+    echo "flow: DRC report has $markers markers, route metrics say '${metric}'" >&2
+    exit 1
+}
+antennas=$(sed -n 's/.*ANT-0002\] Found \([0-9][0-9]*\) net violations.*/\1/p' "$logs/5_2_route.log" | tail -n 1)
+[[ -n $antennas ]] || { echo "flow: no antenna check in the route log" >&2; exit 1; }
+echo "detailed route: $markers DRC markers, $antennas antenna nets"
+echo "route_violations = $((markers + antennas))"
 
 # Routed timing, one corner at a time
 lib_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -46,7 +55,7 @@ for corner in slow fast; do
         echo "flow: timing failed at $corner" >&2
         exit 1
     }
-    grep -E '^(setup|hold)_slack_ns|^cells|^area' "$WORK_HOME/timing_$corner.log" | sed "s/^/$corner /"
+    grep -E '^(setup|hold)_slack_ns' "$WORK_HOME/timing_$corner.log" | sed "s/^/$corner /; s/ = /: /"
 done
 
 # Worst of both corners
