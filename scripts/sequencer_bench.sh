@@ -8,17 +8,9 @@ netlist=build/sequencer/sequencer.v
 compile=(iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1)
 models=("$kit/primitives.v" "$kit/sky130_fd_sc_hd.v")
 
-# Print one figure from a log, and fail when it is missing
-figure() {
-    local value
-    value=$(sed -n "s/^$1 = \([0-9][0-9]*\)\$/\1/p" "$2" | tail -n 1)
-    [[ -n $value ]] || { echo "sequencer: no $1 in $2" >&2; exit 1; }
-    echo "$value"
-}
-
 test -s "$netlist" || { echo "sequencer: no gate netlist $netlist (make sequencer)" >&2; exit 1; }
-failures=0
-unknown=0
+bench_logs=()
+reset_logs=()
 for name in rtl gates; do
     if [[ $name == rtl ]]; then source=rtl/sequencer.sv; settle=2.0; else source=$netlist; settle=5.0; fi
 
@@ -27,21 +19,17 @@ for name in rtl gates; do
     "${compile[@]}" -Psequencer_tb.OUTPUT_DELAY=$settle -o "$work/bench_$name.vvp" \
         tb/sequencer_tb.sv "$source" "${models[@]}"
     vvp -n "$work/bench_$name.vvp" > "$work/bench_$name.log"
-    count=$(figure failures "$work/bench_$name.log")
-    echo "testbench, $name: $count failures"
-    failures=$((failures + count))
+    bench_logs+=("$work/bench_$name.log")
 
     # Reset test, entered both ways
     "${compile[@]}" -o "$work/reset_$name.vvp" tb/sequencer_reset_tb.sv "$source" "${models[@]}"
     for entry in pd_raised pd_from_start; do
         log=$work/reset_${name}_$entry.log
         vvp -n "$work/reset_$name.vvp" "+$entry" > "$log"
-        count=$(figure unknown_outputs "$log")
-        echo "reset test, $name, $entry: $count unknown"
-        unknown=$((unknown + count))
+        reset_logs+=("$log")
     done
 done
 
+# Both figures are sums over the RTL and the gates
 grep -h '^normal wake-ups' "$work/bench_rtl.log" || true
-echo "failures = $failures"
-echo "unknown_outputs = $unknown"
+tclsh scripts/sequencer_figures.tcl bench "${bench_logs[*]}" "${reset_logs[*]}"

@@ -25,22 +25,6 @@ make -C "$FLOW_HOME" DESIGN_CONFIG="$config" > "$WORK_HOME/make.log" 2>&1 || {
     exit 1
 }
 
-# Detailed-route DRC and antennas
-# The router writes its report even when clean, and its own count in the
-# stage metrics must agree with the report.
-drc=$reports/5_route_drc.rpt
-test -r "$drc" || { echo "flow: no DRC report $drc" >&2; exit 1; }
-markers=$(grep -c '^violation type' "$drc" || true)
-metric=$(sed -n 's/.*"detailedroute__route__drc_errors": *\([0-9][0-9]*\).*/\1/p' "$logs/5_2_route.json")
-[[ -n $metric && $metric == "$markers" ]] || {
-    echo "flow: DRC report has $markers markers, route metrics say '${metric}'" >&2
-    exit 1
-}
-antennas=$(sed -n 's/.*ANT-0002\] Found \([0-9][0-9]*\) net violations.*/\1/p' "$logs/5_2_route.log" | tail -n 1)
-[[ -n $antennas ]] || { echo "flow: no antenna check in the route log" >&2; exit 1; }
-echo "detailed route: $markers DRC markers, $antennas antenna nets"
-echo "route_violations = $((markers + antennas))"
-
 # Routed timing, one corner at a time
 lib_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 for corner in slow fast; do
@@ -58,14 +42,9 @@ for corner in slow fast; do
     grep -E '^(setup|hold)_slack_ns' "$WORK_HOME/timing_$corner.log" | sed "s/^/$corner /; s/ = /: /"
 done
 
-# Worst of both corners
-awk '$1 == "setup_slack_ns" || $1 == "hold_slack_ns" {
-        if (!($1 in worst) || $3 < worst[$1]) worst[$1] = $3; found[$1]++
-     }
-     END {
-        if (found["setup_slack_ns"] != 2 || found["hold_slack_ns"] != 2) exit 1
-        printf "setup_slack_ns = %s\nhold_slack_ns = %s\n", worst["setup_slack_ns"], worst["hold_slack_ns"]
-     }' "$WORK_HOME"/timing_slow.log "$WORK_HOME"/timing_fast.log || {
-    echo "flow: a slack is missing from the timing logs" >&2
-    exit 1
-}
+# Figures
+# Route violations are the DRC markers, which must agree with the router's own
+# count, and the nets that break the antenna rule.
+tclsh "$root/scripts/sequencer_figures.tcl" flow "$reports/5_route_drc.rpt" \
+    "$logs/5_2_route.json" "$logs/5_2_route.log" \
+    "$WORK_HOME/timing_slow.log" "$WORK_HOME/timing_fast.log"
