@@ -99,8 +99,11 @@ transistor-level cut, which read its netlists and the waveforms of a CI run.
      - low
      - ready needs clock activity seen by the sequencer, and a lost clock drops
        ready and asserts clear. pd must be high during the supply ramp.
-     - The sequencer's self-checking bench and reset test are not built yet
-       (listed in signoff/pending).
+     - tb/sequencer_tb.sv covers ck starting late and ck stopping and
+       coming back, and tb/sequencer_reset_tb.sv starts from unknown flop
+       states, both on the RTL and the gate netlist (failures 0 and
+       unknown outputs 0, signoff sim sequencer on a5c1c7f,
+       doc/notes/sequencer-verification.md).
    * - R10
      - bank was high only during one bank's hold, so one hold end had no edge.
      - low

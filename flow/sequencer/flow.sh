@@ -42,6 +42,11 @@ for corner in slow fast; do
     grep -E '^(setup|hold)_slack_ns' "$WORK_HOME/timing_$corner.log" | sed "s/^/$corner /; s/ = /: /"
 done
 
+# Keep the timing reports beside the figures when run from sign-off
+if [[ -n ${SIGNOFF_DIR:-} ]]; then
+    cp "$WORK_HOME"/timing_slow.log "$WORK_HOME"/timing_fast.log "$reports/5_route_drc.rpt" "$SIGNOFF_DIR"/
+fi
+
 # Figures
 # Route violations are the DRC markers, which must agree with the router's own
 # count, and the nets that break the antenna rule.
