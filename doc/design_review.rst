@@ -102,7 +102,7 @@ transistor-level cut, which read its netlists and the waveforms of a CI run.
      - tb/sequencer_tb.sv covers ck starting late and ck stopping and
        coming back, and tb/sequencer_reset_tb.sv starts from unknown flop
        states, both on the RTL and the gate netlist (failures 0 and
-       unknown outputs 0, signoff sim sequencer on a5c1c7f,
+       unknown outputs 0, signoff sim sequencer on 7b10711,
        doc/notes/sequencer-verification.md).
    * - R10
      - bank was high only during one bank's hold, so one hold end had no edge.

@@ -26,7 +26,7 @@ choice, so that every later event is again held to an exact edge.
 | bias_en rises | 2nd clk16 edge after pd falls, or the 3rd if pd fell less than 1 ns before an edge |
 | clear falls | not before 7 edges after bias_en, and only once ck_mon activity can have been seen |
 | ready rises | exactly 4 edges after clear falls, unless clear has risen again |
-| ck_mon starts | activity is seen 2 to 7 cycles after its first edge |
+| ck_mon starts | activity is seen 2 to 7 cycles after its first edge, or after bias_en if that is later |
 | ck_mon stops | activity is lost 3 to 10 cycles after its last edge, and then clear rises and ready falls at the same edge |
 | ck_mon returns | clear waits 7 edges again, counted from the return |
 | any time | outputs move only within the settling time after a clk16 edge or a pd rise |
@@ -89,12 +89,13 @@ entered both ways.
 tests/faults/sequencer_clear_without_clock.patch releases clear as soon as
 the wake-up count reaches BIAS_WAIT - 1, without asking for activity. The count
 gets there from bias_en alone, so clear falls with ck_mon stopped. Applied to a
-copy of commit 3f36161 in the run folder seq (faultcopy), with `make sequencer`
+copy of commit 7b10711 in the run folder seq (faultcopy), with `make sequencer`
 and scripts/sequencer_bench.sh, the bench counted 83 failures on the RTL and
 83 on the gate netlist (failures = 166). The reset test stayed at 0.
 
 We also tried a few other slips on the RTL alone in the same run folder
-(mutants/run.sh). They are not part of CI.
+(mutants/run.sh, with the testbench as it is in 7b10711). They are not part
+of CI.
 
 | Slip | failures |
 |---|---|
@@ -156,7 +157,7 @@ wire parasitics.
 ## Results
 
 The sequencer bench figures come from `signoff sim signoff/notchrx.toml
-sequencer --corner tt` on commit 3f36161, and the flow figures from `signoff
+sequencer --corner tt` on commit 7b10711, and the flow figures from `signoff
 sim signoff/notchrx.toml flow --corner tt` on the same commit.
 
 | Figure | Value |
@@ -167,14 +168,19 @@ sim signoff/notchrx.toml flow --corner tt` on the same commit.
 | Setup slack, slow / fast | 16.296 / 17.867 ns |
 | Hold slack, slow / fast | 0.614 / 0.208 ns |
 | Route violations (DRC markers and antenna nets) | 0 |
-| Cells, without fill and taps | 90 (18 flops, 1 clock gate, 14 clock buffers, 8 hold buffers) |
+| Cells, without fill and taps | 90 (18 flops, 1 clock gate, 14 clock buffers, 8 repair buffers of which 2 are delay cells for hold) |
 | Cell area, with taps | 1237 um2, 36% of the core |
-| Flow CPU time | 3.5 CPU minutes (193 s user and 14 s system), 150 s of wall time |
+| Flow CPU time | 2.7 CPU minutes (150 s user and 12 s system), 120 s of wall time |
+
+The CPU time depends on the load from other jobs on the machine. Two
+earlier runs of the same flow with two threads (on 3f36161 and a5c1c7f) took
+3.5 and 4.0 CPU minutes with the same figures.
 
 The worst setup path is inside the ck_mon divider (18.44 ns period). The
 worst hold is the pd synchroniser's second stage at the fast corner. The flow
-put delay cells on pd_sync for the removal checks of the flops behind the
-clock gate, whose clock arrives later through the gate.
+put its two delay cells on pd_sync, which resets the flops behind the clock
+gate, because their clock arrives later through the gate and the removal
+checks would otherwise be tight.
 
 Not run: the flow's `make lvs`, which fails as installed, and any simulation
 of the flow's own netlist.
