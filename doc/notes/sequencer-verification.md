@@ -177,10 +177,10 @@ earlier runs of the same flow with two threads (on 3f36161 and a5c1c7f) took
 3.5 and 4.0 CPU minutes with the same figures.
 
 The worst setup path is inside the ck_mon divider (18.44 ns period). The
-worst hold is the pd synchroniser's second stage at the fast corner. The flow
-put its two delay cells on pd_sync, which resets the flops behind the clock
-gate, because their clock arrives later through the gate and the removal
-checks would otherwise be tight.
+worst hold is the pd synchroniser's second stage at the fast corner. After the clock tree, the
+flow found 13 endpoints under its 0.1 ns hold margin, as many as the flops
+that pd_sync resets behind the clock gate, whose clock arrives later through
+the gate. It put two delay cells on pd_sync (4_1_cts.log of the same run).
 
 Not run: the flow's `make lvs`, which fails as installed, and any simulation
 of the flow's own netlist.
