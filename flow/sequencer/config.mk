@@ -10,11 +10,11 @@ export SYNTH_HDL_FRONTEND = slang
 
 # Timing corners
 # Slow is ss at 1.60 V and -40 C, which is slower than at 100 C in this kit.
-# Fast is ff at 1.95 V and 100 C, the shortest delays for hold.
+# Fast is ff at 1.95 V and -40 C, the shortest delays for hold.
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
-export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan

@@ -30,7 +30,7 @@ lib_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 for corner in slow fast; do
     case $corner in
         slow) lib=$lib_dir/sky130_fd_sc_hd__ss_n40C_1v60.lib ;;
-        fast) lib=$lib_dir/sky130_fd_sc_hd__ff_100C_1v95.lib ;;
+        fast) lib=$lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
     esac
     CORNER=$corner LIB=$lib RESULTS=$results \
         openroad -exit -no_init -threads 1 "$root/flow/sequencer/timing.tcl" \
