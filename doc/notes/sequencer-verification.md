@@ -121,14 +121,15 @@ the one that bench/wakeup.sp simulates.
 |---|---|
 | Platform | sky130hd |
 | Die and core | 80 by 80 um, core 60 by 60 um, placement density 0.4 |
-| Corners for repair | slow: ss, 1.60 V, -40 C; fast: ff, 1.95 V, 100 C |
+| Corners for repair | slow: ss, 1.60 V, -40 C; fast: ff, 1.95 V, -40 C |
 | HOLD_SLACK_MARGIN | 0.1 ns |
 | Threads | NUM_CORES = 2 |
 
 The core is larger than the cells need because the stock power grid puts its
 met4 and met5 straps 27 um apart. In this kit ss at -40 C is slower than at
 100 C (an inv_1 rises in 38 ps against 31 ps at the smallest load), and ff at
-100 C is the fastest for hold.
+-40 C is the fastest for hold (a dfrtp_1 clock to Q of 176 ps against 188 ps
+at 100 C, smallest load and slew).
 
 | Clock | Where | Period |
 |---|---|---|
@@ -158,29 +159,30 @@ wire parasitics.
 
 The sequencer bench figures come from `signoff sim signoff/notchrx.toml
 sequencer --corner tt` on commit 7b10711, and the flow figures from `signoff
-sim signoff/notchrx.toml flow --corner tt` on the same commit.
+sim signoff/notchrx.toml flow --corner tt` on commit 35d970d, which moved the
+fast corner from 100 C to -40 C.
 
 | Figure | Value |
 |---|---|
 | failures (RTL and gates) | 0 |
 | unknown_outputs (RTL and gates, both entries) | 0 |
 | Slowest normal wake-up, pd falling to ready | 812.5 ns |
-| Setup slack, slow / fast | 16.296 / 17.867 ns |
-| Hold slack, slow / fast | 0.614 / 0.208 ns |
+| Setup slack, slow / fast | 16.296 / 17.870 ns |
+| Hold slack, slow / fast | 0.614 / 0.196 ns |
 | Route violations (DRC markers and antenna nets) | 0 |
-| Cells, without fill and taps | 90 (18 flops, 1 clock gate, 14 clock buffers, 8 repair buffers of which 2 are delay cells for hold) |
-| Cell area, with taps | 1237 um2, 36% of the core |
-| Flow CPU time | 2.7 CPU minutes (150 s user and 12 s system), 120 s of wall time |
+| Cells, without fill and taps | 91 (18 flops, 1 clock gate, 14 clock buffers, 9 repair buffers of which 3 were inserted for hold) |
+| Cell area, with taps | 1247 um2, 35% of the core |
+| Flow CPU time | 2.9 CPU minutes (164 s user and 13 s system), 133 s of wall time |
 
-The CPU time depends on the load from other jobs on the machine. Two
-earlier runs of the same flow with two threads (on 3f36161 and a5c1c7f) took
-3.5 and 4.0 CPU minutes with the same figures.
+The CPU time depends on the load from other jobs on the machine. Earlier runs
+of the flow with two threads and the fast corner at 100 C (on 3f36161, a5c1c7f
+and 7b10711) took 2.7 to 4.0 CPU minutes.
 
 The worst setup path is inside the ck_mon divider (18.44 ns period). The
 worst hold is the pd synchroniser's second stage at the fast corner. After the clock tree, the
 flow found 13 endpoints under its 0.1 ns hold margin, as many as the flops
 that pd_sync resets behind the clock gate, whose clock arrives later through
-the gate. It put two delay cells on pd_sync (4_1_cts.log of the same run).
+the gate. It inserted three hold buffers (4_1_cts.log of the run on 35d970d).
 
 Not run: the flow's `make lvs`, which fails as installed, and any simulation
 of the flow's own netlist.
