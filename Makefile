@@ -103,3 +103,17 @@ crossings: all
 		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; \
 	exit $$status
+
+# Datasheet: the results section of doc/datasheet.md from a sign-off run.
+# SIGNOFF_ROOT is the project root that the run was made in (its signoff/ and
+# build/signoff/), RUN_COMMIT and RUN_DATE name the run in the section.
+
+SIGNOFF_ROOT ?= .
+
+.PHONY: datasheet
+
+datasheet:
+	@test -n "$(RUN_COMMIT)" -a -n "$(RUN_DATE)" || \
+		{ echo "datasheet: give RUN_COMMIT and RUN_DATE of the sign-off run" >&2; exit 1; }
+	tclsh scripts/datasheet.tcl -root $(SIGNOFF_ROOT) -commit $(RUN_COMMIT) -date $(RUN_DATE) \
+		-doc doc/datasheet.md notchrx sampler

@@ -20,6 +20,9 @@ clk16, pd ─► sequencer ── bias_en, clear ──► bias ── vbn, vbp 
                   └── ready
 ```
 
+The datasheet for integrators, with the ports, the wake-up sequence, the output
+timing and a results table written from a sign-off run, is doc/datasheet.md.
+
 ## Results
 
 The figures come from one run, CI on a clean clone of commit 8578409,

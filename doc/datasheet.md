@@ -1,0 +1,238 @@
+# notchrx datasheet
+
+notchrx is a 433.92 MHz quadrature charge-sampling receiver front end for
+SKY130, meant as a hard macro in a tire-pressure and keyless-entry receiver. It
+takes the 50-ohm antenna port and delivers discrete-time I/Q samples at
+216.96 MS/s to an ADC. A common-gate LNTA turns the pin voltage into a current
+on the node iout, and a switched capacitor array integrates that current over
+eight taps of 576.1 ps with the coefficients [+1, 0, -1, 0] on I and
+[0, +1, 0, -1] on Q. This complex sinc filter puts the passband at the LO,
+433.92 MHz, and a notch every 216.96 MHz from it, so the first notch above the
+band falls on 650.88 MHz. Two banks of capacitors alternate: while one
+integrates, the other is held for the ADC and then discharged. Source
+followers carry the eight held voltages to the output pins.
+
+```
+             pad 0.5 pF, off-chip choke (Q 30)
+rf_in ───┬─────► lnta ──iout──► sampler ──8 held nodes──► readout x8 ──► out_* (0.5 pF ADC each)
+         │        ▲ cm loop       ▲    ▲ vcm, lift
+ck_p/n ──┴─► clock_gen ── phases, bank gates, hold, lift, discharge
+                  ▲
+clk16, pd ─► sequencer ── bias_en, clear ──► bias ── vbn, vbp ──► lnta, readout, vcm_buffer
+                  └── ready
+```
+
+The LNTA's own 1/gm sets the input match, and a common-mode loop keeps the DC
+current into the sampler near zero. A constant-gm reference biases the LNTA,
+the readout followers and the vcm buffer, which holds the common-mode level of
+the array at 0.31 times vdd. The clock generator divides the 867.84 MHz clock
+into four 25% phases and the bank windows. A small wake-up sequencer, clocked
+at 16 MHz, orders the bias, the release of the array and the ready flag.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rf_in | in | Antenna port. Its DC path to ground is the off-chip choke. |
+| ck_p, ck_n | in | 867.84 MHz differential clock, CMOS levels |
+| clk16 | in | 16 MHz sequencer clock, CMOS levels |
+| pd | in | Power-down, active high, asynchronous. Must be high while the supply ramps. |
+| ready | out | High while the samples are valid |
+| bank | out | 108.48 MHz square wave. A falling edge times bank A's outputs, a rising edge bank B's. |
+| out_ia_p, out_ia_n, out_qa_p, out_qa_n | out | Held I and Q voltages of bank A |
+| out_ib_p, out_ib_n, out_qb_p, out_qb_n | out | Held I and Q voltages of bank B |
+| vdd, vss | supply | Core supply and ground |
+
+## Operating conditions
+
+| Quantity | Condition |
+|---|---|
+| Supply (vdd) | 1.62 to 1.98 V |
+| Temperature | -40 to 125 C |
+| ck_p, ck_n | 867.84 MHz, complementary, swinging 0 to vdd. The testbenches drive each through 50 ohm with 80 ps edges. |
+| clk16 | 16 MHz, 0 to vdd |
+| Antenna port | 50-ohm source with a 0.5 pF pad. The choke must give rf_in a DC path to ground. The testbenches use 200 nH with the series resistance of a Q of 30 at 433.92 MHz (18.2 ohm, also at DC). |
+| Input level | -60 dBm nominal, up to -28 dBm within 1 dB of the small-signal gain |
+| ADC load | 0.5 pF on each of the eight outputs |
+
+The results are given at three corners of process, supply, temperature and
+passives. The PDK's resistor and capacitor corners move together.
+
+| Corner | Process | vdd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| ss_cold | slow | 1.62 V | -40 C | high |
+| ff_hot | fast | 1.98 V | 125 C | low |
+
+## Wake-up and power-down
+
+pd is asynchronous. While it is high every bias current is off, the clock input
+is gated, the vcm divider is open and the sequencer's own clock is stopped. The
+sequencer releases the front end in a fixed order on rising edges of clk16
+(62.5 ns). The counts below are the constants of rtl/sequencer.sv (BIAS_WAIT 7,
+READY_WAIT 4).
+
+| Step | clk16 cycles | Time |
+|---|---|---|
+| pd falls, two-flop synchroniser, bias_en rises | 1 to 2 | 62.5 to 125 ns |
+| bias, vcm and the LNTA settle while clear holds the array, then clear is released | 7 (BIAS_WAIT) after bias_en | 437.5 ns |
+| the common-mode loop trims, then ready rises | 4 (READY_WAIT) after clear | 250 ns |
+| pd falling to ready | 12 to 13 | 750 to 812.5 ns |
+
+While clear is asserted the dividers are held, every discharge switch is on and
+the LNTA biases itself as a diode. The release of clear is resynchronised to
+the 867.84 MHz clock, so the first window always starts on phase 0 of bank A.
+
+Both the release of clear and ready also need the RF clock. The clock
+generator sends ck divided by 16 to the sequencer, which divides it by eight
+more and looks for an edge at least every four clk16 cycles. If ck_p and ck_n
+stop, ready falls and clear is asserted again within about four clk16 cycles,
+and the count starts over. Once the clock is back, clear is released after
+BIAS_WAIT cycles and ready follows READY_WAIT cycles later, as at wake-up.
+Raising pd drops bias_en and ready and asserts clear at once, without waiting
+for clk16.
+
+## Reading the outputs
+
+The bank port tells the ADC when to sample. A falling edge of bank means that
+bank A's outputs (out_ia_p to out_qa_n) are valid, and a rising edge means the
+same for bank B. Each edge leads the end of its bank's hold by one tap
+(576.1 ps), and the outputs should be sampled 0.35 ns after the edge. The
+testbenches read them exactly there. Each bank delivers one complex sample
+every 9.219 ns, so the two banks together give 216.96 MS/s.
+
+From each sample we form I = out_i_p - out_i_n and Q = out_q_p - out_q_n of
+the bank being read. Q samples a quarter LO period after I, so the complex
+output is taken as I - jQ. A tone above the LO then appears at a positive
+frequency. For example, 437.31 MHz lands at +3.39 MHz.
+
+Gain is the RMS of the magnitude of I - jQ over one beat of 64 samples (295 ns),
+after each output's own mean is removed, divided by the amplitude of the tone at
+the rf_in pin. The pin voltage is used, not the source's, so the figure does
+not depend on the match. With 26 dB of gain, a 1 mV tone at the pin gives about
+20 mV of I - jQ. Rejection is the gain at 437.31 MHz (-60 dBm) over the gain at
+654.27 MHz (-40 dBm), which aliases to the same bin. Compression is the gain at
+-28 dBm less the gain at -60 dBm, so it is negative when the front end
+compresses.
+
+## Results
+
+Every figure below is untrimmed, because nothing in notchrx is trimmed. The
+mismatch rows give the range over six fixed-seed samples. A row that covers
+supply and temperature sweeps gives the range over the sweep at each corner. A
+cell is empty where the row is not run at that corner.
+
+The Source column says which netlist made each figure.
+
+| Source | Netlist |
+|---|---|
+| schematic | every cell from its xschem schematic (and the synthesised sequencer) |
+| schematic, extracted sampler | the sampler extracted from its layout (capacitance only), every other cell from its schematic |
+| extracted layout | the sampler alone, extracted from its layout |
+| drawn layout | measured on the GDS |
+| model | the real-number model |
+| RTL | the sequencer's RTL in simulation |
+
+<!-- results begin: written by scripts/datasheet.tcl, do not edit -->
+
+This section is written by scripts/datasheet.tcl from signoff's spec/table.md and spec/values.csv of the sign-off run of commit 8578409 (2026-12-22). Every figure in it comes from that run. Edit the script, never the tables.
+
+### Rows of the specification, notchrx
+
+| Row | tt | ss_cold | ff_hot | Limit | Unit | Status | Source |
+|---|---|---|---|---|---|---|---|
+| Conversion gain at 437.31 MHz, -60 dBm | 26.46 | 23.83 | 28.19 | at least 22 | dB | met | schematic, extracted sampler |
+| Rejection of 654.27 MHz | 30.74 | 31.15 | 29.73 | at least 25 | dB | met | schematic, extracted sampler |
+| Rejection of 654.27 MHz, mismatch samples | 30.64 to 30.90 |  | 29.29 to 30.20 | at least 25 | dB | met | schematic, extracted sampler |
+| Worst S11, 420 to 450 MHz | -13.25 | -17.08 | -11.49 | at most -10 | dB | met | schematic, extracted sampler |
+| Gain at -28 dBm less gain at -60 dBm | -0.3427 | -0.515 | -0.4422 | at least -1, at most 1 | dB | met | schematic, extracted sampler |
+| Wake-up, pd falling to ready with bias settled | 0.8125 | 0.8128 | 0.8123 | at most 1 | us | met | schematic, extracted sampler |
+| Supply current in power-down, clocks running | 0.5858 | 0.4728 | 1.53 | at most 10 | uA | met | schematic, extracted sampler |
+| Active power | 8.545 |  |  | at most 15 | mW | met | schematic, extracted sampler |
+| Passband gain, whole front end at typical | 26.46 |  |  | at least 22 | dB | met | schematic, extracted sampler |
+| Notch rejection, whole front end at typical | 30.74 |  |  | at least 25 | dB | met | schematic, extracted sampler |
+| Bias start-up after a slow supply ramp | 0.15 | 0.1807 | 0.1318 | at most 1 | us | met | schematic |
+| Smallest phase margin, vcm buffer and LNTA loop | 69.49 | 68.53 | 70.31 | at least 60 | deg | met | schematic, extracted sampler |
+| Model gain less transistor gain |  |  |  | at least -1, at most 1 | dB | not measured |  |
+| Sequencer bench failures |  |  |  | at most 0 |  | not measured |  |
+| Sequencer outputs unknown after reset |  |  |  | at most 0 |  | not measured |  |
+| Sequencer setup slack, 5% derate |  |  |  | at least 0 | ns | not measured |  |
+| Sequencer hold slack, 5% derate |  |  |  | at least 0 | ns | not measured |  |
+| Sequencer routing and DRC violations |  |  |  | at most 0 |  | not measured |  |
+| DSB noise figure, estimate from .noise plus kT/C | 7.721 | 8.033 | 7.872 | at most 10 | dB | met (stretch) | schematic |
+| IIP3, tones at 440 and 445 MHz |  |  |  | at least -18 | dBm | not measured (stretch) |  |
+| Gain formula less transistor gain | 0.6049 | 3.229 | -1.123 | no limit | dB | measured (stretch) | schematic, extracted sampler |
+| Readout headroom at -28 dBm | 232.4 | 107.0 | 334.5 | at least 0 | mV | met (stretch) | schematic, extracted sampler |
+
+### Rows of the project, notchrx
+
+| Row | tt | ss_cold | ff_hot | Limit | Unit | Status | Source |
+|---|---|---|---|---|---|---|---|
+| DC current into the sampler after ready | 5.112 | 5.293 | 6.534 | at least -20, at most 20 | uA | met | schematic, extracted sampler |
+| Lead of a bank edge over its hold end | 637.8 | 666.7 | 627.8 | at least 350 | ps | met | schematic, extracted sampler |
+| Least output margin over its sink's Vdsat, every beat | 232.4 | 107.0 | 334.5 | at least 0 | mV | met | schematic, extracted sampler |
+| Held common-mode drift over a beat | 4.97 | 15.87 | 4.998 | at most 20 | mV | met | schematic, extracted sampler |
+| Least output margin, mismatch samples | 302.9 to 388.6 |  | 412.7 to 500.1 | at least 0 | mV | met | schematic, extracted sampler |
+| Conversion gain, mismatch samples | 24.47 to 27.57 |  | 27.01 to 28.84 | at least 22 | dB | met | schematic, extracted sampler |
+| Held common-mode drift, mismatch samples | 3.087 to 3.968 |  | 4.104 to 4.582 | at most 20 | mV | met | schematic, extracted sampler |
+| Least gap between integration phases | 49.5 | 92.41 | 20.12 | at least 0 | ps | met | schematic, extracted sampler |
+| Shift of the wake-up final values over the last two spans | 0.03188 | 0.06888 | 0.005151 | at most 0.5 | % | met | schematic, extracted sampler |
+| Held common mode at ready less its final value | -0.1644 | 0.1031 | -0.02523 | at least -20, at most 20 | mV | met | schematic, extracted sampler |
+| LNTA short-circuit Gm | 30.01 | 24.44 | 34.05 | at least 23 | mS | met | schematic, extracted sampler |
+| LNTA output resistance at 108.48 MHz | 72.64 | 89.96 | 29.59 | at least 20 | kohm | met | schematic, extracted sampler |
+| Least Vds over Vdsat on iout (MC, ML2) | 131.1 | 221.1 | 117.1 | at least 100 | mV | met | schematic, extracted sampler |
+| Worst S11, 1.62 to 1.98 V, -40 to 125 C |  | -17.12 to -13.89 | -13.70 to -10.42 | at most -10 | dB | met | schematic, extracted sampler |
+| Smallest phase margin, 1.62 to 1.98 V, -40 to 125 C |  | 68.53 to 69.62 | 69.36 to 71.42 | at least 60 | deg | met | schematic, extracted sampler |
+| Bias start-up, 1.62 to 1.98 V, -40 to 125 C |  | 0.1436 to 0.1892 | 0.1173 to 0.1491 | at most 1 | us | met | schematic |
+| LNTA output resistance at 1.62 V |  |  | 13.28 | at least 20 | kohm | missed | schematic, extracted sampler |
+| Least Vds over Vdsat on iout at 1.62 V |  |  | 59.59 | at least 100 | mV | missed | schematic, extracted sampler |
+
+### Rows of the specification, sampler
+
+| Row | tt | ss_cold | ff_hot | Limit | Unit | Status | Source |
+|---|---|---|---|---|---|---|---|
+| Rejection of 654.27 MHz, sampler alone | 32.82 | 33.01 | 32.35 | at least 25 | dB | met | extracted layout |
+
+### Figures without a corner
+
+| Row | Value | Limit | Unit | Status | Source |
+|---|---|---|---|---|---|
+| Area of the drawn sampler | 35742 | no limit | um2 | measured (stretch) | drawn layout |
+
+<!-- results end -->
+
+A status of missed marks a row that is still open, and signoff/pending gives
+its reason.
+
+## Response and compression
+
+![Passband and notch response](response.png)
+
+The model's response runs from the passband at 433.92 MHz through the notch
+near 650.88 MHz. The points are the transistor figures of the run in the
+results table: the gain at 437.31 MHz and the gain at 654.27 MHz (the gain
+less the rejection) at each corner.
+
+![Compression at -28 dBm](compression.png)
+
+The model's gain against input power, with the transistor gain at -60 dBm and
+at -28 dBm (the gain plus the compression row) at each corner.
+
+## Area
+
+Only the sampler is drawn so far. Its layout (layout/sampler.tcl) measures
+230.16 by 155.29 um, 35,742 um2, and holds the 32 unit MIM capacitors of both
+banks in a common-centroid array with a ring of dummies, and the integration
+and discharge switches.
+
+![Sampler layout](sampler_layout.png)
+
+The LNTA, bias, vcm buffer, clock generator, readout followers and sequencer
+are not drawn, so the area of the whole macro is not known yet.
+
+## Power
+
+Active power is specified and measured at typical (tt, 1.8 V, 27 C) with both
+clocks running and the front end receiving. The power-down current is measured
+with pd high and both clocks still running, at every corner. Both are in the
+results table.
