@@ -117,3 +117,22 @@ datasheet:
 		{ echo "datasheet: give RUN_COMMIT and RUN_DATE of the sign-off run" >&2; exit 1; }
 	tclsh scripts/datasheet.tcl -root $(SIGNOFF_ROOT) -commit $(RUN_COMMIT) -date $(RUN_DATE) \
 		-doc doc/datasheet.md notchrx sampler
+
+# Datasheet plots: the model's curves with the transistor points of the same
+# sign-off run. gnuplot comes from Debian's gnuplot-nox when it is missing.
+
+MODEL_RESPONSE ?= $(BUILD)/model/response.csv
+MODEL_COMPRESSION ?= $(BUILD)/model/compression.csv
+PLOT_DIR ?= doc
+
+.PHONY: plots
+
+plots:
+	@test -n "$(RUN_COMMIT)" || { echo "plots: give RUN_COMMIT of the sign-off run" >&2; exit 1; }
+	@test -s $(MODEL_RESPONSE) -a -s $(MODEL_COMPRESSION) || \
+		{ echo "plots: no $(MODEL_RESPONSE) or $(MODEL_COMPRESSION), run make model-response model-compression" >&2; exit 1; }
+	@command -v gnuplot >/dev/null || \
+		{ apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
+	tclsh scripts/plots.tcl -spec $(SIGNOFF_ROOT)/build/signoff/notchrx/spec \
+		-response $(MODEL_RESPONSE) -compression $(MODEL_COMPRESSION) \
+		-run "the sign-off run of commit $(RUN_COMMIT)" -out $(PLOT_DIR) -work $(BUILD)/plots

@@ -67,6 +67,11 @@ proc datasheet::fail {message} {
     return -code error -errorcode {DATASHEET} "datasheet: $message"
 }
 
+# Tcl takes nan and inf as doubles, which no figure may be
+proc datasheet::is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
 proc datasheet::read_file {path what} {
     if {![file isfile $path]} {
         fail "no $what at $path"
@@ -215,7 +220,7 @@ proc datasheet::read_values {path} {
             fail "$path:$number: garbled line, [llength $fields] fields: $line"
         }
         lassign $fields row where value unit netlist
-        if {$row eq "" || $where eq "" || ![string is double -strict $value]} {
+        if {$row eq "" || $where eq "" || ![is_number $value]} {
             fail "$path:$number: garbled line: $line"
         }
         dict lappend values $row [list $where $value $unit]

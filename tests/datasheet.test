@@ -253,6 +253,12 @@ test datasheet-garbled-value {a value that is not a number fails} -body {
     run_sheet $top
 } -returnCodes error -match glob -result {*values.csv:3: garbled line: conv_gain,ss_cold,23.8x,dB,schematic}
 
+test datasheet-nan {a value of nan fails} -body {
+    set top [make_root nan]
+    edit_lines [spec_file $top values.csv] "noise_figure,tt,*" "noise_figure,tt,nan,dB,schematic"
+    run_sheet $top
+} -returnCodes error -match glob -result {*values.csv:6: garbled line: noise_figure,tt,nan,dB,schematic}
+
 test datasheet-garbled-fields {a values line with a field missing fails} -body {
     set top [make_root garbled_fields]
     edit_lines [spec_file $top values.csv] "conv_gain,ss_cold,*" "conv_gain,ss_cold,23.8349,dB"
