@@ -52,7 +52,7 @@ at 16 MHz, orders the bias, the release of the array and the ready flag.
 | ck_p, ck_n | 867.84 MHz, complementary, swinging 0 to vdd. The testbenches drive each through 50 ohm with 80 ps edges. |
 | clk16 | 16 MHz, 0 to vdd |
 | Antenna port | 50-ohm source with a 0.5 pF pad. The choke must give rf_in a DC path to ground. The testbenches use 200 nH with the series resistance of a Q of 30 at 433.92 MHz (18.2 ohm, also at DC). |
-| Input level | -60 dBm nominal, up to -28 dBm within 1 dB of the small-signal gain |
+| Input level | -60 dBm nominal, up to -28 dBm, as the available power of the 50-ohm source |
 | ADC load | 0.5 pF on each of the eight outputs |
 
 The results are given at three corners of process, supply, temperature and
@@ -83,14 +83,15 @@ While clear is asserted the dividers are held, every discharge switch is on and
 the LNTA biases itself as a diode. The release of clear is resynchronised to
 the 867.84 MHz clock, so the first window always starts on phase 0 of bank A.
 
-Both the release of clear and ready also need the RF clock. The clock
-generator sends ck divided by 16 to the sequencer, which divides it by eight
-more and looks for an edge at least every four clk16 cycles. If ck_p and ck_n
-stop, ready falls and clear is asserted again within about four clk16 cycles,
-and the count starts over. Once the clock is back, clear is released after
-BIAS_WAIT cycles and ready follows READY_WAIT cycles later, as at wake-up.
-Raising pd drops bias_en and ready and asserts clear at once, without waiting
-for clk16.
+The release of clear and ready also need the RF clock. The clock generator
+sends ck divided by 16 to the sequencer (ck_mon), which divides it by eight
+more, so it sees an edge every 73.7 ns, and counts the clock as running while
+an edge has come within the last four clk16 cycles. If ck_p and ck_n stop,
+ready falls and clear is asserted again seven to eight clk16 cycles after the
+last divided edge, which is 0.36 to 0.5 us after the clock stops. Once the
+clock is back, clear is released BIAS_WAIT cycles after its first edges are
+seen, and ready follows READY_WAIT cycles later, as at wake-up. Raising pd
+drops bias_en and ready and asserts clear at once, without waiting for clk16.
 
 ## Reading the outputs
 
@@ -121,6 +122,13 @@ Every figure below is untrimmed, because nothing in notchrx is trimmed. The
 mismatch rows give the range over six fixed-seed samples. A row that covers
 supply and temperature sweeps gives the range over the sweep at each corner. A
 cell is empty where the row is not run at that corner.
+
+The status is signoff's own. A row is met or missed against its limit, a row
+without a limit is measured, and a row whose bench is not built yet is not
+measured. A stretch row is printed but gates nothing. Rows that are missed or
+not measured stand in signoff/pending with their reasons. The crossings that
+swap the passives against the process run outside CI, and their results are in
+doc/notes/crossings.md.
 
 The Source column says which netlist made each figure.
 
@@ -201,9 +209,6 @@ This section is written by scripts/datasheet.tcl from signoff's spec/table.md an
 
 <!-- results end -->
 
-A status of missed marks a row that is still open, and signoff/pending gives
-its reason.
-
 ## Response and compression
 
 ![Passband and notch response](response.png)
@@ -233,6 +238,10 @@ are not drawn, so the area of the whole macro is not known yet.
 ## Power
 
 Active power is specified and measured at typical (tt, 1.8 V, 27 C) with both
-clocks running and the front end receiving. The power-down current is measured
-with pd high and both clocks still running, at every corner. Both are in the
-results table.
+clocks running and the front end receiving. It is the power drawn from vdd by
+the analog front end, clock generator included. The clock sources and the
+testbench's own buffers are not counted. The sequencer is not part of that
+testbench, so its own power, a few flip-flops at 16 MHz, is not included
+either. The power-down current is measured on the whole macro with pd high and
+both clocks still running, at every corner. Both figures are in the results
+table.
