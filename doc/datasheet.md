@@ -89,9 +89,17 @@ more, so it sees an edge every 73.7 ns, and counts the clock as running while
 an edge has come within the last four clk16 cycles. If ck_p and ck_n stop,
 ready falls and clear is asserted again seven to eight clk16 cycles after the
 last divided edge, which is 0.36 to 0.5 us after the clock stops. Once the
-clock is back, clear is released BIAS_WAIT cycles after its first edges are
-seen, and ready follows READY_WAIT cycles later, as at wake-up. Raising pd
-drops bias_en and ready and asserts clear at once, without waiting for clk16.
+clock is back, clear is released BIAS_WAIT cycles after its divided edges are
+seen again, about 0.6 us after the clock returns, and ready follows
+READY_WAIT cycles later, as at wake-up. Raising pd drops bias_en and ready and
+asserts clear at once, without waiting for clk16.
+
+These times follow from the RTL. An Icarus run of rtl/sequencer.sv (commit
+19ac29e, the clock gate as a behavioural latch, run folder sheet/seqcheck)
+gave 63.8 to 95.2 ns from pd falling to bias_en, 437.5 ns to the release of
+clear and 250 ns more to ready, 0.41 to 0.44 us from a stopped clock to clear,
+and 0.60 to 0.63 us from its return to the release of clear. The sequencer's
+own testbench is not built yet.
 
 ## Reading the outputs
 
