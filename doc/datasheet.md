@@ -110,8 +110,8 @@ same for bank B. Each edge leads the end of its bank's hold by one tap
 testbenches read them exactly there. Each bank delivers one complex sample
 every 9.219 ns, so the two banks together give 216.96 MS/s.
 
-From each sample we form I = out_i_p - out_i_n and Q = out_q_p - out_q_n of
-the bank being read. Q samples a quarter LO period after I, so the complex
+From each sample we form I and Q of the bank being read, for bank A
+I = out_ia_p - out_ia_n and Q = out_qa_p - out_qa_n. Q samples a quarter LO period after I, so the complex
 output is taken as I - jQ. A tone above the LO then appears at a positive
 frequency. For example, 437.31 MHz lands at +3.39 MHz.
 
@@ -221,20 +221,22 @@ This section is written by scripts/datasheet.tcl from signoff's spec/table.md an
 
 ![Passband and notch response](response.png)
 
-The model's response runs from the passband at 433.92 MHz through the notch
-near 650.88 MHz. The points are the transistor figures of the run in the
-results table: the gain at 437.31 MHz and the gain at 654.27 MHz (the gain
-less the rejection) at each corner.
+The curve is the model's response (`make model-response`), from the passband
+at 433.92 MHz through the notch at 650.88 MHz. The points are transistor
+figures of the sign-off run named in the plot's title, at each corner: the gain
+at 437.31 MHz and the gain at 654.27 MHz (the gain less the rejection).
 
 ![Compression at -28 dBm](compression.png)
 
-The model's gain against input power, with the transistor gain at -60 dBm and
-at -28 dBm (the gain plus the compression row) at each corner.
+The curve is the model's gain against input power (`make model-compression`).
+The points are the transistor gain at -60 dBm and at -28 dBm (the gain plus
+the compression) at each corner, from the same run.
 
 ## Area
 
 Only the sampler is drawn so far. Its layout (layout/sampler.tcl) measures
-230.16 by 155.29 um, 35,742 um2, and holds the 32 unit MIM capacitors of both
+230.16 by 155.29 um, 35,742 um2 (drawn layout, the area row of the results
+table), and holds the 32 unit MIM capacitors of both
 banks in a common-centroid array with a ring of dummies, and the integration
 and discharge switches.
 
