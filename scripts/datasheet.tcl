@@ -385,7 +385,10 @@ proc datasheet::join_row {row entry values corners columns spec_dir benches valu
     set result [dict create name $row_name group $group label [label $row] \
         limit [dict get $entry limit] unit [dict get $entry unit] status $status source ""]
 
-    set entries [expr {[dict exists $values $row_name] ? [dict get $values $row_name] : {}}]
+    set entries {}
+    if {[dict exists $values $row_name]} {
+        set entries [dict get $values $row_name]
+    }
     if {$state eq "not measured"} {
         if {$entries ne {}} {
             fail "$values_path: row $row_name is not measured in the table but has values"
@@ -464,8 +467,13 @@ proc datasheet::section {rows_by_config columns commit date} {
             lappend lines "|---|[string repeat ---| [llength $columns]]---|---|---|---|"
             foreach row $chosen {
                 set cells {}
+                # not through expr, which would turn 0.1500 into 0.15
                 foreach corner $columns {
-                    lappend cells [expr {[dict exists $row cells $corner] ? [dict get $row cells $corner] : ""}]
+                    if {[dict exists $row cells $corner]} {
+                        lappend cells [dict get $row cells $corner]
+                    } else {
+                        lappend cells ""
+                    }
                 }
                 lappend lines "| [dict get $row label] | [join $cells { | }] | [dict get $row limit]\
                     | [dict get $row unit] | [dict get $row status] | [dict get $row source] |"

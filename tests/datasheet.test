@@ -161,6 +161,20 @@ test datasheet-layout-source {a bench of the extracted sampler alone is marked e
     string match "*| 13.28 to 21.50 | at least 20 | kohm | missed | extracted layout |*" [results_of $top]
 } -result 1
 
+test datasheet-model-source {the model's agreement row names the netlist it compares with} -body {
+    set top [make_root model]
+    edit_lines [spec_file $top table.md] "| Model conversion gain*" \
+        "| Model conversion gain less transistor conversion gain, same corner | at least -1, at most 1 | 0.42 | dB | ss_cold | -0.12 | 0.42 | met |"
+    set values [spec_file $top values.csv]
+    put_text $values "[read_text $values]model_agreement,tt,-0.12,dB,schematic\nmodel_agreement,ss_cold,0.42,dB,schematic\nmodel_agreement,ff_hot,0.05,dB,schematic\n"
+    foreach folder {tt ss_cold ff_hot} {
+        put_text [file join [spec_file $top model] $folder cells.spice] [case_text cells_extracted.spice]
+    }
+    run_sheet $top
+    string match "*| Model gain less transistor gain | -0.1200 | 0.4200 | 0.05000 | at least -1, at most 1 | dB | met | model against schematic, extracted sampler |*" \
+        [results_of $top]
+} -result 1
+
 test datasheet-mixed-source {a bench whose runs use different netlists fails} -body {
     set top [make_root mixed]
     put_text [file join [spec_file $top frontend] ss_cold cells.spice] [case_text cells_schematic.spice]

@@ -161,13 +161,13 @@ This section is written by scripts/datasheet.tcl from signoff's spec/table.md an
 | Rejection of 654.27 MHz | 30.74 | 31.15 | 29.73 | at least 25 | dB | met | schematic, extracted sampler |
 | Rejection of 654.27 MHz, mismatch samples | 30.64 to 30.90 |  | 29.29 to 30.20 | at least 25 | dB | met | schematic, extracted sampler |
 | Worst S11, 420 to 450 MHz | -13.25 | -17.08 | -11.49 | at most -10 | dB | met | schematic, extracted sampler |
-| Gain at -28 dBm less gain at -60 dBm | -0.3427 | -0.515 | -0.4422 | at least -1, at most 1 | dB | met | schematic, extracted sampler |
+| Gain at -28 dBm less gain at -60 dBm | -0.3427 | -0.5150 | -0.4422 | at least -1, at most 1 | dB | met | schematic, extracted sampler |
 | Wake-up, pd falling to ready with bias settled | 0.8125 | 0.8128 | 0.8123 | at most 1 | us | met | schematic, extracted sampler |
-| Supply current in power-down, clocks running | 0.5858 | 0.4728 | 1.53 | at most 10 | uA | met | schematic, extracted sampler |
+| Supply current in power-down, clocks running | 0.5858 | 0.4728 | 1.530 | at most 10 | uA | met | schematic, extracted sampler |
 | Active power | 8.545 |  |  | at most 15 | mW | met | schematic, extracted sampler |
 | Passband gain, whole front end at typical | 26.46 |  |  | at least 22 | dB | met | schematic, extracted sampler |
 | Notch rejection, whole front end at typical | 30.74 |  |  | at least 25 | dB | met | schematic, extracted sampler |
-| Bias start-up after a slow supply ramp | 0.15 | 0.1807 | 0.1318 | at most 1 | us | met | schematic |
+| Bias start-up after a slow supply ramp | 0.1500 | 0.1807 | 0.1318 | at most 1 | us | met | schematic |
 | Smallest phase margin, vcm buffer and LNTA loop | 69.49 | 68.53 | 70.31 | at least 60 | deg | met | schematic, extracted sampler |
 | Model gain less transistor gain |  |  |  | at least -1, at most 1 | dB | not measured |  |
 | Sequencer bench failures |  |  |  | at most 0 |  | not measured |  |
@@ -187,11 +187,11 @@ This section is written by scripts/datasheet.tcl from signoff's spec/table.md an
 | DC current into the sampler after ready | 5.112 | 5.293 | 6.534 | at least -20, at most 20 | uA | met | schematic, extracted sampler |
 | Lead of a bank edge over its hold end | 637.8 | 666.7 | 627.8 | at least 350 | ps | met | schematic, extracted sampler |
 | Least output margin over its sink's Vdsat, every beat | 232.4 | 107.0 | 334.5 | at least 0 | mV | met | schematic, extracted sampler |
-| Held common-mode drift over a beat | 4.97 | 15.87 | 4.998 | at most 20 | mV | met | schematic, extracted sampler |
+| Held common-mode drift over a beat | 4.970 | 15.87 | 4.998 | at most 20 | mV | met | schematic, extracted sampler |
 | Least output margin, mismatch samples | 302.9 to 388.6 |  | 412.7 to 500.1 | at least 0 | mV | met | schematic, extracted sampler |
 | Conversion gain, mismatch samples | 24.47 to 27.57 |  | 27.01 to 28.84 | at least 22 | dB | met | schematic, extracted sampler |
 | Held common-mode drift, mismatch samples | 3.087 to 3.968 |  | 4.104 to 4.582 | at most 20 | mV | met | schematic, extracted sampler |
-| Least gap between integration phases | 49.5 | 92.41 | 20.12 | at least 0 | ps | met | schematic, extracted sampler |
+| Least gap between integration phases | 49.50 | 92.41 | 20.12 | at least 0 | ps | met | schematic, extracted sampler |
 | Shift of the wake-up final values over the last two spans | 0.03188 | 0.06888 | 0.005151 | at most 0.5 | % | met | schematic, extracted sampler |
 | Held common mode at ready less its final value | -0.1644 | 0.1031 | -0.02523 | at least -20, at most 20 | mV | met | schematic, extracted sampler |
 | LNTA short-circuit Gm | 30.01 | 24.44 | 34.05 | at least 23 | mS | met | schematic, extracted sampler |
