@@ -73,6 +73,21 @@ proc plots::transistor_points {values_path} {
     return $points
 }
 
+# The transistor points must lie inside the span of the model's curve
+proc plots::check_span {curve points kind path} {
+    set xs [lmap point $curve {lindex $point 0}]
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    dict for {corner sets} $points {
+        foreach point [dict get $sets $kind] {
+            set x [lindex $point 0]
+            if {$x < $low || $x > $high} {
+                datasheet::fail "$path: the curve spans $low to $high, and misses the transistor point at $x"
+            }
+        }
+    }
+}
+
 proc plots::write_data {path points} {
     set channel [open $path w]
     foreach point $points {
@@ -144,6 +159,8 @@ proc plots::main {arguments} {
     set response [read_curve $option(-response) frequency_mhz,gain_db]
     set compression [read_curve $option(-compression) power_dbm,gain_db]
     set points [transistor_points [file join $option(-spec) values.csv]]
+    check_span $response $points response $option(-response)
+    check_span $compression $points compression $option(-compression)
     set source [datasheet::bench_source $option(-spec) frontend]
     set origin "transistor points ($source) from $option(-run)"
 

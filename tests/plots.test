@@ -98,6 +98,18 @@ test plots-curve-missing {a missing model curve fails} -body {
     plots::read_curve [file join $plots_scratch none.csv] power_dbm,gain_db
 } -returnCodes error -match glob -result {*no model curve at *none.csv}
 
+test plots-span {a model curve that stops short of a transistor point fails} -body {
+    set points [plots::transistor_points [plots_case values.csv]]
+    set curve [plots::read_curve [plots_case response.csv] frequency_mhz,gain_db]
+    plots::check_span $curve $points response response.csv
+} -returnCodes error -match glob -result {*spans 400 to 650.88, and misses the transistor point at 654.27}
+
+test plots-span-covered {a model curve over the transistor points passes} -body {
+    set points [plots::transistor_points [plots_case values.csv]]
+    set curve [plots::read_curve [plots_case compression.csv] power_dbm,gain_db]
+    plots::check_span $curve $points compression compression.csv
+} -result {}
+
 test plots-usage {the run must be named} -body {
     plots::main [list -spec . -response [plots_case response.csv] -compression [plots_case compression.csv]]
 } -returnCodes error -match glob -result {*usage: plots.tcl*}
