@@ -99,7 +99,8 @@ These times follow from the RTL. An Icarus run of rtl/sequencer.sv (commit
 gave 63.8 to 95.2 ns from pd falling to bias_en, 437.5 ns to the release of
 clear and 250 ns more to ready, 0.41 to 0.44 us from a stopped clock to clear,
 and 0.60 to 0.63 us from its return to the release of clear. The sequencer's
-own testbench is not built yet.
+own testbench (tb/sequencer_tb.sv, rows sequencer_bench and sequencer_reset in
+the results) checks the same sequence against a reference model.
 
 ## Reading the outputs
 
