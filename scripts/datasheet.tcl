@@ -17,6 +17,7 @@ namespace eval datasheet {
         wakeup "Wake-up, pd falling to ready with bias settled"
         pd_current "Supply current in power-down, clocks running"
         active_power "Active power"
+        active_power_corners "Active power, every corner"
         function_gain_typical "Passband gain, whole front end at typical"
         function_notch_typical "Notch rejection, whole front end at typical"
         startup "Bias start-up after a slow supply ramp"
