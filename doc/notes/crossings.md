@@ -330,39 +330,38 @@ the frontend, because its LNTA had already been replaced. The second cut keeps
 
 ## Whole front end
 
-`signoff sim crossings/notchrx.toml frontend --corner CORNER` on bf6591c, one
-corner a run, output under build/crossings/frontend.CORNER. Each run took 26
-to 27 CPU minutes. active_power and the two function rows are stated at
-typical, and are shown here only because the sign-off rows judge the same
-figures.
+`signoff sim crossings/notchrx.toml frontend --corner CORNER -j 3` on e2d7c09,
+whose circuit is that of 8578409 (the LNTA's clear switch and load cascode
+from vcm, and the faster vcm buffer), all seven corners, output under
+build/crossings/frontend. Each run took 14 to 25 CPU minutes. active_power and
+the two function rows are stated at typical, and are shown here only because
+the sign-off rows judge the same figures.
 
-| Corner | Commit | conv_gain (dB, at least 22) | rejection (dB, at least 25) | compression (dB, -1 to 1) | held_cm_drift (mV, at most 20) | readout_headroom_beats (mV, at least 0) | bank_lead (ps, at least 350) | Power (mW) |
-|---|---|---|---|---|---|---|---|---|
-| ss_hot_1v62 | 7209d6f | 23.48 | 30.85 | -0.90 | **36.3** | 79.2 | 660 | 6.85 |
-| ff_hot_1v62 | bf6591c | 26.20 | 28.23 | -0.92 | 18.2 | 127.1 | 645 | 9.42 |
-| ff_cold_1v98 | bf6591c | **not measured** | | | | | | |
-| ss_cold_rc_low | bf6591c | 27.15 | 30.09 | -0.49 | **32.9** | 23.1 | 667 | 6.20 |
-| ss_hot_1v62_rc_low | bf6591c | 25.62 | 28.56 | **-1.42** | **25.8** | 17.2 | 661 | 8.89 |
-| ff_hot_rc_high | | not run | | | | | | |
-| ff_hot_1v62_rc_high | bf6591c | 23.63 | 30.43 | -0.54 | **34.4** | 196.2 | 645 | 7.28 |
+| Corner | conv_gain (dB, at least 22) | rejection (dB, at least 25) | compression (dB, -1 to 1) | held_cm_drift (mV, at most 20) | readout_headroom_beats (mV, at least 0) | bank_lead (ps, at least 350) | Power (mW) |
+|---|---|---|---|---|---|---|---|
+| ss_hot_1v62 | 23.59 | 30.62 | -0.79 | 15.5 | 98.0 | 661 | 7.21 |
+| ff_hot_1v62 | 26.40 | 28.92 | -0.93 | 13.2 | 130.6 | 645 | 9.82 |
+| ff_cold_1v98 | 29.15 | 30.23 | -0.29 | 5.9 | 363.4 | 614 | 10.67 |
+| ss_cold_rc_low | 27.22 | 30.18 | -0.47 | 19.7 | 32.9 | 667 | 6.50 |
+| ss_hot_1v62_rc_low | 25.73 | 28.79 | **-1.42** | 18.8 | 22.3 | 661 | 9.35 |
+| ff_hot_rc_high | 24.97 | 31.29 | -0.28 | 3.5 | 420.7 | 645 | 11.12 |
+| ff_hot_1v62_rc_high | 23.74 | 30.76 | -0.52 | 8.1 | 207.6 | 645 | 7.55 |
 
-Misses are in bold. At ff_cold_1v98 the run finished but its measurement
-refused it: the pin carried 0.221 mV at 437.31 MHz, 3.1 dB under the planned
--60 dBm, past the script's 3 dB check, so no row has a figure there and the
-case counts as failed. The pin is low because the LNTA's input is 27 ohm at
-that crossing (Gm 36.5 mS, s11 bench), which divides the source's emf by 2.85
-instead of 2. It is the same excess current at resistors low as below, seen at
-the input. The frontend ran at six crossings, and ss_hot_1v62 only on
-7209d6f, because the 27 CPU minutes a run, three at a time, did not fit twice
-between the merge of bf6591c and the end of the session. ff_hot_rc_high was
-left out, since ff_hot_1v62_rc_high has the same process, temperature and
-passives at the lower supply, which is the harder case for gain and headroom.
+Misses are in bold. Only compression at ss_hot_1v62_rc_low is missed, by
+0.42 dB, as on the earlier circuit. held_cm_drift, which was missed at four
+crossings on bf6591c and 7209d6f (25.8 to 36.3 mV), now holds at all seven,
+because the vcm buffer recovers from the sampler's load within about 100 ns.
+The largest drift is 19.7 mV at ss_cold_rc_low, in the -28 dBm beat. The
+frontend at ff_cold_1v98 now gives figures: its pin level passes the script's
+3 dB check, where on bf6591c it was refused at 3.1 dB under -60 dBm. The worst
+gain is 23.59 dB at ss_hot_1v62, where resistors and capacitors are high and
+the supply low.
 
-Gain and rejection hold at every crossing that was run. At ff, 1.62 V, 125 C
-with resistors and capacitors high, where the review expected the first cut's
-gain to fall under 22 dB, the second cut gives 23.63 dB. The gain there is
-lowest of the crossings because that corner combines the res-high bias current
-(Gm of 25.2 mS) with the high capacitors.
+On bf6591c (LNTA second cut, slower vcm buffer) the same bench gave gains of
+23.63 to 27.15 dB, rejections of 28.23 to 30.43 dB and the same compression
+miss (-1.42 dB), with held_cm_drift missed at ss_hot_1v62 (36.3 mV, on
+7209d6f), ss_cold_rc_low (32.9), ss_hot_1v62_rc_low (25.8) and
+ff_hot_1v62_rc_high (34.4).
 
 ### Compression at ss, 1.62 V, 125 C with resistors low
 
@@ -383,7 +382,17 @@ stack's margin, MC and MCG together: 119 mV and 1.42 dB at
 ss_hot_1v62_rc_low, 136 mV and 0.92 dB at ff_hot_1v62, 190 mV and 0.54 dB at
 ff_hot_1v62_rc_high.
 
+The figures above are from bf6591c. The run on e2d7c09 gives the same
+-1.42 dB, with iout swinging from 0.28 to 0.89 V in the strong beat, so the
+load cascode's gate from vcm did not change it. The cause is the one behind
+lnta_rout_crossings, the constant-gm bias running the LNTA's stacks harder with
+resistors low, and the fix left is the same: an LNTA current that does not grow
+as 1/R. The three attempts on that margin are in lnta-headroom-1v62.md.
+
 ### Held common mode drift
+
+This part describes the circuits of bf6591c and 7209d6f. On e2d7c09 the row
+holds at every crossing (above).
 
 held_cm_drift is missed at ff_hot_1v62_rc_high, by the first beat alone
 (34.4 mV, against 3.4 and 15.5 mV on beats 2 and 3). The mean of the eight top
