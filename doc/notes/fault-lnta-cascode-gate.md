@@ -18,8 +18,8 @@ folder lead, f3/b):
 | iout capacitance (fF) | 622 | 620 | 122.5 and 131.9 |
 | MC over Vdsat (mV, at least 100) | -310 | -435 | 131 and 117 |
 
-lnta_rout and lnta_iout_headroom fail at both corners, and at every supply and
-temperature of the crossing rows.
+lnta_rout and lnta_iout_headroom fail at both corners. The bench's supply and
+temperature sweeps at the same corners give 2.1 to 3.5 kohm.
 
 The same slip moves the model's parameters, because the model bench
 characterises the patched LNTA. `signoff sim signoff/notchrx.toml model
