@@ -103,3 +103,32 @@ crossings: all
 		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; \
 	exit $$status
+
+# Real-number model. The long records take their parameters from the model
+# bench's own characterisation at tt, which also reruns the transistor beat
+# (about 6 CPU minutes), and write CSV files for the datasheet.
+
+MODEL := $(BUILD)/model
+MODEL_SOURCES := model/notchrx_tb.sv model/notchrx.sv model/notchrx_core.sv rtl/sequencer.sv
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+.PHONY: model model-response model-compression
+
+model: $(MODEL)/notchrx_tb.vvp
+
+$(MODEL)/notchrx_tb.vvp: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ -s notchrx_tb $(MODEL_SOURCES) \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+$(MODEL)/parameters.txt: $(NETLISTS) $(LAYOUT)/sampler.gds $(MODEL_SOURCES) scripts/model.tcl \
+		bench/model_blocks.sp bench/model_cubic.sp bench/model_beat.sp
+	@mkdir -p $(@D)
+	signoff sim signoff/notchrx.toml model --corner tt --out $(MODEL)/signoff
+	cp $(MODEL)/signoff/spec/model/tt/parameters.txt $@
+
+model-response: $(MODEL)/parameters.txt
+	tclsh scripts/model.tcl response $< $(MODEL)/response.csv
+
+model-compression: $(MODEL)/parameters.txt
+	tclsh scripts/model.tcl compression $< $(MODEL)/compression.csv

@@ -1,0 +1,249 @@
+// Real-number model of the analog core: LNTA, both sampler banks and the readout.
+// The LNTA is a transconductance with a cubic term and an output resistance, driving the iout
+// node (Cp) that is switched onto one of eight capacitors (Cs) per tap, so each tap's charge and
+// the charge shared through Cp at every tap change are integrated step by step. Taps follow
+// the ck_p edges after clear, in the chip's order, and a held bank is read through a linear
+// follower with the characterised gain and level.
+
+`timescale 1ps / 1fs
+
+module notchrx_core #(
+    parameter real GM = 25e-3,  // S, short-circuit current per pin volt
+    parameter real A3 = 0.0,  // 1/V^2, i = GM*(v - A3*v^3)
+    parameter real ROUT = 50e3,  // ohm
+    parameter real CP = 120e-15,  // F on iout beside Cs
+    parameter real CS = 2.3e-12,  // F on each top plate while integrating
+    parameter real CS_HOLD = 2.3e-12,  // F on each top plate while held
+    parameter real RON = 0.0,  // ohm; 0 merges iout with the tap's capacitor
+    parameter real GAP = 0.0,  // s with no switch closed after each tap change
+    parameter real READOUT_GAIN = 0.94,
+    parameter real READOUT_LEVEL = 0.40,  // V at the outputs for a held plate at rest
+    parameter real HOLD_SHIFT = 0.50,  // V that the lift adds to a top plate
+    parameter integer STEPS = 32  // integration steps per tap
+) (
+    input real rf_in,
+    input logic ck_p,
+    input logic ck_n,
+    input logic pd,
+    input logic bias_en,
+    input logic clear,
+    output logic bank,
+    output logic ck_mon,
+    output real out_ia_p,
+    output real out_ia_n,
+    output real out_qa_p,
+    output real out_qa_n,
+    output real out_ib_p,
+    output real out_ib_n,
+    output real out_qb_p,
+    output real out_qb_n
+);
+
+  localparam real TAP_PS = 1e12 / (4.0 * 433.92e6);
+  localparam real STEP_PS = TAP_PS / STEPS;
+
+  // Capacitor c = 4*bank + line holds I+, Q+, I-, Q- for lines 0 to 3. Voltages are relative
+  // to vcm.
+  real top[8];
+  real iout;
+  real last_time;
+  real last_current;
+  integer tap;
+  integer active;
+  logic running;
+  logic armed;
+  integer sync_count;
+  logic lift_a;
+  logic lift_b;
+  event tap_started;
+
+  // The cubic turns over at 1/sqrt(3*A3), so the current is held at its peak beyond that
+  // rather than falling back towards zero.
+  function automatic real lnta_current(input real v);
+    real limit;
+    if (A3 > 0.0) begin
+      limit = 1.0 / $sqrt(3.0 * A3);
+      if (v > limit) v = limit;
+      if (v < -limit) v = -limit;
+    end
+    return GM * (v - A3 * v * v * v);
+  endfunction
+
+  // A held plate keeps its charge, so its voltage scales by CS/CS_HOLD.
+  function automatic real follower(input real plate, input logic lifted);
+    real level;
+    if (lifted) level = READOUT_LEVEL + READOUT_GAIN * plate * CS / CS_HOLD;
+    else level = READOUT_LEVEL + READOUT_GAIN * (plate - HOLD_SHIFT);
+    return level > 0.0 ? level : 0.0;
+  endfunction
+
+  // Integrate from the last update up to now. The current is the trapezoid mean of the LNTA
+  // current at both ends of the step, and the RC part is solved exactly (merged node) or
+  // by backward Euler (with RON), because RON*CP is far shorter than a step.
+  task automatic advance();
+    real now, h, current, mean, tau, decay, g, gl, a11, a12, a21, a22, b1, b2, det;
+    now = $realtime * 1e-12;
+    h = now - last_time;
+    current = lnta_current(rf_in);
+    mean = 0.5 * (current + last_current);
+    if (h > 0.0 && running) begin
+      if (active < 0) begin
+        tau = ROUT * CP;
+        decay = $exp(-h / tau);
+        iout = iout * decay + mean * ROUT * (1.0 - decay);
+      end else if (RON == 0.0) begin
+        tau = ROUT * (CP + CS);
+        decay = $exp(-h / tau);
+        iout = iout * decay + mean * ROUT * (1.0 - decay);
+        top[active] = iout;
+      end else begin
+        g = 1.0 / RON;
+        gl = 1.0 / ROUT;
+        a11 = CP / h + gl + g;
+        a12 = -g;
+        a21 = -g;
+        a22 = CS / h + g;
+        b1 = CP / h * iout + mean;
+        b2 = CS / h * top[active];
+        det = a11 * a22 - a12 * a21;
+        iout = (b1 * a22 - a12 * b2) / det;
+        top[active] = (a11 * b2 - a21 * b1) / det;
+      end
+    end
+    last_time = now;
+    last_current = current;
+  endtask
+
+  // Close the switch of one capacitor. Without RON the charge on Cp is shared at once.
+  task automatic connect(input integer index);
+    if (RON == 0.0) begin
+      iout = (CP * iout + CS * top[index]) / (CP + CS);
+      top[index] = iout;
+    end
+    active = index;
+  endtask
+
+  task automatic drive_outputs();
+    if (!bias_en || pd) begin
+      out_ia_p = 0.0;
+      out_ia_n = 0.0;
+      out_qa_p = 0.0;
+      out_qa_n = 0.0;
+      out_ib_p = 0.0;
+      out_ib_n = 0.0;
+      out_qb_p = 0.0;
+      out_qb_n = 0.0;
+    end else begin
+      out_ia_p = follower(top[0], lift_a);
+      out_qa_p = follower(top[1], lift_a);
+      out_ia_n = follower(top[2], lift_a);
+      out_qa_n = follower(top[3], lift_a);
+      out_ib_p = follower(top[4], lift_b);
+      out_qb_p = follower(top[5], lift_b);
+      out_ib_n = follower(top[6], lift_b);
+      out_qb_n = follower(top[7], lift_b);
+    end
+  endtask
+
+  task automatic discharge(input integer first);
+    for (int c = first; c < first + 4; c++) top[c] = 0.0;
+  endtask
+
+  initial begin
+    for (int c = 0; c < 8; c++) top[c] = 0.0;
+    iout = 0.0;
+    last_time = 0.0;
+    last_current = 0.0;
+    tap = 0;
+    active = -1;
+    running = 1'b0;
+    armed = 1'b0;
+    sync_count = 0;
+    lift_a = 1'b0;
+    lift_b = 1'b0;
+    bank = 1'b0;
+    drive_outputs();
+  end
+
+  // Integration steps between the clock edges
+  always begin
+    #(STEP_PS);
+    advance();
+    drive_outputs();
+  end
+
+  // Clear and its release, resynchronised on two ck_n edges
+  always @(posedge clear or posedge pd or negedge bias_en) begin
+    advance();
+    running = 1'b0;
+    armed = 1'b0;
+    sync_count = 0;
+    active = -1;
+    iout = 0.0;
+    discharge(0);
+    discharge(4);
+    lift_a = 1'b0;
+    lift_b = 1'b0;
+    bank = 1'b0;
+    drive_outputs();
+  end
+
+  always @(posedge ck_n)
+    if (!clear && !pd && bias_en && !running && !armed) begin
+      sync_count = sync_count + 1;
+      if (sync_count >= 2) armed = 1'b1;
+    end
+
+  // Tap changes on both ck_p edges. The first tap after release is tap 0, bank A, phase 0.
+  always @(ck_p) begin
+    advance();
+    if (armed && !running && !clear) begin
+      running = 1'b1;
+      armed = 1'b0;
+      tap = 0;
+      last_current = lnta_current(rf_in);
+      connect(0);
+    end else if (running) begin
+      active = -1;
+      tap = (tap + 1) % 16;
+
+      // hold, discharge and the bank port
+      case (tap)
+        1: lift_b = 1'b1;
+        4: bank = 1'b1;
+        5: begin
+          lift_b = 1'b0;
+          discharge(4);
+        end
+        9: lift_a = 1'b1;
+        12: bank = 1'b0;
+        13: begin
+          lift_a = 1'b0;
+          discharge(0);
+        end
+        default: ;
+      endcase
+
+      if (GAP == 0.0) connect(4 * (tap / 8) + tap % 4);
+      else -> tap_started;
+    end
+    drive_outputs();
+  end
+
+  always @(tap_started) begin
+    #(GAP * 1e12);
+    advance();
+    if (running) connect(4 * (tap / 8) + tap % 4);
+    drive_outputs();
+  end
+
+  // ck/16 for the sequencer's activity check, reset by pd
+  logic [3:0] monitor;
+
+  always @(posedge ck_p or posedge pd)
+    if (pd) monitor <= '0;
+    else monitor <= monitor + 1'b1;
+
+  assign ck_mon = monitor[3];
+
+endmodule
