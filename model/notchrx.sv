@@ -14,7 +14,7 @@ module notchrx #(
     parameter real READOUT_GAIN = 0.94,
     parameter real READOUT_LEVEL = 0.40,
     parameter real HOLD_SHIFT = 0.50,
-    parameter integer STEPS = 32
+    parameter integer STEPS = 16
 ) (
     input real rf_in,
     input logic ck_p,

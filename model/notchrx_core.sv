@@ -19,7 +19,7 @@ module notchrx_core #(
     parameter real READOUT_GAIN = 0.94,
     parameter real READOUT_LEVEL = 0.40,  // V at the outputs for a held plate at rest
     parameter real HOLD_SHIFT = 0.50,  // V that the lift adds to a top plate
-    parameter integer STEPS = 32  // integration steps per tap
+    parameter integer STEPS = 16  // integration steps per tap
 ) (
     input real rf_in,
     input logic ck_p,
@@ -47,7 +47,7 @@ module notchrx_core #(
   real top[8];
   real iout;
   real last_time;
-  real last_current;
+  real held_current;
   integer tap;
   integer active;
   logic running;
@@ -77,15 +77,16 @@ module notchrx_core #(
     return level > 0.0 ? level : 0.0;
   endfunction
 
-  // Integrate from the last update up to now. The current is the trapezoid mean of the LNTA
-  // current at both ends of the step, and the RC part is solved exactly (merged node) or
-  // by backward Euler (with RON), because RON*CP is far shorter than a step.
+  // Integrate from the last update up to now. rf_in is held between its own events, so the
+  // LNTA current is constant over every step and the RC part is solved exactly (merged node)
+  // or by backward Euler (with RON), because RON*CP is far shorter than a tap. Every change
+  // of rf_in ends a step, which keeps the result independent of where the input's updates
+  // fall against the steps.
   task automatic advance();
-    real now, h, current, mean, tau, decay, g, gl, a11, a12, a21, a22, b1, b2, det;
+    real now, h, mean, tau, decay, g, gl, a11, a12, a21, a22, b1, b2, det;
     now = $realtime * 1e-12;
     h = now - last_time;
-    current = lnta_current(rf_in);
-    mean = 0.5 * (current + last_current);
+    mean = held_current;
     if (h > 0.0 && running) begin
       if (active < 0) begin
         tau = ROUT * CP;
@@ -111,7 +112,7 @@ module notchrx_core #(
       end
     end
     last_time = now;
-    last_current = current;
+    held_current = lnta_current(rf_in);
   endtask
 
   // Close the switch of one capacitor. Without RON the charge on Cp is shared at once.
@@ -153,7 +154,7 @@ module notchrx_core #(
     for (int c = 0; c < 8; c++) top[c] = 0.0;
     iout = 0.0;
     last_time = 0.0;
-    last_current = 0.0;
+    held_current = 0.0;
     tap = 0;
     active = -1;
     running = 1'b0;
@@ -165,11 +166,18 @@ module notchrx_core #(
     drive_outputs();
   end
 
-  // Integration steps between the clock edges
-  always begin
-    #(STEP_PS);
-    advance();
-    drive_outputs();
+  // Integration steps between the clock edges, on an absolute grid
+  always @(rf_in) advance();
+
+  initial begin
+    longint step;
+    step = 0;
+    forever begin
+      step++;
+      #(step * STEP_PS - $realtime);
+      advance();
+      drive_outputs();
+    end
   end
 
   // Clear and its release, resynchronised on two ck_n edges
@@ -201,7 +209,6 @@ module notchrx_core #(
       running = 1'b1;
       armed = 1'b0;
       tap = 0;
-      last_current = lnta_current(rf_in);
       connect(0);
     end else if (running) begin
       active = -1;

@@ -19,10 +19,10 @@ module notchrx_tb;
   parameter real READOUT_GAIN = 0.94;
   parameter real READOUT_LEVEL = 0.40;
   parameter real HOLD_SHIFT = 0.50;
-  parameter integer STEPS = 32;
+  parameter integer STEPS = 16;
 
   localparam real HALF_CK_PS = 1e12 / (2.0 * 867.84e6);
-  localparam real RF_STEP_PS = HALF_CK_PS / 64.0;
+  localparam real RF_STEP_PS = HALF_CK_PS / 32.0;
   localparam real ROW_PS = HALF_CK_PS / 16.0;
   localparam real READ_DELAY_PS = 350.0;
   localparam real PI = 3.14159265358979323846;
@@ -174,7 +174,7 @@ module notchrx_tb;
       while (first_open < segments && seg_stop[first_open] <= t) first_open++;
       rf_in = pin_voltage(t);
       step++;
-      #(step * RF_STEP_PS - $realtime);
+      #((step + 0.5) * RF_STEP_PS - $realtime);
     end
   end
 
