@@ -75,6 +75,14 @@ test model-fit-too-short {a record of a few samples fails} -body {
     model::fit_magnitude [model_signals::record 5 0.005 3.39e6] 3.39e6
 } -returnCodes error -match glob -result {*too few*}
 
+test model-centred-rms {a whole beat with offsets per bank reads its amplitude} -body {
+    near [model::centred_magnitude_rms [model_signals::record 64 0.005 3.39e6 {0.01 -0.02}]] 0.005 5e-6
+} -result 1
+
+test model-raw-rms {a tone on DC keeps its level when nothing is removed} -body {
+    near [model::raw_magnitude_rms [model_signals::record 64 0.005 0.0 {0 0}]] 0.005 1e-9
+} -result 1
+
 # The LNTA's cubic term
 
 test model-cubic {a3 of a known cubic, with a delay in the current} -body {

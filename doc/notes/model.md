@@ -1,0 +1,171 @@
+# Real-number model
+
+model/notchrx.sv is the macro as a real-number SystemVerilog model. It holds
+the analog core (model/notchrx_core.sv) and the wake-up sequencer's own RTL
+(rtl/sequencer.sv with the kit's clock gate), so pd, clk16, ready and bank
+behave as on the chip. It runs in Icarus (`make model` compiles it with its
+testbench, model/notchrx_tb.sv). The model bench `model` characterises the
+blocks at each corner, runs the model with those parameters and compares it
+with one short transistor beat. The records that are too long for CI, the
+response from 200 to 700 MHz and the compression from -60 to -10 dBm, come
+from the same model with the parameters of the bench's run at tt.
+
+## What the model holds
+
+The LNTA is a current source i = Gm*(v - a3*v^3), where v is the pin
+voltage, with its output resistance Rout and the capacitance Cp on iout. The
+cubic is held at its peak beyond 1/sqrt(3*a3), so the current saturates
+rather than turning back. iout is switched through Ron onto one of eight
+capacitors Cs, in the chip's tap order:
+
+| Tap | Bank | Capacitor |
+|---|---|---|
+| 0, 4 / 8, 12 | A / B | I+ |
+| 1, 5 / 9, 13 | A / B | Q+ |
+| 2, 6 / 10, 14 | A / B | I- |
+| 3, 7 / 11, 15 | A / B | Q- |
+
+Every edge of ck_p starts a tap, and the first tap after clear is released
+(two ck_n edges later) is tap 0. Bank A is lifted over taps 9 to 12 and
+discharged to vcm at the start of tap 13, bank B over taps 1 to 4 and at
+tap 5. bank falls at the start of tap 12 and rises at tap 4, one tap ahead of
+the hold's end as on the chip, so a read 0.35 ns after a bank edge finds the
+held bank settled. A held output is the readout's level plus its gain times
+the plate's voltage, scaled by Cs over the plate's capacitance while held.
+Outside the hold the outputs follow the plates without the lift and are
+clipped at 0 V.
+
+The model integrates between the events of rf_in and an absolute grid of 16
+steps a tap. rf_in is taken as constant between its own changes, so the
+integral is exact for the stimulus that it gets. Without Ron the iout node
+and the active capacitor are one node and the RC update is exact, and with
+Ron the two nodes are solved by backward Euler, because Ron*Cp (about 30 ps)
+is shorter than a step. A first version used trapezoid steps on a grid of its
+own, which drifted against the testbench's input grid. That modulated the
+input's delay by up to 9 ps over the beat and put spurs at -48 dBc beside
+the tone, so that a 40-sample fit read 0.07 dB high. The event-driven
+integration removed them (commit 287ec3f).
+
+A phase gap (parameter GAP) can be given, during which iout holds its charge
+alone. At 50 and 90 ps it moved the gain by 0.003 dB, because the charge
+that iout gathers in the gap goes to the next tap as the tap edge would have
+sent it, so the bench leaves it at 0.
+
+## Characterisation
+
+The bench writes three decks into its run folder, each on the corner's
+header and netlist (the sampler extracted, every other block as schematic):
+
+| Deck | Circuit | Figures |
+|---|---|---|
+| blocks (bench/model_blocks.sp) | LNTA copies as in bench/s11.sp, sampler copies, readout | gm_ms (short-circuit, 437.31 MHz), rout_kohm (108.48 MHz), rout_rf_kohm (433.92 MHz, printed only), cp_ff (iout with every switch open, 433.92 MHz), cs_pf and cs_hold_pf (a top plate with its follower and ADC load at 10 MHz, while integrating and while lifted), ron_ohm (10 mV across switch a0 at vcm), hold_shift_v (the lift's share of vcm on a floating plate), readout_gain and readout_level_v (the follower at the hold level), pin impedance at 437.31, 440 and 445 MHz |
+| cubic (bench/model_cubic.sp) | LNTA with its iout into 1 nF, two 6 mV tones at 440 and 445 MHz on the pin from a voltage source | a3_per_v2 from the products at 435 and 450 MHz over 20 to 220 ns, corrected for the tones' own compression |
+| beat (bench/model_beat.sp) | notchrx_core as in bench/frontend.sp, 437.31 MHz at -60 dBm from 20 ns | transistor_gain_db, transistor_top_gain_db |
+
+Cs is read at 10 MHz because at the carrier the bottom-plate switch's
+resistance in series shows as a lower capacitance (2.47 pF against 2.51 pF
+at tt). The pin is driven from a voltage source in the cubic deck so that the
+products are those of the current against the pin voltage, which is the
+model's input.
+
+## Gain comparison
+
+Both gains are pin voltage to differential held I/Q at the outputs, read at
+the instants of scripts/iq.tcl. The transistor beat starts 5 ns after clear
+falls and is read over 40 instants from 100 ns, which ends the run at 290 ns.
+40 instants are 0.62 of a beat cycle, so scripts/model.tcl fits each of I and
+Q with an offset per bank, a common drift and the 3.39 MHz tone, and takes
+the RMS of the fitted I - jQ, which is the figure iq::magnitude_rms reads
+from a whole beat. The pin amplitude is fitted over the same span with the
+clock's feedthrough at 433.92 and 867.84 MHz beside the tone, because over a
+short span that feedthrough leaks into the tone's phasor by up to 5%. The
+model runs the same tone on the same tap phase after ready and is read the
+same way.
+
+On the transistor beat of tt, the fit from 100 ns reads 26.41 and 26.40 dB
+for 40 and 64 instants, and 26.33 dB from 150 ns. Reads that start before
+100 ns come out up to 0.3 dB higher while the circuit is still settling
+after clear. The frontend bench, whose beat starts at 190 ns, read 26.46 dB
+in the CI run of 8578409.
+
+## IIP3
+
+Two tones at 440 and 445 MHz, -40 dBm of available power each, drive the
+model. The pin amplitudes come from the available power into the pin
+impedance at each frequency. The record is 1024 read instants (4.72 us)
+through a four-term Blackman-Harris window, each bank's mean removed, and
+the products at 435 and 450 MHz (1.08 and 16.08 MHz of I - jQ) are read
+against their own tones. A window is used because whole cycles of every tone
+and product at 216.96 MS/s would need 25 us. iip3_dbm is the lower of the
+two sides. The model's only nonlinearity is the LNTA's cubic, so this IIP3 is
+the LNTA's as seen through the sampler's response.
+
+## Results
+
+`signoff sim signoff/notchrx.toml model --corner C --out build/signoff/model_C`
+on commit 287ec3f, one corner after the other on a machine shared with
+other runs:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain_error_db (model less transistors) | 0.278 | | |
+| model_gain_db | 26.685 | | |
+| transistor_gain_db | 26.407 | | |
+| transistor_top_gain_db (top plates) | 26.924 | | |
+| iip3_dbm | -11.14 | | |
+| gm_ms | 30.00 | | |
+| rout_kohm | 71.4 | | |
+| cp_ff | 122.5 | | |
+| cs_pf, cs_hold_pf | 2.510, 2.493 | | |
+| ron_ohm | 231.7 | | |
+| readout_gain | 0.9424 | | |
+| a3_per_v2 | 275 | | |
+| cpu_s (whole bench) | 457 | | |
+
+The transistor beat takes most of the CPU time (362 s at tt), the block
+decks 78 s and the model runs and their reading about 17 s.
+
+## Where the model reads high
+
+The model reads 0.28 to 0.4 dB above the transistors at every corner. These
+runs, all at tt on the cells of commit 287ec3f (run folders under
+/work/runs/model), narrow down where that comes from:
+
+| Check | Transistors | Model, same parameters |
+|---|---|---|
+| Ideal LNTA (Gm 30 mS, Rout 71.4 kohm, 91.9 fF) into the extracted array, the array bench's ideal gates, top plates over 40 instants from 100 ns (`array_exp`) | 27.09 dB | 27.14 dB |
+| The real LNTA, its pin driven from a voltage source, into the same array and gates (`array_lnta`) | 27.21 to 27.26 dB | 27.36 dB with the 30.77 mS that the cubic deck reads with that drive |
+| AC of the LNTA with one closed switch path, 437.31 MHz (`ac_load`) | top plate 4.105 per pin volt | 4.12 |
+| Full core (the bench's beat), top plates | 26.92 dB | 27.20 dB (26.69 dB at the outputs, less the readout's 0.52 dB) |
+
+The array and its switching are modelled to 0.05 dB, and the LNTA's small
+signal response at the carrier to 0.04 dB. The real LNTA under the tap
+changes loses another 0.1 to 0.15 dB against the model. iout steps at every
+tap and meets the LNTA's output admittance far above the carrier, which no
+single Rout holds: it is negative below 86 MHz (the common-mode loop),
+14 uS at 109 MHz, 51 uS at 458 MHz and 474 uS at 5 GHz, with 91 fF near the
+carrier and 68 fF at 5 GHz (`yout`). With Rout at its carrier value,
+20.4 kohm, the model reads 0.125 dB lower. The last 0.15 to 0.2 dB appears
+only in the full core, with the clock generator's own phases and the core's
+bias and vcm in place, and was not split further. A branch for the LNTA's
+fold node (a resistor and capacitor from iout, fitted to the admittance) and
+the phases bench's gate waveforms in place of ideal tap edges are the next
+steps, and neither is built.
+
+## Records outside CI
+
+`make model-response` writes build/model/response.csv (frequency_mhz,
+gain_db) and `make model-compression` writes build/model/compression.csv
+(power_dbm, gain_db). Both take the parameters of `signoff sim ... model
+--corner tt`, which the target runs first into build/model/signoff (about
+8 CPU minutes). The response steps one tone at a time over the bins of a
+128-sample record (1.695 MHz), from 200.01 to 698.34 MHz, at 1 mV on the pin,
+so every record holds whole cycles of its baseband tone, and reads the RMS
+of I - jQ with nothing removed, so that tones which land on DC count too. The
+compression steps the available power at 437.31 MHz from -60 to -10 dBm in
+2 dB steps, 64 instants (one beat) each.
+
+The model's Gm is a single number from 437.31 MHz, so the response holds the
+sampler's frequency response and Cp's charge sharing but not the LNTA's own
+roll-off or the match across 200 to 700 MHz. The compression holds only the
+LNTA's cubic, so the readout's and the sampler's own limits are not in it.
