@@ -127,10 +127,15 @@ ac lin 1 108.48meg 108.48meg
 let rout_kohm = 1e-3 / real(1 / v(iout4))
 echo "rout_kohm = $&rout_kohm"
 
-* and at the carrier, where the tap's swing on iout meets it
+* and at the carrier and eight times it, for the fold node's branch
 ac lin 1 433.92meg 433.92meg
 let rout_rf_kohm = 1e-3 / real(1 / v(iout4))
+let cout_ff = 1e15 * imag(1 / v(iout4)) / (2 * pi * 433.92e6)
 echo "rout_rf_kohm = $&rout_rf_kohm"
+echo "cout_ff = $&cout_ff"
+ac lin 1 3.47136g 3.47136g
+let rout_high_kohm = 1e-3 / real(1 / v(iout4))
+echo "rout_high_kohm = $&rout_high_kohm"
 
 * short-circuit Gm at the beat's tone
 alter iprobe2 ac = 0

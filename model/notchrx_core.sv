@@ -16,6 +16,8 @@ module notchrx_core #(
     parameter real CS_HOLD = 2.3e-12,  // F on each top plate while held
     parameter real RON = 0.0,  // ohm; 0 merges iout with the tap's capacitor
     parameter real GAP = 0.0,  // s with no switch closed after each tap change
+    parameter real RFOLD = 0.0,  // ohm to the LNTA's fold-node branch; 0 leaves it out
+    parameter real CFOLD = 0.0,  // F of that branch
     parameter real READOUT_GAIN = 0.94,
     parameter real READOUT_LEVEL = 0.40,  // V at the outputs for a held plate at rest
     parameter real HOLD_SHIFT = 0.50,  // V that the lift adds to a top plate
@@ -46,6 +48,7 @@ module notchrx_core #(
   // to vcm.
   real top[8];
   real iout;
+  real fold;
   real last_time;
   real held_current;
   integer tap;
@@ -78,38 +81,65 @@ module notchrx_core #(
   endfunction
 
   // Integrate from the last update up to now. rf_in is held between its own events, so the
-  // LNTA current is constant over every step and the RC part is solved exactly (merged node)
-  // or by backward Euler (with RON), because RON*CP is far shorter than a tap. Every change
-  // of rf_in ends a step, which keeps the result independent of where the input's updates
-  // fall against the steps.
+  // LNTA current is constant over every step, and the nodes (iout, the active capacitor when
+  // RON separates it, the fold branch) are solved by backward Euler, which keeps their charge
+  // exactly. Every change of rf_in ends a step, which keeps the result independent of where
+  // the input's updates fall against the steps.
   task automatic advance();
-    real now, h, mean, tau, decay, g, gl, a11, a12, a21, a22, b1, b2, det;
+    real now, h, a[3][3], b[3], v[3], c0, factor, sum;
+    logic used[3];
     now = $realtime * 1e-12;
     h = now - last_time;
-    mean = held_current;
     if (h > 0.0 && running) begin
-      if (active < 0) begin
-        tau = ROUT * CP;
-        decay = $exp(-h / tau);
-        iout = iout * decay + mean * ROUT * (1.0 - decay);
-      end else if (RON == 0.0) begin
-        tau = ROUT * (CP + CS);
-        decay = $exp(-h / tau);
-        iout = iout * decay + mean * ROUT * (1.0 - decay);
-        top[active] = iout;
-      end else begin
-        g = 1.0 / RON;
-        gl = 1.0 / ROUT;
-        a11 = CP / h + gl + g;
-        a12 = -g;
-        a21 = -g;
-        a22 = CS / h + g;
-        b1 = CP / h * iout + mean;
-        b2 = CS / h * top[active];
-        det = a11 * a22 - a12 * a21;
-        iout = (b1 * a22 - a12 * b2) / det;
-        top[active] = (a11 * b2 - a21 * b1) / det;
+      for (int i = 0; i < 3; i++) begin
+        b[i] = 0.0;
+        for (int j = 0; j < 3; j++) a[i][j] = 0.0;
       end
+
+      // iout, merged with the active capacitor when RON is zero
+      c0 = CP;
+      if (active >= 0 && RON == 0.0) c0 = CP + CS;
+      a[0][0] = c0 / h + 1.0 / ROUT;
+      b[0] = c0 / h * iout + held_current;
+
+      used[1] = active >= 0 && RON > 0.0;
+      if (used[1]) begin
+        a[0][0] += 1.0 / RON;
+        a[0][1] = -1.0 / RON;
+        a[1][0] = -1.0 / RON;
+        a[1][1] = CS / h + 1.0 / RON;
+        b[1] = CS / h * top[active];
+      end else begin
+        a[1][1] = 1.0;
+      end
+
+      used[2] = RFOLD > 0.0;
+      if (used[2]) begin
+        a[0][0] += 1.0 / RFOLD;
+        a[0][2] = -1.0 / RFOLD;
+        a[2][0] = -1.0 / RFOLD;
+        a[2][2] = CFOLD / h + 1.0 / RFOLD;
+        b[2] = CFOLD / h * fold;
+      end else begin
+        a[2][2] = 1.0;
+      end
+
+      for (int k = 0; k < 3; k++)
+        for (int i = k + 1; i < 3; i++) begin
+          factor = a[i][k] / a[k][k];
+          for (int j = k; j < 3; j++) a[i][j] -= factor * a[k][j];
+          b[i] -= factor * b[k];
+        end
+      for (int i = 2; i >= 0; i--) begin
+        sum = b[i];
+        for (int j = i + 1; j < 3; j++) sum -= a[i][j] * v[j];
+        v[i] = sum / a[i][i];
+      end
+
+      iout = v[0];
+      if (used[1]) top[active] = v[1];
+      else if (active >= 0) top[active] = iout;
+      if (used[2]) fold = v[2];
     end
     last_time = now;
     held_current = lnta_current(rf_in);
@@ -153,6 +183,7 @@ module notchrx_core #(
   initial begin
     for (int c = 0; c < 8; c++) top[c] = 0.0;
     iout = 0.0;
+    fold = 0.0;
     last_time = 0.0;
     held_current = 0.0;
     tap = 0;
@@ -188,6 +219,7 @@ module notchrx_core #(
     sync_count = 0;
     active = -1;
     iout = 0.0;
+    fold = 0.0;
     discharge(0);
     discharge(4);
     lift_a = 1'b0;

@@ -16,6 +16,8 @@ module notchrx_tb;
   parameter real CS_HOLD = 2.3e-12;
   parameter real RON = 0.0;
   parameter real GAP = 0.0;
+  parameter real RFOLD = 0.0;
+  parameter real CFOLD = 0.0;
   parameter real READOUT_GAIN = 0.94;
   parameter real READOUT_LEVEL = 0.40;
   parameter real HOLD_SHIFT = 0.50;
@@ -42,6 +44,8 @@ module notchrx_tb;
       .CS_HOLD(CS_HOLD),
       .RON(RON),
       .GAP(GAP),
+      .RFOLD(RFOLD),
+      .CFOLD(CFOLD),
       .READOUT_GAIN(READOUT_GAIN),
       .READOUT_LEVEL(READOUT_LEVEL),
       .HOLD_SHIFT(HOLD_SHIFT),

@@ -411,14 +411,64 @@ proc model::iip3 {samples frequencies level_dbm} {
         im3_low_dbc [iq::db [expr {$product_low / $tone1}]] im3_high_dbc [iq::db [expr {$product_high / $tone2}]]]
 }
 
+# The LNTA's output admittance as G0 + jwC0 beside a branch Rx in series with
+# Cx (the fold node seen through the cascode), from the conductance at three
+# frequencies and the capacitance at the second. The branch's conductance
+# rises as h(x) = x^2/(1 + x^2)/Rx with x = w*Rx*Cx, so the ratio of the rises
+# from f1 to f3 and from f1 to f2 fixes Rx*Cx alone, which is found by
+# bisection. Returns {G0 C0 Rx Cx}.
+proc model::fold_branch {frequencies conductances capacitance} {
+    variable pi
+    lassign $frequencies f1 f2 f3
+    lassign $conductances g1 g2 g3
+    if {!($g3 > $g2 && $g2 > $g1)} {
+        error "model: the LNTA's output conductance does not rise with frequency ($g1, $g2, $g3 S)"
+    }
+    set target [expr {($g3 - $g1) / ($g2 - $g1)}]
+    set low [expr {log(1e-15)}]
+    set high [expr {log(1e-6)}]
+    for {set i 0} {$i < 200} {incr i} {
+        set tau [expr {exp(0.5 * ($low + $high))}]
+        foreach name {h1 h2 h3} frequency [list $f1 $f2 $f3] {
+            set x [expr {2.0 * $pi * $frequency * $tau}]
+            set $name [expr {$x * $x / (1.0 + $x * $x)}]
+        }
+        # the ratio falls as tau grows
+        if {($h3 - $h1) / ($h2 - $h1) > $target} {
+            set low [expr {log($tau)}]
+        } else {
+            set high [expr {log($tau)}]
+        }
+    }
+    if {abs(($h3 - $h1) / ($h2 - $h1) - $target) > 1e-6 * $target} {
+        error "model: no fold branch fits the conductances $g1, $g2, $g3 S"
+    }
+    set rx [expr {($h2 - $h1) / ($g2 - $g1)}]
+    set cx [expr {$tau / $rx}]
+    set g0 [expr {$g1 - $h1 / $rx}]
+    set x2 [expr {2.0 * $pi * $f2 * $tau}]
+    set c0 [expr {$capacitance - $cx / (1.0 + $x2 * $x2)}]
+    if {$g0 <= 0.0 || $c0 <= 0.0} {
+        error "model: the fold branch leaves G0 [format %.3g $g0] S and C0 [format %.3g $c0] F"
+    }
+    return [list $g0 $c0 $rx $cx]
+}
+
 # Model parameters from the characterised figures
 proc model::parameters {figures a3} {
     set vcm [figure $figures vcm_v]
+    lassign [fold_branch {108.48e6 433.92e6 3.47136e9} \
+        [list [expr {1e-3 / [figure $figures rout_kohm]}] [expr {1e-3 / [figure $figures rout_rf_kohm]}] \
+            [expr {1e-3 / [figure $figures rout_high_kohm]}]] \
+        [expr {1e-15 * [figure $figures cout_ff]}]] g0 c0 rx cx
+    set cout [expr {1e-15 * [figure $figures cout_ff]}]
     return [dict create \
         GM [expr {1e-3 * [figure $figures gm_ms]}] \
         A3 $a3 \
-        ROUT [expr {1e3 * [figure $figures rout_kohm]}] \
-        CP [expr {1e-15 * [figure $figures cp_ff]}] \
+        ROUT [expr {1.0 / $g0}] \
+        CP [expr {1e-15 * [figure $figures cp_ff] - $cout + $c0}] \
+        RFOLD $rx \
+        CFOLD $cx \
         CS [expr {1e-12 * [figure $figures cs_pf]}] \
         CS_HOLD [expr {1e-12 * [figure $figures cs_hold_pf]}] \
         RON [figure $figures ron_ohm] \
@@ -576,7 +626,7 @@ proc model::read_parameters {path} {
     if {[catch {dict get $text parameters} parameters] || [catch {dict get $text impedances} impedances]} {
         error "model: $path holds no parameters and impedances"
     }
-    foreach name {GM A3 ROUT CP CS CS_HOLD RON READOUT_GAIN READOUT_LEVEL HOLD_SHIFT} {
+    foreach name {GM A3 ROUT CP RFOLD CFOLD CS CS_HOLD RON READOUT_GAIN READOUT_LEVEL HOLD_SHIFT} {
         if {![dict exists $parameters $name] || ![string is double -strict [dict get $parameters $name]]} {
             error "model: $path has no number for $name"
         }
@@ -688,7 +738,13 @@ proc model::bench {} {
         gm_ms [figure $figures gm_ms] \
         rout_kohm [figure $figures rout_kohm] \
         rout_rf_kohm [figure $figures rout_rf_kohm] \
+        rout_high_kohm [figure $figures rout_high_kohm] \
+        cout_ff [figure $figures cout_ff] \
         cp_ff [figure $figures cp_ff] \
+        model_rout_kohm [expr {1e-3 * [dict get $parameters ROUT]}] \
+        model_cp_ff [expr {1e15 * [dict get $parameters CP]}] \
+        fold_r_kohm [expr {1e-3 * [dict get $parameters RFOLD]}] \
+        fold_c_ff [expr {1e15 * [dict get $parameters CFOLD]}] \
         cs_pf [figure $figures cs_pf] \
         cs_hold_pf [figure $figures cs_hold_pf] \
         ron_ohm [figure $figures ron_ohm] \

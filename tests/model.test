@@ -83,6 +83,27 @@ test model-raw-rms {a tone on DC keeps its level when nothing is removed} -body 
     near [model::raw_magnitude_rms [model_signals::record 64 0.005 0.0 {0 0}]] 0.005 1e-9
 } -result 1
 
+# The LNTA's output admittance
+
+test model-fold-branch {a known branch is found from its conductances} -body {
+    set g0 12e-6
+    set rx 2400.0
+    set cx 48e-15
+    set conductances {}
+    foreach f {108.48e6 433.92e6 3.47136e9} {
+        set x [expr {2 * acos(-1) * $f * $rx * $cx}]
+        lappend conductances [expr {$g0 + $x * $x / (1 + $x * $x) / $rx}]
+    }
+    set x2 [expr {2 * acos(-1) * 433.92e6 * $rx * $cx}]
+    set capacitance [expr {44e-15 + $cx / (1 + $x2 * $x2)}]
+    lassign [model::fold_branch {108.48e6 433.92e6 3.47136e9} $conductances $capacitance] g c r cap
+    expr {[near $g 12e-6 1e-9] && [near $c 44e-15 1e-18] && [near $r 2400 0.5] && [near $cap 48e-15 1e-18]}
+} -result 1
+
+test model-fold-flat {an output conductance that does not rise fails} -body {
+    model::fold_branch {108.48e6 433.92e6 3.47136e9} {14e-6 49e-6 30e-6} 92e-15
+} -returnCodes error -match glob -result {*does not rise*}
+
 # The LNTA's cubic term
 
 test model-cubic {a3 of a known cubic, with a delay in the current} -body {
