@@ -15,7 +15,13 @@ from the same model with the parameters of the bench's run at tt.
 The LNTA is a current source i = Gm*(v - a3*v^3), where v is the pin
 voltage, with its output resistance Rout and the capacitance Cp on iout. The
 cubic is held at its peak beyond 1/sqrt(3*a3), so the current saturates
-rather than turning back. iout is switched through Ron onto one of eight
+rather than turning back. A branch of Rfold in series with Cfold hangs on
+iout beside them. It stands for the LNTA's fold node, which iout sees through
+the cascode, and it makes the LNTA's output conductance rise with frequency
+as the transistors' does, from 14 uS at the window rate to 49 uS at the
+carrier and 368 uS at 3.47 GHz (tt). A single Rout cannot hold both the slow
+leak of a tap's charge and the loss at the steps that iout takes at every
+tap change. iout is switched through Ron onto one of eight
 capacitors Cs, in the chip's tap order:
 
 | Tap | Bank | Capacitor |
@@ -37,10 +43,10 @@ clipped at 0 V.
 
 The model integrates between the events of rf_in and an absolute grid of 16
 steps a tap. rf_in is taken as constant between its own changes, so the
-integral is exact for the stimulus that it gets. Without Ron the iout node
-and the active capacitor are one node and the RC update is exact, and with
-Ron the two nodes are solved by backward Euler, because Ron*Cp (about 30 ps)
-is shorter than a step. A first version used trapezoid steps on a grid of its
+integral is exact for the stimulus that it gets. The nodes (iout, the active
+capacitor when Ron separates it, and the fold branch) are solved by backward
+Euler, which keeps their charge exactly. Without Ron, iout and the active
+capacitor are one node. A first version used trapezoid steps on a grid of its
 own, which drifted against the testbench's input grid. That modulated the
 input's delay by up to 9 ps over the beat and put spurs at -48 dBc beside
 the tone, so that a 40-sample fit read 0.07 dB high. The event-driven
@@ -58,9 +64,17 @@ header and netlist (the sampler extracted, every other block as schematic):
 
 | Deck | Circuit | Figures |
 |---|---|---|
-| blocks (bench/model_blocks.sp) | LNTA copies as in bench/s11.sp, sampler copies, readout | gm_ms (short-circuit, 437.31 MHz), rout_kohm (108.48 MHz), rout_rf_kohm (433.92 MHz, printed only), cp_ff (iout with every switch open, 433.92 MHz), cs_pf and cs_hold_pf (a top plate with its follower and ADC load at 10 MHz, while integrating and while lifted), ron_ohm (10 mV across switch a0 at vcm), hold_shift_v (the lift's share of vcm on a floating plate), readout_gain and readout_level_v (the follower at the hold level), pin impedance at 437.31, 440 and 445 MHz |
+| blocks (bench/model_blocks.sp) | LNTA copies as in bench/s11.sp, sampler copies, readout | gm_ms (short-circuit, 437.31 MHz), the LNTA's output conductance at 108.48 MHz, 433.92 MHz and 3.47 GHz (rout_kohm, rout_rf_kohm, rout_high_kohm) and its capacitance at 433.92 MHz (cout_ff), cp_ff (iout with every switch open, 433.92 MHz), cs_pf and cs_hold_pf (a top plate with its follower and ADC load at 10 MHz, while integrating and while lifted), ron_ohm (10 mV across switch a0 at vcm), hold_shift_v (the lift's share of vcm on a floating plate), readout_gain and readout_level_v (the follower at the hold level), pin impedance at 437.31, 440 and 445 MHz |
 | cubic (bench/model_cubic.sp) | LNTA with its iout into 1 nF, two 6 mV tones at 440 and 445 MHz on the pin from a voltage source | a3_per_v2 from the products at 435 and 450 MHz over 20 to 220 ns, corrected for the tones' own compression |
 | beat (bench/model_beat.sp) | notchrx_core as in bench/frontend.sp, 437.31 MHz at -60 dBm from 20 ns | transistor_gain_db, transistor_top_gain_db |
+
+Rout, Cp, Rfold and Cfold follow from the LNTA's admittance. The branch's
+conductance rises as x^2/(1 + x^2)/Rfold with x = w*Rfold*Cfold, so the ratio
+of the rises from 108.48 MHz to 3.47 GHz and to 433.92 MHz fixes
+Rfold*Cfold, and the rest follows (model::fold_branch). Rout is what is left
+of the conductance at 108.48 MHz, and Cp is cp_ff with the branch's share at
+the carrier taken out. The bench prints them as model_rout_kohm,
+model_cp_ff, fold_r_kohm and fold_c_ff.
 
 Cs is read at 10 MHz because at the carrier the bottom-plate switch's
 resistance in series shows as a lower capacitance (2.47 pF against 2.51 pF
@@ -103,35 +117,42 @@ the LNTA's as seen through the sampler's response.
 ## Results
 
 `signoff sim signoff/notchrx.toml model --corner C --out build/signoff/model_C`
-on commit 287ec3f, one corner after the other on a machine shared with
-other runs:
+on commit 779082c, one corner after the other on a machine shared with
+other runs. The sampler is extracted and every other block is schematic.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain_error_db (model less transistors) | 0.278 | | |
-| model_gain_db | 26.685 | | |
-| transistor_gain_db | 26.407 | | |
-| transistor_top_gain_db (top plates) | 26.924 | | |
-| iip3_dbm | -11.14 | | |
-| gm_ms | 30.00 | | |
-| rout_kohm | 71.4 | | |
-| cp_ff | 122.5 | | |
-| cs_pf, cs_hold_pf | 2.510, 2.493 | | |
-| ron_ohm | 231.7 | | |
-| readout_gain | 0.9424 | | |
-| a3_per_v2 | 275 | | |
-| cpu_s (whole bench) | 457 | | |
+| gain_error_db (model less transistors, row -1 to 1) | 0.209 | 0.274 | 0.399 |
+| model_gain_db | 26.616 | 23.981 | 28.433 |
+| transistor_gain_db | 26.407 | 23.708 | 28.034 |
+| transistor_top_gain_db (top plates) | 26.924 | 24.184 | 28.624 |
+| iip3_dbm (stretch row, at least -18) | -11.14 | -15.14 | -7.13 |
+| gm_ms | 30.00 | 24.43 | 34.05 |
+| rout_kohm, model_rout_kohm | 71.4, 87.5 | 89.8, 112.0 | 29.1, 32.2 |
+| cp_ff, model_cp_ff | 122.5, 78.9 | 119.6, 86.0 | 131.8, 73.1 |
+| fold_r_kohm, fold_c_ff | 2.43, 47.9 | 3.38, 37.7 | 1.71, 64.0 |
+| cs_pf, cs_hold_pf | 2.510, 2.493 | 2.808, 2.789 | 2.233, 2.216 |
+| ron_ohm | 231.7 | 269.3 | 231.2 |
+| readout_gain | 0.9424 | 0.9467 | 0.9346 |
+| a3_per_v2 | 275 | 554 | 125 |
+| CPU (s): beat, blocks, cubic | 275, 29, 22 | 216, 31, 21 | 301, 41, 31 |
+| cpu_s (whole bench, Icarus included) | 387 | 311 | 423 |
 
-The transistor beat takes most of the CPU time (362 s at tt), the block
-decks 78 s and the model runs and their reading about 17 s.
+The model follows the corners as the transistors do: from tt it drops by
+2.64 dB to ss_cold (transistors 2.70 dB) and rises by 1.82 dB to ff_hot
+(1.63 dB). At tt the frontend bench's gain formula falls 0.60 dB short of
+the transistors in the CI run of 8578409, at ss_cold 3.23 dB. The model
+holds that shortfall because it uses the corner's own Gm and Cs (24.4 mS
+and 2.79 pF at ss_cold against the formula's 25 mS and 2.3 pF, 1.9 dB
+together), the readout's loss (0.47 dB) and Cp's charge sharing.
 
 ## Where the model reads high
 
-The model reads 0.28 to 0.4 dB above the transistors at every corner. These
+The model reads 0.2 to 0.4 dB above the transistors at every corner. These
 runs, all at tt on the cells of commit 287ec3f (run folders under
 /work/runs/model), narrow down where that comes from:
 
-| Check | Transistors | Model, same parameters |
+| Check | Transistors | Model, same parameters, no fold branch |
 |---|---|---|
 | Ideal LNTA (Gm 30 mS, Rout 71.4 kohm, 91.9 fF) into the extracted array, the array bench's ideal gates, top plates over 40 instants from 100 ns (`array_exp`) | 27.09 dB | 27.14 dB |
 | The real LNTA, its pin driven from a voltage source, into the same array and gates (`array_lnta`) | 27.21 to 27.26 dB | 27.36 dB with the 30.77 mS that the cubic deck reads with that drive |
@@ -140,17 +161,16 @@ runs, all at tt on the cells of commit 287ec3f (run folders under
 
 The array and its switching are modelled to 0.05 dB, and the LNTA's small
 signal response at the carrier to 0.04 dB. The real LNTA under the tap
-changes loses another 0.1 to 0.15 dB against the model. iout steps at every
-tap and meets the LNTA's output admittance far above the carrier, which no
-single Rout holds: it is negative below 86 MHz (the common-mode loop),
+changes loses another 0.1 to 0.15 dB against a model with one Rout, because
+iout steps at every tap and meets the LNTA's output admittance far above the
+carrier. Its conductance is negative below 86 MHz (the common-mode loop),
 14 uS at 109 MHz, 51 uS at 458 MHz and 474 uS at 5 GHz, with 91 fF near the
-carrier and 68 fF at 5 GHz (`yout`). With Rout at its carrier value,
-20.4 kohm, the model reads 0.125 dB lower. The last 0.15 to 0.2 dB appears
-only in the full core, with the clock generator's own phases and the core's
-bias and vcm in place, and was not split further. A branch for the LNTA's
-fold node (a resistor and capacitor from iout, fitted to the admittance) and
-the phases bench's gate waveforms in place of ideal tap edges are the next
-steps, and neither is built.
+carrier and 68 fF at 5 GHz (`yout`). The fold branch takes 0.07 to 0.09 dB of
+the error away at the three corners (commit 779082c against 287ec3f). The
+rest, about 0.2 dB, appears only in the full core, with the clock
+generator's own phases and the core's bias and vcm in place, and was not
+split further. The next step would be the phases bench's gate waveforms in
+place of ideal tap edges, which is not built.
 
 ## Records outside CI
 
@@ -158,12 +178,21 @@ steps, and neither is built.
 gain_db) and `make model-compression` writes build/model/compression.csv
 (power_dbm, gain_db). Both take the parameters of `signoff sim ... model
 --corner tt`, which the target runs first into build/model/signoff (about
-8 CPU minutes). The response steps one tone at a time over the bins of a
+7 CPU minutes). The response takes about 30 CPU minutes in four model runs
+side by side, and the compression about 1. The response steps one tone at a time over the bins of a
 128-sample record (1.695 MHz), from 200.01 to 698.34 MHz, at 1 mV on the pin,
 so every record holds whole cycles of its baseband tone, and reads the RMS
 of I - jQ with nothing removed, so that tones which land on DC count too. The
 compression steps the available power at 437.31 MHz from -60 to -10 dBm in
 2 dB steps, 64 instants (one beat) each.
+
+With the parameters of the tt run above (commit 779082c), the response reads
+26.61 dB at 437.31 MHz, -3.65 dB at 654.27 MHz (a rejection of 30.26 dB,
+against 30.74 dB on the transistors in the CI run of 8578409) and -5.80 and
+-11.54 dB at the notches, 216.96 and 650.88 MHz. The compression reads
+26.61 dB at -60 dBm, 26.43 dB at -28 dBm (-0.18 dB, against -0.34 dB on
+the transistors in that CI run), 25.41 dB at -20 dBm and 17.93 dB at
+-10 dBm.
 
 The model's Gm is a single number from 437.31 MHz, so the response holds the
 sampler's frequency response and Cp's charge sharing but not the LNTA's own
