@@ -1,7 +1,8 @@
 // Real-number model of the analog core: LNTA, both sampler banks and the readout.
-// The LNTA is a transconductance with a cubic term and an output resistance, driving the iout
-// node (Cp) that is switched onto one of eight capacitors (Cs) per tap, so each tap's charge and
-// the charge shared through Cp at every tap change are integrated step by step. Taps follow
+// The LNTA is a transconductance with a cubic term, an output resistance and a branch for its
+// fold node, driving the iout node (Cp) that is switched onto one of eight capacitors (Cs) per
+// tap, so each tap's charge and the charge shared through Cp at every tap change are
+// integrated step by step. Taps follow
 // the ck_p edges after clear, in the chip's order, and a held bank is read through a linear
 // follower with the characterised gain and level.
 

@@ -1,8 +1,4 @@
 // Testbench of the notchrx model: clocks, power-down release and tones on the pin
-//
-// Plusargs: +stimulus=FILE (lines "start stop frequency amplitude phase", seconds, Hz, volts at
-// the pin, radians, sorted by start), +stop=SECONDS, +table=FILE with +table_from=SECONDS for a
-// table in the frontend bench's format, +samples=FILE for the outputs at every read instant.
 
 `timescale 1ps / 1fs
 
@@ -92,6 +88,9 @@ module notchrx_tb;
     return sum;
   endfunction
 
+  // Plusargs: +stop=SECONDS, +stimulus=FILE with lines "start stop frequency amplitude phase"
+  // (s, Hz, V at the pin, rad) sorted by start, +table=FILE from +table_from=SECONDS in the
+  // frontend bench's format, +samples=FILE with the outputs at every read instant
   initial begin
     integer file, count;
     real start, stop, frequency, amplitude, phase;

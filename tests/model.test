@@ -151,12 +151,10 @@ test model-samples-garbled {a garbled samples file fails} -body {
     model::read_samples $path 0 1
 } -returnCodes error -match glob -result {*not a number*}
 
-testConstraint iverilog [expr {[auto_execok iverilog] ne ""}]
-
 # The model itself: without Cp, a3 and output resistance, and with a unit
 # follower, it must give the ideal sinc gain sqrt(2)*8*Gm*Tf/(pi*Cs)
 
-test model-ideal-gain {the ideal model reads the formula's gain} -constraints iverilog -body {
+test model-ideal-gain {the ideal model reads the formula's gain} -body {
     set folder [file join $scratch ideal]
     file mkdir $folder
     set parameters {GM 0.025 A3 0 ROUT 1e12 CP 1e-18 CS 2.3e-12 CS_HOLD 2.3e-12 RON 0
