@@ -106,7 +106,7 @@ crossings: all
 
 # Real-number model. The long records take their parameters from the model
 # bench's own characterisation at tt, which also reruns the transistor beat
-# (about 6 CPU minutes), and write CSV files for the datasheet.
+# (about 7 CPU minutes), and write CSV files for the datasheet.
 
 MODEL := $(BUILD)/model
 MODEL_SOURCES := model/notchrx_tb.sv model/notchrx.sv model/notchrx_core.sv rtl/sequencer.sv
