@@ -105,17 +105,18 @@ minus, banks A and B) sit in a 4 by 8 common-centroid array inside a ring of 28
 dummies, and the eight integration switches share their drains on a 25 um
 iout spine that was placed first. The cell measures 230.16 by 155.29 um
 (35,742 um2). signoff/sampler.toml runs its DRC, LVS and extraction, and the
-array bench reads its rejection on the extracted netlist. The frontend and
-mismatch benches simulate the extracted array (capacitance only); every other
-cell is simulated from its schematic. `make picture` redraws the picture
-below from the GDS.
+array bench reads its rejection on the extracted netlist. Every bench of
+signoff/notchrx.toml that holds the sampler simulates its extraction
+(capacitance only), and every other cell is simulated from its schematic.
+`make picture` redraws the picture below from the GDS.
 
 ![Sampler layout](doc/sampler_layout.png)
 
 ## Building and testing
 
 The project needs the tools of its machine image: ngspice, xschem, yosys (with
-read_slang), Tcl with tcltest, the sky130A kit under `PDK_ROOT`, and `signoff`,
+read_slang), Icarus Verilog, OpenROAD with the OpenROAD flow scripts under
+`FLOW_HOME`, Tcl with tcltest, the sky130A kit under `PDK_ROOT`, and `signoff`,
 the sign-off command that judges every figure against the specification. Only
 a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means
 that everything that failed is on the pending list (`signoff/pending`).
@@ -138,6 +139,20 @@ temperature and passives against the process) run outside CI:
 
     make crossings
 
+The sequencer's testbench and its routed flow also run alone, and the model's
+records that are too long for CI are make targets. The response takes about
+30 CPU minutes, and both start with the model bench's characterisation at tt:
+
+    make sequencer-bench
+    make flow
+    make model-response model-compression
+
+The datasheet's results section and its two plots are written from a sign-off
+run, named by its commit and date:
+
+    make datasheet RUN_COMMIT=abc1234 RUN_DATE=2026-12-22
+    make plots RUN_COMMIT=abc1234
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -145,10 +160,13 @@ temperature and passives against the process) run outside CI:
 | `xschem/` | leaf cells (lnta, bias, vcm_buffer, sampler, readout, the clock generator's cells) |
 | `spice/` | the levels above: clock_gen, notchrx_core, notchrx |
 | `rtl/`, `syn/` | the wake-up sequencer and its synthesis onto sky130_fd_sc_hd |
+| `tb/` | the sequencer's SystemVerilog testbench and reset test |
+| `flow/` | the sequencer's settings and script for the stock OpenROAD flow |
+| `model/` | the real-number SystemVerilog model of notchrx and its testbench |
 | `bench/` | ngspice testbenches, one per specification row group |
 | `scripts/` | measurement scripts (Tcl) and build helpers |
 | `tests/` | tcltest cases; `tests/cases/` holds the inputs that the project writes, `tests/faults/` the planted faults |
 | `layout/` | the sampler's Magic script |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | corners and configurations for `make crossings`, kept out of CI |
-| `doc/` | design review, design notes |
+| `doc/` | datasheet, design review, design notes, the committed plots |
