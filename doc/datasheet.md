@@ -147,12 +147,16 @@ The Source column says which netlist made each figure.
 | schematic, extracted sampler | the sampler extracted from its layout (capacitance only), every other cell from its schematic |
 | extracted layout | the sampler alone, extracted from its layout |
 | drawn layout | measured on the GDS |
-| model | the real-number model |
-| RTL | the sequencer's RTL in simulation |
+| model | the real-number model, with the parameters that its bench characterised at that corner |
+| model against ... | the model's gain less the gain of the bench's own transistor beat, on the netlist named |
+| RTL | the sequencer's RTL and its synthesised gate netlist in Icarus, on the kit's functional cell models |
+| routed layout | the sequencer after the stock OpenROAD flow, timed at the slow and fast Liberty corners with a 5% derate |
+
+The sequencer's rows have no corner of their own and stand in the tt column.
 
 <!-- results begin: written by scripts/datasheet.tcl, do not edit -->
 
-This section is written by scripts/datasheet.tcl from signoff's spec/table.md and spec/values.csv of the sign-off run of commit 8578409 (2026-12-22). Every figure in it comes from that run. Edit the script, never the tables.
+This section is written by scripts/datasheet.tcl from signoff's spec/table.md and spec/values.csv of the sign-off run of commit 0094b4e (2026-12-22). Every figure in it comes from that run. Edit the script, never the tables.
 
 ### Rows of the specification, notchrx
 
@@ -170,14 +174,14 @@ This section is written by scripts/datasheet.tcl from signoff's spec/table.md an
 | Notch rejection, whole front end at typical | 30.74 |  |  | at least 25 | dB | met | schematic, extracted sampler |
 | Bias start-up after a slow supply ramp | 0.1500 | 0.1807 | 0.1318 | at most 1 | us | met | schematic |
 | Smallest phase margin, vcm buffer and LNTA loop | 69.49 | 68.53 | 70.31 | at least 60 | deg | met | schematic, extracted sampler |
-| Model gain less transistor gain |  |  |  | at least -1, at most 1 | dB | not measured |  |
-| Sequencer bench failures |  |  |  | at most 0 |  | not measured |  |
-| Sequencer outputs unknown after reset |  |  |  | at most 0 |  | not measured |  |
-| Sequencer setup slack, 5% derate |  |  |  | at least 0 | ns | not measured |  |
-| Sequencer hold slack, 5% derate |  |  |  | at least 0 | ns | not measured |  |
-| Sequencer routing and DRC violations |  |  |  | at most 0 |  | not measured |  |
+| Model gain less transistor gain | 0.2089 | 0.2736 | 0.3989 | at least -1, at most 1 | dB | met | model against schematic, extracted sampler |
+| Sequencer bench failures | 0 |  |  | at most 0 |  | met | RTL |
+| Sequencer outputs unknown after reset | 0 |  |  | at most 0 |  | met | RTL |
+| Sequencer setup slack, 5% derate | 16.30 |  |  | at least 0 | ns | met | routed layout |
+| Sequencer hold slack, 5% derate | 0.1960 |  |  | at least 0 | ns | met | routed layout |
+| Sequencer routing and DRC violations | 0 |  |  | at most 0 |  | met | routed layout |
 | DSB noise figure, estimate from .noise plus kT/C | 7.721 | 8.033 | 7.872 | at most 10 | dB | met (stretch) | schematic |
-| IIP3, tones at 440 and 445 MHz |  |  |  | at least -18 | dBm | not measured (stretch) |  |
+| IIP3, tones at 440 and 445 MHz | -11.14 | -15.14 | -7.133 | at least -18 | dBm | met (stretch) | model |
 | Gain formula less transistor gain | 0.6049 | 3.229 | -1.123 | no limit | dB | measured (stretch) | schematic, extracted sampler |
 | Readout headroom at -28 dBm | 232.4 | 107.0 | 334.5 | at least 0 | mV | met (stretch) | schematic, extracted sampler |
 
@@ -187,6 +191,7 @@ This section is written by scripts/datasheet.tcl from signoff's spec/table.md an
 |---|---|---|---|---|---|---|---|
 | DC current into the sampler after ready | 5.112 | 5.293 | 6.534 | at least -20, at most 20 | uA | met | schematic, extracted sampler |
 | Lead of a bank edge over its hold end | 637.8 | 666.7 | 627.8 | at least 350 | ps | met | schematic, extracted sampler |
+| Active power, every corner | 8.545 | 5.095 | 14.71 | at most 15 | mW | met | schematic, extracted sampler |
 | Least output margin over its sink's Vdsat, every beat | 232.4 | 107.0 | 334.5 | at least 0 | mV | met | schematic, extracted sampler |
 | Held common-mode drift over a beat | 4.970 | 15.87 | 4.998 | at most 20 | mV | met | schematic, extracted sampler |
 | Least output margin, mismatch samples | 302.9 to 388.6 |  | 412.7 to 500.1 | at least 0 | mV | met | schematic, extracted sampler |
@@ -225,7 +230,18 @@ This section is written by scripts/datasheet.tcl from signoff's spec/table.md an
 The curve is the model's response (`make model-response`), from the passband
 at 433.92 MHz through the notch at 650.88 MHz. The points are transistor
 figures of the sign-off run named in the plot's title, at each corner: the gain
-at 437.31 MHz and the gain at 654.27 MHz (the gain less the rejection).
+at 437.31 MHz and the gain at 654.27 MHz (the gain less the rejection). The
+model takes its parameters from its bench's run at tt. Its Gm is the one
+measured at the carrier, so the LNTA's own roll-off away from 434 MHz is not in
+the curve. The model reads 0.2 to 0.4 dB above the transistors at 437.31 MHz
+(the model agreement row) and 0.6 dB above them at 654.27 MHz at tt, where
+the curve falls by about 1.6 dB in each 1.7 MHz step.
+
+Two points step off the curve, at 325.44 and 542.40 MHz, 108.48 MHz from the
+LO. There the tone sits at the Nyquist frequency of the 216.96 MS/s output,
+where it and its small I/Q image fall on the same frequency and add with a
+phase that depends on where the record starts. That reading of the two points
+is ours and was not checked by a run of its own.
 
 ![Compression at -28 dBm](compression.png)
 
