@@ -25,76 +25,50 @@ timing and a results table written from a sign-off run, is doc/datasheet.md.
 
 ## Results
 
-The figures come from one run, CI on a clean clone of commit 8578409,
+The figures come from one run, CI on a clean clone of commit 0094b4e,
 2026-12-22 (`make test`, that is `signoff run` on signoff/notchrx.toml and
-signoff/sampler.toml), unless a row names another run. The frontend, mismatch
-and phases benches and the array bench simulate the sampler extracted from its
-layout (capacitance only); every other cell, and the LNTA, bias and power-down
-benches, use the schematics. signoff/notchrx.toml ended SIGNOFF OPEN, with
-every failure on the pending list, and signoff/sampler.toml ended SIGNOFF PASS.
-
-| Row | Limit | tt | ss_cold | ff_hot | Sampler |
-|---|---|---|---|---|---|
-| Conversion gain at 437.31 MHz, -60 dBm (dB) | at least 22 | 26.46 | 23.83 | 28.19 | extracted |
-| Rejection of 654.27 MHz (dB) | at least 25 | 30.74 | 31.15 | 29.73 | extracted |
-| Rejection under mismatch, 6 fixed-seed samples (dB) | at least 25 | 30.64 to 30.90 | | 29.29 to 30.20 | extracted |
-| Worst S11, 420 to 450 MHz (dB) | at most -10 | -13.25 | -17.08 | -11.49 | schematic |
-| Compression, -28 dBm against -60 dBm (dB) | -1 to 1 | -0.34 | -0.52 | -0.44 | extracted |
-| Wake-up, power-down release to ready (us) | at most 1 | 0.812 | 0.813 | 0.812 | schematic |
-| Power-down current, clocks running (uA) | at most 10 | 0.59 | 0.47 | 1.53 | schematic |
-| Active power (mW), held at tt | at most 15 | 8.55 | 5.09 | 14.71 | extracted |
-| Bias start-up (us), gear integration | at most 1 | 0.150 | 0.181 | 0.132 | |
-| Smallest phase margin, vcm buffer and LNTA loop (deg) | at least 60 | 69.5 | 68.5 | 70.3 | schematic |
-| Noise figure, an estimate from .noise plus kT/C (dB, stretch) | at most 10 | 7.72 | 8.03 | 7.87 | schematic |
-| Gain formula less transistor gain (dB, stretch) | none | 0.60 | 3.23 | -1.12 | extracted |
-| Readout headroom at -28 dBm (mV, stretch) | at least 0 | 232 | 107 | 335 | extracted |
-| Sampler array rejection, ideal LNTA and phases (dB) | at least 25 | 32.82 | 33.01 | 32.35 | extracted |
-| Core area (um2) | | 35,742 (the sampler, 230.16 by 155.29 um) | | | drawn |
-| Model agreement, IIP3, sequencer bench and flow | | not built yet | | | |
-
-The project's own rows, from the same run:
+signoff/sampler.toml), unless a row names another run. signoff/notchrx.toml
+ended SIGNOFF OPEN, with every failure on the pending list, and
+signoff/sampler.toml ended SIGNOFF PASS. The datasheet's results section
+(doc/datasheet.md) holds every row at every corner, written from the same run
+by scripts/datasheet.tcl, with the netlist behind each figure. Every bench
+that holds the sampler simulates its extraction (capacitance only), and every
+other cell is simulated from its schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| LNTA short-circuit Gm (mS) | at least 23 | 30.0 | 24.4 | 34.1 |
-| LNTA output resistance at 108.48 MHz (kohm) | at least 20 | 72.6 | 90.0 | 29.6 |
-| Least margin over Vdsat of the devices on iout (mV) | at least 100 | 131 | 221 | 117 |
-| LNTA at 1.62 V: Rout (kohm) and least margin on iout (mV) | 20 and 100 | | | 13.3 and 60 (missed) |
-| Least output margin over its sink's Vdsat, every beat (mV) | at least 0 | 232 | 107 | 335 |
-| Held common-mode drift over a beat (mV) | at most 20 | 5.0 | 15.9 | 5.0 |
-| Mismatch samples: gain (dB) | at least 22 | 24.47 to 27.57 | | 27.01 to 28.84 |
-| Mismatch samples: held common-mode drift (mV) | at most 20 | 3.1 to 4.0 | | 4.1 to 4.6 |
-| Least gap between integration phases (ps) | at least 0 | 49.5 | 92.4 | 20.1 |
-| Sampler DC current after ready (uA) | -20 to 20 | 5.1 | 5.3 | 6.5 |
-| Wake-up final values, shift between the last two windows (%) | at most 0.5 | 0.03 | 0.07 | 0.005 |
-| Held common mode at ready less its final value (mV) | -20 to 20 | -0.16 | 0.10 | -0.03 |
-| Bank edge lead over the hold end (ps) | at least 350 | 638 | 667 | 628 |
+| Conversion gain at 437.31 MHz, -60 dBm (dB) | at least 22 | 26.46 | 23.83 | 28.19 |
+| Rejection of 654.27 MHz (dB) | at least 25 | 30.74 | 31.15 | 29.73 |
+| Rejection under mismatch, 6 fixed-seed samples (dB) | at least 25 | 30.64 to 30.90 | | 29.29 to 30.20 |
+| Worst S11, 420 to 450 MHz (dB) | at most -10 | -13.25 | -17.08 | -11.49 |
+| Compression, -28 dBm against -60 dBm (dB) | -1 to 1 | -0.34 | -0.52 | -0.44 |
+| Wake-up, power-down release to ready (us) | at most 1 | 0.812 | 0.813 | 0.812 |
+| Power-down current, clocks running (uA) | at most 10 | 0.59 | 0.47 | 1.53 |
+| Active power (mW), held at tt by the specification | at most 15 | 8.55 | 5.09 | 14.71 |
+| Model gain less transistor gain (dB) | -1 to 1 | 0.21 | 0.27 | 0.40 |
+| IIP3, 440 and 445 MHz, on the model (dBm, stretch) | at least -18 | -11.1 | -15.1 | -7.1 |
+| Noise figure, an estimate from .noise plus kT/C (dB, stretch) | at most 10 | 7.72 | 8.03 | 7.87 |
+| Sampler array rejection, ideal LNTA and phases (dB) | at least 25 | 32.82 | 33.01 | 32.35 |
+| Sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | | |
+| Sequencer slack at the slow and fast corners, 5% derate (ns) | at least 0 | setup 16.30, hold 0.196 | | |
+| Sequencer route violations | 0 | 0 | | |
 
-Beside the rows: iout carries 122.5, 119.6 and 131.9 fF at tt, ss_cold and
-ff_hot, of which the LNTA 91.9, 87.6 and 102.5 fF, against the 80 fF budget
-(`signoff sim` of s11 on 2a7fb7c, the same LNTA). The LNTA's
-transconductance is its short-circuit Gm, the iout current per pin volt with
-the common-mode loop in control (doc/notes/lnta-gm.md); its input conductance
-is larger and is not used for gain or noise. The supply and temperature
-sweeps at ss_cold and ff_hot (rows s11_crossings, stability_crossings,
-startup_crossings and the LNTA's two rows at 1.62 V) and the crossings outside
-CI are in doc/notes/crossings.md.
+The model agrees with the transistors within 0.4 dB at every corner. It is a
+real-number SystemVerilog model (model/) whose parameters the model bench
+characterises at each corner (doc/notes/model.md). All four planted faults
+were caught: two in the LNTA's schematic, one in the sampler's layout script
+and one in the sequencer's RTL.
 
-The wake-up at ss_cold and the held common mode were mended in this run's
-circuit. The LNTA's reference filter is shorted while clear is asserted, so the
-stage reaches its diode point before clear falls (doc/notes/lnta-clear.md), and
-the vcm buffer now recovers from the running sampler's load within about
-100 ns (doc/notes/vcm-buffer-output-impedance.md). The power row keeps only
-0.29 mW at ff_hot.
-
-What stays open, each with its reason in `signoff/pending`: the LNTA's output
-resistance and headroom at 1.62 V and 125 C with resistors low, where the
-constant-gm bias runs it 40% harder (doc/notes/lnta-headroom-1v62.md); iout
-over its capacitance budget; the crossings that CI cannot run; and CI's CPU
-time, 442 CPU minutes in this run against its 200-minute budget, with 76
-minutes of wall time for the spec check on 8 cores. The gain spread under
-mismatch, 3.1 dB at tt against an aim of 0.5 dB, comes from the bias core's offset; eight cores in parallel bring it to
-0.94 dB but do not fit the power row together with the faster vcm buffer
+What stays open, each with its reason, best figure and attempts in
+`signoff/pending`: the LNTA's output resistance and headroom at 1.62 V and
+125 C with resistors low (13.3 kohm and 60 mV against 20 kohm and 100 mV),
+where the constant-gm bias runs it harder (doc/notes/lnta-headroom-1v62.md),
+and from the same cause compression at ss, 1.62 V, 125 C with the passives
+low, a crossing that runs outside CI (-1.42 dB, doc/notes/crossings.md); iout
+over its capacitance budget (122.5 to 131.9 fF against 80 fF); and CI's CPU
+time, 394 CPU minutes of ngspice in this run against its 200-minute budget.
+The power row keeps only 0.29 mW at ff_hot. The gain spread under mismatch,
+3.1 dB at tt against an aim of 0.5 dB, comes from the bias core's offset
 (doc/notes/mismatch-gain-spread.md).
 
 ## Layout

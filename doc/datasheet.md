@@ -235,7 +235,7 @@ model takes its parameters from its bench's run at tt. Its Gm is the one
 measured at the carrier, so the LNTA's own roll-off away from 434 MHz is not in
 the curve. The model reads 0.2 to 0.4 dB above the transistors at 437.31 MHz
 (the model agreement row) and 0.6 dB above them at 654.27 MHz at tt, where
-the curve falls by about 1.6 dB in each 1.7 MHz step.
+the curve moves by about 1.6 dB in each 1.7 MHz step.
 
 Two points step off the curve, at 325.44 and 542.40 MHz, 108.48 MHz from the
 LO. There the tone sits at the Nyquist frequency of the 216.96 MS/s output,
@@ -264,8 +264,10 @@ are not drawn, so the area of the whole macro is not known yet.
 
 ## Power
 
-Active power is specified and measured at typical (tt, 1.8 V, 27 C) with both
-clocks running and the front end receiving. It is the power drawn from vdd by
+Active power is specified at typical (tt, 1.8 V, 27 C) with both clocks
+running and the front end receiving, and a row of the project holds the same
+figure at every corner. It is highest at ff_hot, 14.71 mW against the 15 mW
+limit in the run of the results section. It is the power drawn from vdd by
 the analog front end, clock generator included. The clock sources and the
 testbench's own buffers are not counted. The sequencer is not part of that
 testbench, so its own power, a few flip-flops at 16 MHz, is not included

@@ -83,3 +83,36 @@ runs, about 7% of the total), and once vcm settles before ready the wake-up
 run can end at 900 ns (about 11 CPU minutes). The held_cm_drift and
 wakeup_final rows will show whether a shorter run still reads a settled
 circuit.
+
+## CI of 0094b4e
+
+CI on a clean clone of 0094b4e, which adds the model bench and the sequencer's
+bench and flow, spent 391.1 CPU minutes in the 73 ngspice runs of
+signoff/notchrx.toml and 2.5 in the sampler's three, as scripts/cpu_report.tcl
+printed them. The spec check took 65 minutes of wall time on 8 cores and the
+whole of CI 70 minutes.
+
+| Bench | Runs | CPU (min) |
+|---|---|---|
+| mismatch, tt and ff_hot | 12 | 186.9 |
+| wakeup | 3 | 90.3 |
+| frontend | 3 | 63.3 |
+| pdcurrent | 3 | 21.2 |
+| model (transistor beat, blocks, cubic) | 9 | 20.0 |
+| phases | 3 | 4.1 |
+| s11, stability, startup, noise | 37 | 3.0 |
+| array (sampler configuration) | 3 | 2.5 |
+
+The report counts ngspice alone. The model bench's Icarus runs (about a
+minute a corner in `signoff sim`) and the OpenROAD flow (2.7 to 4.0 CPU
+minutes, doc/notes/sequencer-verification.md) come on top. The CPU figures of
+one deck move by up to a fifth with the machine's load, so this run's 391
+minutes against 442 in the CI of 8578409 is not a saving.
+
+Three attempts to cut the time are recorded above and in
+frontend-time-step.md: trtol 20 on the frontend and mismatch decks (kept, a
+third off each run), a 40 ps step with trtol 40 (dropped, because it moved
+rejection by 0.33 dB) and a 10 ps step for the phases bench (kept). The
+mismatch and wake-up runs hold two thirds of the total, and their lengths are
+set by the settled reads that held_cm_drift and wakeup_final judge. The budget
+of 200 CPU minutes stays missed.
