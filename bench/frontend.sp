@@ -1,5 +1,6 @@
 * notchrx frontend: gain, rejection, compression, power, headroom
 .include $ROOT/spice/clock_gen.spice
+.include $ROOT/spice/bias.spice
 .include $ROOT/spice/notchrx_core.spice
 
 * three beats: 437.31 MHz at -60 dBm, 654.27 MHz at -40 dBm, 437.31 MHz at -28 dBm.

@@ -23,11 +23,16 @@ xbuf_clear clear_src vss vss vbench vbench clear sky130_fd_sc_hd__buf_2
 xtie vss vss vbench vbench high low sky130_fd_sc_hd__conb_1
 
 * the front end without its level above, so that iout can be stepped
-xbias vdd vss high vbn vbp bias
+* averaged bias: the switched resistor as its mean, 1/(2 f Cr) at ck/8, with
+* Cr from the kit's MIM parameters at this corner (17 by 17 um, as drawn in
+* switched_resistor); a row holds this against the switched core
+.param cr_average={sw_cap_mim_ca*(17+sw_cap_mim_dw*1e6)*(17+sw_cap_mim_dw*1e6)}
+xbias vdd vss high vbn vbp degen bias_core
+Raverage degen vss {1/(2*108.48e6*cr_average)}
 xvcm vdd vss high vbp vcm vcm vcm_buffer
 xlnta vdd vss high vbn vbp rf_in iout iout vcm clear_sync gate gate lnta
 xclock vdd vss ck_p ck_n low clear g_a0 g_a1 g_a2 g_a3 g_b0 g_b1 g_b2 g_b3
-+ dis_a dis_b lift_a lift_a_n lift_b lift_b_n clear_sync bank ck_mon clock_gen
++ dis_a dis_b lift_a lift_a_n lift_b lift_b_n clear_sync bank ck_mon ck_bias clock_gen
 xsampler vss vcm iout g_a0 g_a1 g_a2 g_a3 g_b0 g_b1 g_b2 g_b3 dis_a dis_b
 + lift_a lift_a_n lift_b lift_b_n top_ia_p top_qa_p top_ia_n top_qa_n
 + top_ib_p top_qb_p top_ib_n top_qb_n sampler

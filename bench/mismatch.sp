@@ -1,5 +1,6 @@
 * notchrx mismatch: rejection with device mismatch, two beats
 .include $ROOT/spice/clock_gen.spice
+.include $ROOT/spice/bias.spice
 .include $ROOT/spice/notchrx_core.spice
 
 * the first two beats of the frontend deck: 437.31 MHz at -60 dBm, then

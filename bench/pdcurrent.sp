@@ -5,6 +5,7 @@
 * The current is averaged over four clk16 periods (250 ns, 217 RF clock
 * periods) after 150 ns of both clocks running.
 .include $ROOT/spice/clock_gen.spice
+.include $ROOT/spice/bias.spice
 .include $ROOT/spice/notchrx_core.spice
 .include $ROOT/spice/notchrx.spice
 .include $ROOT/build/sequencer/sequencer.spice

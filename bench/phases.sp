@@ -27,7 +27,7 @@ xbuf_clear clear_src vss vss vbench vbench clear sky130_fd_sc_hd__buf_2
 xbuf_pd pd_src vss vss vbench vbench pd sky130_fd_sc_hd__buf_2
 
 xclock vdd vss ck_p ck_n pd clear g_a0 g_a1 g_a2 g_a3 g_b0 g_b1 g_b2 g_b3
-+ dis_a dis_b lift_a lift_a_n lift_b lift_b_n clear_sync bank ck_mon clock_gen
++ dis_a dis_b lift_a lift_a_n lift_b lift_b_n clear_sync bank ck_mon ck_bias clock_gen
 
 xsampler vss vcm iout g_a0 g_a1 g_a2 g_a3 g_b0 g_b1 g_b2 g_b3 dis_a dis_b
 + lift_a lift_a_n lift_b lift_b_n ia_p qa_p ia_n qa_n ib_p qb_p ib_n qb_n sampler

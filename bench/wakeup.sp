@@ -1,5 +1,6 @@
 * notchrx wakeup: power-down release to settled bias, LNTA, vcm, sampler and ready
 .include $ROOT/spice/clock_gen.spice
+.include $ROOT/spice/bias.spice
 .include $ROOT/spice/notchrx_core.spice
 .include $ROOT/spice/notchrx.spice
 .include $ROOT/build/sequencer/sequencer.spice
@@ -41,7 +42,7 @@ xready ready vss vss vbench vbench ready_load sky130_fd_sc_hd__inv_1
 
 .save v(pd) v(ready) v(xtop.xcore.vcm)
 + v(out_ia_p) v(out_ia_n) v(out_qa_p) v(out_qa_n) v(out_ib_p) v(out_ib_n) v(out_qb_p) v(out_qb_n)
-+ @m.xtop.xcore.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
++ @m.xtop.xcore.xbias.xcore.xm9.msky130_fd_pr__nfet_01v8[id]
 + @m.xtop.xcore.xlnta.xmcg.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xtop.xcore.xlnta.xml2.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xtop.xcore.xlnta.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -59,7 +60,7 @@ tran 50p 1000n
 * the sampler's DC current is what the load cascode ML2 brings into iout less
 * what the common-gate cascode MC takes out; the clear dump is off after ready
 * and the loop's sense resistor carries no DC
-let ibias = @m.xtop.xcore.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
+let ibias = @m.xtop.xcore.xbias.xcore.xm9.msky130_fd_pr__nfet_01v8[id]
 let ilnta = @m.xtop.xcore.xlnta.xmcg.msky130_fd_pr__nfet_01v8_lvt[id]
 let isampler = @m.xtop.xcore.xlnta.xml2.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xtop.xcore.xlnta.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
 let vcm = v(xtop.xcore.vcm)

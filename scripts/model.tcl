@@ -661,7 +661,7 @@ proc model::bench {} {
     set beat_folder [file join $folder beat]
     write_deck $beat_folder bench/model_beat.sp $header $netlist \
         [list {$TSTOP} [format %.4gn [expr {$beat_stop * 1e9}]]] \
-        {spice/clock_gen.spice spice/notchrx_core.spice}
+        {spice/clock_gen.spice spice/bias.spice spice/notchrx_core.spice}
     set channel [open [file join $beat_folder run.sp] r]
     set text [read $channel]
     close $channel

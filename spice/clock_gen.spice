@@ -1,7 +1,7 @@
 * clock_gen: quarter phases, bank windows and switch drivers from the 867.84 MHz clock
 
 .subckt clock_gen vdd vss ck_p ck_n pd clear g_a0 g_a1 g_a2 g_a3 g_b0 g_b1 g_b2 g_b3
-+ dis_a dis_b lift_a lift_a_n lift_b lift_b_n clear_sync bank ck_mon
++ dis_a dis_b lift_a lift_a_n lift_b lift_b_n clear_sync bank ck_mon ck_bias
 
 * input polarities
 x_pd_n vdd vss pd pd_n cg_inverter
@@ -103,5 +103,9 @@ x_monitor_2 vdd vss monitor_1 pd monitor_2 cg_divider
 x_monitor_3 vdd vss monitor_2 pd monitor_3 cg_divider
 x_monitor_4 vdd vss monitor_3 pd monitor_4 cg_divider
 x_monitor vdd vss monitor_4 ck_mon cg_inverter
+
+* ck/8 for the bias's switched resistor; it runs while clear holds the
+* bank dividers, because the bias must settle before clear is released
+x_bias_clock vdd vss monitor_3 ck_bias cg_inverter
 
 .ends clock_gen

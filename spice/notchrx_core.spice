@@ -4,7 +4,7 @@
 + out_ia_p out_ia_n out_qa_p out_qa_n out_ib_p out_ib_n out_qb_p out_qb_n
 
 * references
-xbias vdd vss bias_en vbn vbp bias
+xbias vdd vss bias_en ck_bias vbn vbp bias
 xvcm vdd vss bias_en vbp vcm vcm vcm_buffer
 
 * transconductor; the loop senses iout at the sampler
@@ -12,7 +12,7 @@ xlnta vdd vss bias_en vbn vbp rf_in iout iout vcm clear_sync cg_gate cg_gate lnt
 
 * timing
 xclock vdd vss ck_p ck_n pd clear g_a0 g_a1 g_a2 g_a3 g_b0 g_b1 g_b2 g_b3
-+ dis_a dis_b lift_a lift_a_n lift_b lift_b_n clear_sync bank ck_mon clock_gen
++ dis_a dis_b lift_a lift_a_n lift_b lift_b_n clear_sync bank ck_mon ck_bias clock_gen
 
 * both banks
 xsampler vss vcm iout g_a0 g_a1 g_a2 g_a3 g_b0 g_b1 g_b2 g_b3 dis_a dis_b

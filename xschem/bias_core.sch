@@ -8,7 +8,7 @@ T {constant-gm reference with start-up and power-down} -120 -520 0 0 0.3 0.3 {}
 T {vbp units, so vbp is the core node itself} -20 -460 0 0 0.2 0.2 {}
 T {lvt like the LNTA input, gm/Id near 13} -20 -130 0 0 0.2 0.2 {}
 T {K = 4, separate devices for matching} 200 -110 0 0 0.2 0.2 {}
-T {gm of M3 near 1/R1, 7.2 kohm} 890 -250 0 0 0.2 0.2 {}
+T {degen: the switched resistor, gm of M3 near its conductance} 760 -250 0 0 0.2 0.2 {}
 T {four units, 40 uA to charge 5.5 pF of mirror gates} 1100 -300 0 0 0.2 0.2 {}
 T {start-up} -20 20 0 0 0.2 0.2 {}
 T {0.5 uA pull-up} 40 110 0 0 0.2 0.2 {}
@@ -137,15 +137,6 @@ C {devices/lab_pin.sym} 700 -230 0 0 {name=l25 lab=vbp}
 C {devices/lab_pin.sym} 700 -170 0 0 {name=l26 lab=degen}
 C {devices/lab_pin.sym} 660 -200 0 0 {name=l27 lab=core_gate}
 C {devices/lab_pin.sym} 700 -200 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 860 -200 0 0 {name=R1
-W=1.41
-L=30
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 860 -230 0 0 {name=l29 lab=degen}
-C {devices/lab_pin.sym} 860 -170 0 0 {name=l30 lab=vss}
-C {devices/lab_pin.sym} 840 -200 0 0 {name=l31 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1060 -380 0 0 {name=M8
 W=32
 L=1
@@ -347,3 +338,4 @@ C {devices/iopin.sym} -300 -370 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -300 -340 0 0 {name=p3 lab=en}
 C {devices/opin.sym} -300 -310 0 0 {name=p4 lab=vbn}
 C {devices/opin.sym} -300 -280 0 0 {name=p5 lab=vbp}
+C {devices/iopin.sym} -300 -250 0 0 {name=p6 lab=degen}
