@@ -1,9 +1,9 @@
 // The wake-up sequencer brings the front end out of power-down on the 16 MHz bench clock.
 // Once pd falls and has passed a two-flop synchroniser, bias_en rises and the rest of the logic
-// gets its clock through the kit's clock gate. clear is released BIAS_WAIT cycles later and
-// ready rises READY_WAIT cycles after that, both only while ck_mon shows the RF clock running.
-// If ck_mon stops, ready falls and clear is asserted again until the clock has been back for
-// BIAS_WAIT cycles.
+// gets its clock through the kit's clock gate. clear is released once ck_mon has shown the RF
+// clock running for BIAS_WAIT cycles, and ready rises READY_WAIT cycles after that. The bias runs
+// from the RF clock, so the wait counts only cycles with the clock seen. If ck_mon stops, ready
+// falls, clear is asserted again and the wait starts over when the clock returns.
 
 module sequencer (
     input  logic clk16,
@@ -14,11 +14,13 @@ module sequencer (
     output logic ready
 );
 
-  // Worst case from pd falling to ready is (2 + BIAS_WAIT + READY_WAIT) cycles, 813 ns.
-  // Clear must not fall before the LNTA sits at its diode point. BIAS_WAIT gives it 437 ns
-  // from bias_en, which is still short at ss_cold, where its current starts only after
-  // clear falls. The common-mode loop then gets four cycles to trim.
-  localparam int BIAS_WAIT = 7;
+  // The bias's switched resistor settles only while the RF clock runs, and activity is seen at
+  // least 74 ns plus a synchroniser cycle after the clock starts, so BIAS_WAIT counted from then
+  // gives the bias, vcm and the LNTA at its diode point 390 ns of clock or more before clear
+  // falls. With the clock running before pd falls, activity is seen two to four cycles after
+  // bias_en, so ready rises 12 to 14 cycles (750 to 875 ns) after pd falls. The common-mode loop
+  // then gets four cycles to trim.
+  localparam int BIAS_WAIT = 4;
   localparam int READY_WAIT = 4;
   localparam int LAST_COUNT = BIAS_WAIT + READY_WAIT - 1;
 
@@ -90,21 +92,13 @@ module sequencer (
 
   assign active = window != 0;
 
-  // Wake-up count
-  // The count runs up to BIAS_WAIT - 1 from bias_en alone and goes further only with activity.
-  // Once activity has been seen, losing it resets the count, so the clear wait starts over.
-  logic seen;
+  // Wake-up count, cycles with activity seen
   logic [3:0] count;
 
   always_ff @(posedge clock or negedge run)
-    if (!run) begin
-      seen  <= 1'b0;
-      count <= '0;
-    end else begin
-      seen <= seen | active;
-      if (seen && !active) count <= '0;
-      else if (count < BIAS_WAIT - 1 || (active && count < LAST_COUNT)) count <= count + 1'b1;
-    end
+    if (!run) count <= '0;
+    else if (!active) count <= '0;
+    else if (count < LAST_COUNT) count <= count + 1'b1;
 
   // Outputs
   always_ff @(posedge clock or negedge run)

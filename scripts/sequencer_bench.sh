@@ -31,5 +31,5 @@ for name in rtl gates; do
 done
 
 # Both figures are sums over the RTL and the gates
-grep -h '^normal wake-ups' "$work/bench_rtl.log" || true
+grep -h -e '^normal wake-ups' -e '^clear after' "$work/bench_rtl.log" || true
 tclsh scripts/sequencer_figures.tcl bench "${bench_logs[*]}" "${reset_logs[*]}"

@@ -9,7 +9,7 @@ module sequencer_tb;
 
   // Sequence timing, in clk16 cycles
   localparam int SYNC_CYCLES = 2;
-  localparam int BIAS_CYCLES = 7;
+  localparam int BIAS_CYCLES = 4;
   localparam int READY_CYCLES = 4;
 
   // How soon the sequencer may and must see ck_mon start or stop, in clk16 cycles
@@ -109,9 +109,14 @@ module sequencer_tb;
   bit seen_maybe = 1'b0;
   bit restart_certain = 1'b0;
   bit restart_possible = 1'b0;
+  realtime first_start = -1.0;
   bit normal_wakeup = 1'b0;
   realtime worst_wakeup = 0.0;
+  realtime best_wakeup = 1.0e9;
   int wakeups = 0;
+  realtime restart_clear_min = 1.0e9;
+  realtime restart_clear_max = 0.0;
+  int restarts = 0;
 
   function automatic realtime latest(realtime a, realtime b);
     return a > b ? a : b;
@@ -163,13 +168,14 @@ module sequencer_tb;
     seen_maybe = 1'b0;
     restart_certain = 1'b0;
     restart_possible = 1'b0;
+    first_start = -1.0;
   endtask
 
   // Outputs are compared in the middle of every clk16 cycle, against the state
   // that the model reaches at the edge before.
   task automatic check_cycle();
     int n;
-    realtime t, earliest;
+    realtime t, earliest, latest_start;
     activity_t seen;
     expect_t bias_expected, clear_expected, ready_expected;
     bit may, must;
@@ -195,7 +201,9 @@ module sequencer_tb;
     compare("bias_en", bias_en, bias_expected);
     if (bias_edge == 0 && bias_expected != LOW && bias_en === 1'b1) bias_edge = n;
 
-    // Activity and the restart of the clear wait
+    // Activity and the restart of the clear wait, which counts only cycles with the
+    // RF clock seen
+    if (bias_edge != 0 && first_start < 0.0 && rf_running) first_start = rf_run_start;
     seen = activity(t);
     if (seen == YES) seen_yes = 1'b1;
     if (seen != NO) seen_maybe = 1'b1;
@@ -205,10 +213,10 @@ module sequencer_tb;
     // clear
     if (bias_edge == 0 || n <= bias_edge) clear_expected = HIGH;
     else if (clear_state) begin
-      earliest = restart_certain ? rf_run_start : edge_time(bias_edge);
-      may = t >= earliest + BIAS_CYCLES * CLK16_PERIOD && seen != NO;
-      must = may && seen == YES &&
-          (!restart_possible || t >= rf_run_start + (BIAS_CYCLES + DETECT_MAX) * CLK16_PERIOD);
+      latest_start = latest(rf_run_start, edge_time(bias_edge));
+      earliest = restart_certain ? latest_start : latest(first_start, edge_time(bias_edge));
+      may = seen != NO && t >= earliest + (DETECT_MIN + BIAS_CYCLES) * CLK16_PERIOD;
+      must = may && seen == YES && t >= latest_start + (DETECT_MAX + BIAS_CYCLES) * CLK16_PERIOD;
       clear_expected = must ? LOW : may ? EITHER : HIGH;
     end else begin
       clear_expected = seen == NO ? HIGH : seen == MAYBE ? EITHER : LOW;
@@ -216,7 +224,16 @@ module sequencer_tb;
     compare("clear", clear, clear_expected);
 
     if (clear_expected == LOW || clear_expected == EITHER && clear === 1'b0) begin
-      if (clear_state) clear_edge = n;
+      if (clear_state) begin
+        clear_edge = n;
+
+        // release after a late start or a return of the RF clock
+        if (rf_running && rf_run_start > edge_time(bias_edge)) begin
+          restarts++;
+          restart_clear_min = t - rf_run_start < restart_clear_min ? t - rf_run_start : restart_clear_min;
+          restart_clear_max = latest(restart_clear_max, t - rf_run_start);
+        end
+      end
       clear_state = 1'b0;
     end else if (!clear_state) begin
       clear_state = 1'b1;
@@ -234,6 +251,7 @@ module sequencer_tb;
         !restart_possible) begin
       wakeups++;
       worst_wakeup = latest(worst_wakeup, t - pd_fall_time);
+      best_wakeup = t - pd_fall_time < best_wakeup ? t - pd_fall_time : best_wakeup;
       if (t - pd_fall_time > WAKEUP_LIMIT) begin
         failures++;
         $display("%t: ready came %.1f ns after pd fell", $realtime, t - pd_fall_time);
@@ -311,7 +329,8 @@ module sequencer_tb;
       set_pd(1'b1, uniform(0.0, CLK16_PERIOD));
       cycles(3);
     end
-    $display("normal wake-ups: %0d, slowest %.1f ns", wakeups, worst_wakeup);
+    $display("normal wake-ups: %0d, fastest %.1f ns, slowest %.1f ns", wakeups, best_wakeup,
+             worst_wakeup);
 
     // RF clock starting late, before and after the clear wait would end
     for (int delay = 0; delay <= 24; delay += 3) begin
@@ -362,6 +381,8 @@ module sequencer_tb;
     end
     cycles(24);
 
+    $display("clear after a late or returning RF clock: %0d, %.1f to %.1f ns", restarts,
+             restart_clear_min, restart_clear_max);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -69,38 +69,42 @@ passives. The PDK's resistor and capacitor corners move together.
 pd is asynchronous. While it is high every bias current is off, the clock input
 is gated, the vcm divider is open and the sequencer's own clock is stopped. The
 sequencer releases the front end in a fixed order on rising edges of clk16
-(62.5 ns). The counts below are the constants of rtl/sequencer.sv (BIAS_WAIT 7,
+(62.5 ns). The counts below are the constants of rtl/sequencer.sv (BIAS_WAIT 4,
 READY_WAIT 4).
 
 | Step | clk16 cycles | Time |
 |---|---|---|
 | pd falls, two-flop synchroniser, bias_en rises | 1 to 2 | 62.5 to 125 ns |
-| bias, vcm and the LNTA settle while clear holds the array, then clear is released | 7 (BIAS_WAIT) after bias_en | 437.5 ns |
+| the sequencer sees the RF clock on ck_mon | 2 to 4 after bias_en | 125 to 250 ns |
+| bias, vcm and the LNTA settle while clear holds the array, then clear is released | 4 (BIAS_WAIT) after the clock is seen | 250 ns |
 | the common-mode loop trims, then ready rises | 4 (READY_WAIT) after clear | 250 ns |
-| pd falling to ready | 12 to 13 | 750 to 812.5 ns |
+| pd falling to ready | 12 to 14 | 750 to 875 ns |
 
 While clear is asserted the dividers are held, every discharge switch is on and
 the LNTA biases itself as a diode. The release of clear is resynchronised to
 the 867.84 MHz clock, so the first window always starts on phase 0 of bank A.
 
-The release of clear and ready also need the RF clock. The clock generator
-sends ck divided by 16 to the sequencer (ck_mon), which divides it by eight
-more, so it sees an edge every 73.7 ns, and counts the clock as running while
-an edge has come within the last four clk16 cycles. If ck_p and ck_n stop,
-ready falls and clear is asserted again seven to eight clk16 cycles after the
-last divided edge, which is 0.36 to 0.5 us after the clock stops. Once the
-clock is back, clear is released BIAS_WAIT cycles after its divided edges are
-seen again, about 0.6 us after the clock returns, and ready follows
-READY_WAIT cycles later, as at wake-up. Raising pd drops bias_en and ready and
-asserts clear at once, without waiting for clk16.
+The bias is a switched-capacitor circuit clocked from the RF clock, so it can
+only settle while ck_p and ck_n run. The clock generator sends ck divided by 16
+to the sequencer (ck_mon), which divides it by eight more, so it sees an edge
+every 73.7 ns, and counts the clock as running while an edge has come within
+the last four clk16 cycles. The BIAS_WAIT count advances only on cycles in
+which the clock is seen as running, so the bias gets at least 0.39 us of
+running clock before clear is released, also when the clock starts after pd
+falls. If ck_p and ck_n stop, ready falls and clear is asserted again seven to
+eight clk16 cycles after the last divided edge, which is 0.36 to 0.5 us after
+the clock stops. Once the clock is back, the count starts again from zero, and
+clear is released about 0.45 us after the clock returns, with ready READY_WAIT
+cycles later, as at wake-up. Raising pd drops bias_en and ready and asserts
+clear at once, without waiting for clk16.
 
-These times follow from the RTL. An Icarus run of rtl/sequencer.sv (commit
-19ac29e, the clock gate as a behavioural latch, run folder sheet/seqcheck)
-gave 63.8 to 95.2 ns from pd falling to bias_en, 437.5 ns to the release of
-clear and 250 ns more to ready, 0.41 to 0.44 us from a stopped clock to clear,
-and 0.60 to 0.63 us from its return to the release of clear. The sequencer's
-own testbench (tb/sequencer_tb.sv, rows sequencer_bench and sequencer_reset in
-the results) checks the same sequence against a reference model.
+These times follow from the RTL. The sequencer's own testbench
+(tb/sequencer_tb.sv, rows sequencer_bench and sequencer_reset in the results)
+checks the sequence against a reference model and prints the times it
+measures. On rtl/sequencer.sv and its gate netlist (`make sequencer-bench` on
+the commit of the results run) it gave 750 to 875 ns from pd falling to ready
+in twelve wake-ups with the clock running, and 430.7 to 487.1 ns from the RF
+clock's start or return to the release of clear in fourteen cases.
 
 ## Reading the outputs
 

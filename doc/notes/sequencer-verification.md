@@ -24,22 +24,23 @@ choice, so that every later event is again held to an exact edge.
 |---|---|
 | pd rises | bias_en low, clear high and ready low at once, checked 2 ns later (5 ns on the gate netlist) |
 | bias_en rises | 2nd clk16 edge after pd falls, or the 3rd if pd fell less than 1 ns before an edge |
-| clear falls | not before 7 edges after bias_en, and only once ck_mon activity can have been seen |
+| clear falls | not before 4 edges after ck_mon activity can first have been seen (2 cycles after its start or after bias_en, whichever is later), and at the latest 4 edges after it must have been seen (7 cycles) |
 | ready rises | exactly 4 edges after clear falls, unless clear has risen again |
 | ck_mon starts | activity is seen 2 to 7 cycles after its first edge, or after bias_en if that is later |
 | ck_mon stops | activity is lost 3 to 10 cycles after its last edge, and then clear rises and ready falls at the same edge |
-| ck_mon returns | clear waits 7 edges again, counted from the return |
+| ck_mon returns | the same bounds again, counted from the return |
 | any time | outputs move only within the settling time after a clk16 edge or a pd rise |
 
-With ck_mon running before pd falls, the model therefore needs ready exactly
-13 edges after the edge that catches pd. Every normal wake-up is also held to
-the planned 0.9 us from pd falling, which keeps margin to the specification's
-1 us.
+The wait before clear counts only cycles with ck_mon seen, because the bias's
+switched resistor runs from the RF clock and cannot settle without it. Every
+normal wake-up is also held to the planned 0.9 us from pd falling, which keeps
+margin to the specification's 1 us.
 
-The detection bounds are our own. In the bench runs the RTL released clear 5
-or 6 edges after a late ck_mon start, dropped ready 7 or 8 edges after a stop,
-and released clear 10 edges after ck_mon came back, so the bounds leave a
-cycle or two either side. The bench keeps every ck_mon gap longer than 10
+The detection bounds are our own. The bench prints what it measures: on the
+RTL and on the gate netlist, ready came 750 to 875 ns after pd fell in the
+twelve normal wake-ups, and clear was released 430.7 to 487.1 ns after a late
+or returning ck_mon in fourteen cases (`make sequencer-bench` on the commit
+that made the wait count only cycles with the clock seen). The bench keeps every ck_mon gap longer than 10
 cycles, because a shorter gap may or may not be seen and the model does not
 follow that case.
 
@@ -86,16 +87,18 @@ entered both ways.
 
 ## Planted fault
 
-tests/faults/sequencer_clear_without_clock.patch releases clear as soon as
-the wake-up count reaches BIAS_WAIT - 1, without asking for activity. The count
-gets there from bias_en alone, so clear falls with ck_mon stopped. Applied to a
-copy of commit 7b10711 in the run folder seq (faultcopy), with `make sequencer`
-and scripts/sequencer_bench.sh, the bench counted 83 failures on the RTL and
-83 on the gate netlist (failures = 166). The reset test stayed at 0.
+tests/faults/sequencer_count_without_clock.patch drops the line that holds
+the wake-up count at zero while no activity is seen. The count then runs from
+bias_en alone, so when ck_mon starts late or comes back after a stop, clear
+falls as soon as activity is seen, before the bias has had its wait with the
+clock running. Applied to a copy of the working tree in a scratch folder, with
+the gate netlist synthesised again and scripts/sequencer_bench.sh run, the
+bench counted 746 failures over the RTL and the gate netlist. The reset test
+stayed at 0.
 
-We also tried a few other slips on the RTL alone in the same run folder
-(mutants/run.sh, with the testbench as it is in 7b10711). They are not part
-of CI.
+Before the wait counted only cycles with the clock seen, the planted fault
+released clear without activity, and the slips below were tried on that RTL
+(tests of commit 7b10711, not part of CI):
 
 | Slip | failures |
 |---|---|
