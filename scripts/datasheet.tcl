@@ -62,6 +62,13 @@ namespace eval datasheet {
 
     # Rows of the model bench that compare the model with the transistors
     variable comparison_rows {model_agreement}
+
+    # Rows whose spread is a design aim: across the corners, or across the
+    # mismatch samples at each corner
+    variable spread_rows {
+        conv_gain corners
+        mismatch_gain samples
+    }
 }
 
 proc datasheet::fail {message} {
@@ -318,6 +325,44 @@ proc datasheet::span {numbers} {
     return "[number $least] to [number $greatest]"
 }
 
+# {over spread} pairs of one row: the greatest less the least value, across
+# every corner or across the samples of each corner
+proc datasheet::spreads {row_name mode by_corner columns} {
+    set result {}
+    switch -- $mode {
+        corners {
+            set all {}
+            set over {}
+            foreach corner $columns {
+                if {[dict exists $by_corner $corner]} {
+                    lappend all {*}[dict get $by_corner $corner]
+                    lappend over $corner
+                }
+            }
+            if {[llength $over] < 2} {
+                fail "row $row_name: a spread over corners needs two corners, it has [llength $over]"
+            }
+            lappend result [join $over ", "] \
+                [expr {[tcl::mathfunc::max {*}$all] - [tcl::mathfunc::min {*}$all]}]
+        }
+        samples {
+            foreach corner $columns {
+                if {![dict exists $by_corner $corner]} continue
+                set samples [dict get $by_corner $corner]
+                if {[llength $samples] < 2} {
+                    fail "row $row_name: a spread over samples at $corner needs two, it has [llength $samples]"
+                }
+                lappend result "[llength $samples] samples at $corner" \
+                    [expr {[tcl::mathfunc::max {*}$samples] - [tcl::mathfunc::min {*}$samples]}]
+            }
+        }
+        default {
+            fail "row $row_name: unknown spread $mode"
+        }
+    }
+    return $result
+}
+
 proc datasheet::label {row} {
     variable labels
     if {[dict exists $labels [dict get $row name]]} {
@@ -438,6 +483,12 @@ proc datasheet::join_row {row entry values corners columns spec_dir benches valu
             }
         }
         dict set result cells $cells
+
+        variable spread_rows
+        if {[dict exists $spread_rows $row_name]} {
+            dict set result spreads \
+                [spreads $row_name [dict get $spread_rows $row_name] $by_corner $columns]
+        }
     }
     dict set result source [row_source $spec_dir $row $benches]
     return $result
@@ -489,6 +540,22 @@ proc datasheet::section {rows_by_config columns commit date} {
             lappend lines "| [dict get $row label] | [dict get $row value] | [dict get $row limit]\
                 | [dict get $row unit] | [dict get $row status] | [dict get $row source] |"
         }
+    }
+    set spread_lines {}
+    foreach {config rows} $rows_by_config {
+        foreach row $rows {
+            if {![dict exists $row spreads]} continue
+            foreach {over value} [dict get $row spreads] {
+                lappend spread_lines "| [dict get $row label] | $over | [number $value]\
+                    | [dict get $row unit] |"
+            }
+        }
+    }
+    if {$spread_lines ne {}} {
+        lappend lines "" "### Spreads" ""
+        lappend lines "The greatest value less the least, from the same rows."
+        lappend lines "" "| Row | Over | Spread | Unit |" "|---|---|---|---|"
+        lappend lines {*}$spread_lines
     }
     lappend lines ""
     return [join $lines \n]

@@ -299,4 +299,33 @@ test datasheet-number {figures keep four significant digits} -body {
     lmap value {30.9 0.0051507 -0.3427 107.0439 35741.5464 0} {datasheet::number $value}
 } -result {30.90 0.005151 -0.3427 107.0 35742 0}
 
+# Spreads: greatest less least, across corners or across each corner's samples
+
+test datasheet-spread-corners {a spread over corners is the greatest less the least} -body {
+    datasheet::spreads conv_gain corners {tt 26.5 ss_cold 23.8 ff_hot 28.2} {tt ss_cold ff_hot}
+} -match glob -result {{tt, ss_cold, ff_hot} 4.399999999999*}
+
+test datasheet-spread-corners-order {the spread does not depend on the corners' order} -body {
+    set first [lindex [datasheet::spreads conv_gain corners {tt 23.8 ss_cold 28.2 ff_hot 26.5} {tt ss_cold ff_hot}] 1]
+    set second [lindex [datasheet::spreads conv_gain corners {tt 28.2 ss_cold 26.5 ff_hot 23.8} {tt ss_cold ff_hot}] 1]
+    list [format %.4f $first] [format %.4f $second]
+} -result {4.4000 4.4000}
+
+test datasheet-spread-samples {each corner's samples give their own spread} -body {
+    set result {}
+    foreach {over value} [datasheet::spreads mismatch_gain samples \
+            {tt {25.0 26.0 24.5} ff_hot {27.0 27.25}} {tt ss_cold ff_hot}] {
+        lappend result $over [format %.3f $value]
+    }
+    set result
+} -result {{3 samples at tt} 1.500 {2 samples at ff_hot} 0.250}
+
+test datasheet-spread-one-sample {one sample gives no spread} -body {
+    datasheet::spreads mismatch_gain samples {tt {25.0}} {tt ss_cold ff_hot}
+} -returnCodes error -match glob -result {*needs two, it has 1*}
+
+test datasheet-spread-one-corner {one corner gives no spread over corners} -body {
+    datasheet::spreads conv_gain corners {tt 26.5} {tt ss_cold ff_hot}
+} -returnCodes error -match glob -result {*needs two corners, it has 1*}
+
 cleanupTests

@@ -23,3 +23,13 @@ This section is written by scripts/datasheet.tcl from signoff's spec/table.md an
 |---|---|---|---|---|---|
 | Area of the drawn sampler | 35742 | no limit | um2 | measured (stretch) | drawn layout |
 
+### Spreads
+
+The greatest value less the least, from the same rows.
+
+| Row | Over | Spread | Unit |
+|---|---|---|---|
+| Conversion gain at 437.31 MHz, -60 dBm | tt, ss_cold, ff_hot | 4.352 | dB |
+| Conversion gain, mismatch samples | 2 samples at tt | 3.103 | dB |
+| Conversion gain, mismatch samples | 2 samples at ff_hot | 1.831 | dB |
+
