@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Figures of the frontend bench, from the table that its deck writes
 
-source [file join [file dirname [info script]] iq.tcl]
+source [file join [file dirname [info script]] shortfall.tcl]
 
 namespace eval frontend {
     # Three beats, as driven by bench/frontend.sp: start of each tone segment (s),
@@ -13,11 +13,18 @@ namespace eval frontend {
         {803.6303e-9  437.31e6 -28}
     }
     variable guard_s 9.5e-9
+
+    # The -28 dBm tone starts here in both decks and runs to the end of the
+    # table. Its DC reference for MC's current is the span just before it.
+    variable swing_start_s 803.6303e-9
+    variable swing_reference_s 100e-9
 }
 
 # All figures from one table, as a dict. With two beats (the mismatch deck)
-# only gain and rejection are formed.
-proc frontend::analyse {table {count 3}} {
+# only gain, rejection and the held common mode are formed. With three, small
+# holds the deck's small-signal figures (gm_ms, cs_pf, iout_cp_ff, rout_kohm)
+# for the gain shortfall.
+proc frontend::analyse {table {count 3} {small {}}} {
     variable beats
     variable guard_s
     set times [waveform::column $table time]
@@ -86,8 +93,8 @@ proc frontend::analyse {table {count 3}} {
         return $figures
     }
     dict set figures compression_db [expr {$gain(2) - $gain(0)}]
-    dict set figures gain_shortfall_db [expr {[iq::formula_gain_db] - $gain(0)}]
     dict set figures readout_loss_db [expr {$top_gain(0) - $gain(0)}]
+    set figures [dict merge $figures [shortfall_split $small $gain(0) $top_gain(0)]]
 
     # headroom at -28 dBm, held by its own stretch row
     dict set figures headroom_mv [expr {1e3 * $headroom(2)}]
@@ -117,8 +124,138 @@ proc frontend::analyse {table {count 3}} {
     return $figures
 }
 
-# frontend.tcl ?-beats 2|3? ?TABLE?; without TABLE, frontend.dat in SIGNOFF_DIR
+# The gain formula at the corner's own Gm and Cs, the transistors' shortfall
+# against it, and its parts: the readout (held top plates against outputs),
+# charge sharing on iout and the LNTA's finite Rout, each the loss of an ideal
+# sampler at the gain tone, and the rest.
+proc frontend::shortfall_split {small gain top_gain} {
+    foreach name {gm_ms cs_pf iout_cp_ff rout_kohm} {
+        if {![dict exists $small $name]} {
+            error "frontend: no small-signal figure $name for the gain shortfall"
+        }
+        set value [dict get $small $name]
+        if {![regexp {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$} $value] || $value < 0 || ($value == 0 && $name ne "iout_cp_ff")} {
+            error "frontend: small-signal figure $name is '$value', not a positive number"
+        }
+        set $name $value
+    }
+    set frequency [lindex $frontend::beats 0 1]
+    set cs [expr {1e-12 * $cs_pf}]
+    set formula [shortfall::formula_db [expr {1e-3 * $gm_ms}] $cs]
+    set total [expr {$formula - $gain}]
+    set readout [expr {$top_gain - $gain}]
+    set sharing [shortfall::sharing_db $frequency [expr {1e-15 * $iout_cp_ff}] $cs]
+    set rout [shortfall::rout_db $frequency [expr {1e3 * $rout_kohm}] $cs]
+    return [dict create \
+        gain_formula_db $formula \
+        gain_shortfall_db $total \
+        shortfall_readout_db $readout \
+        shortfall_sharing_db $sharing \
+        shortfall_rout_db $rout \
+        shortfall_rest_db [expr {$total - $readout - $sharing - $rout}]]
+}
+
+# Small-signal figures that the deck writes, one "name = value" a line
+proc frontend::read_figures {path} {
+    if {![file readable $path]} {
+        error "frontend: no readable figures at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\w+)\s*=\s*([-+]?[0-9.]+([eE][-+]?[0-9]+)?)\s*$} $line -> name value]} {
+            error "frontend: $path holds '$line', not a figure"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Linear interpolation in the switch table at source voltage volts. Returns
+# {threshold drain_current}.
+proc frontend::switch_at {switch volts} {
+    set sources [waveform::column $switch source]
+    set thresholds [waveform::column $switch vth]
+    set currents [waveform::column $switch id]
+    if {$volts < [lindex $sources 0] || $volts > [lindex $sources end]} {
+        error "frontend: iout at [format %.3f $volts] V lies outside the switch table ([lindex $sources 0] to [lindex $sources end] V)"
+    }
+    return [list [waveform::value_at $sources $thresholds $volts] [waveform::value_at $sources $currents $volts]]
+}
+
+# The LNTA devices on iout and the integration switch under the -28 dBm
+# swing, from start to the table's end: MC's and ML2's Vds over Vdsat at
+# iout's lowest and highest points and their least over the swing, MC's least
+# current against its current before the swing, and the switch's overdrive
+# (gate at the phase high level, source at iout) and Ron at both points.
+proc frontend::swing {table switch start} {
+    variable swing_reference_s
+    set times [waveform::column $table time]
+    set iout [waveform::column $table v(xcore.iout)]
+    set columns [dict create]
+    foreach name {mc_margin ml2_margin mc_id} {
+        dict set columns $name [waveform::column $table $name]
+    }
+    set gate [lindex [waveform::column $switch gate] 0]
+    set drain_volts 10e-3
+
+    set low {}
+    set high {}
+    set least [dict create mc_margin {} ml2_margin {} mc_id {}]
+    set reference {}
+    set index 0
+    foreach time $times volts $iout {
+        if {$time >= $start - $swing_reference_s && $time < $start} {
+            lappend reference [lindex [dict get $columns mc_id] $index]
+        }
+        if {$time >= $start} {
+            if {$low eq "" || $volts < [lindex $low 1]} {
+                set low [list $index $volts]
+            }
+            if {$high eq "" || $volts > [lindex $high 1]} {
+                set high [list $index $volts]
+            }
+            dict for {name values} $columns {
+                set value [lindex $values $index]
+                if {[dict get $least $name] eq "" || $value < [dict get $least $name]} {
+                    dict set least $name $value
+                }
+            }
+        }
+        incr index
+    }
+    if {$low eq "" || [llength $reference] == 0} {
+        error "frontend: the table does not reach the swing at [format %.4g $start] s with [format %.0f [expr {1e9 * $swing_reference_s}]] ns before it"
+    }
+
+    set figures [dict create]
+    foreach {point extreme} [list low $low high $high] {
+        lassign $extreme index volts
+        foreach name {mc_margin ml2_margin} {
+            dict set figures ${name}_${point}_mv [expr {1e3 * [lindex [dict get $columns $name] $index]}]
+        }
+        lassign [switch_at $switch $volts] threshold current
+        dict set figures switch_overdrive_${point}_mv [expr {1e3 * ($gate - $volts - $threshold)}]
+        if {$current <= 0} {
+            dict set figures switch_ron_${point}_ohm 1e9
+        } else {
+            dict set figures switch_ron_${point}_ohm [expr {$drain_volts / $current}]
+        }
+    }
+    dict set figures mc_margin_min_mv [expr {1e3 * [dict get $least mc_margin]}]
+    dict set figures ml2_margin_min_mv [expr {1e3 * [dict get $least ml2_margin]}]
+    dict set figures mc_id_min_ua [expr {1e6 * [dict get $least mc_id]}]
+    dict set figures mc_id_dc_ua [expr {1e6 * [tcl::mathop::+ {*}$reference] / [llength $reference]}]
+    return $figures
+}
+
+# frontend.tcl ?-beats 2|3? ?FOLDER?; FOLDER (SIGNOFF_DIR without one) holds
+# the deck's frontend.dat, switch.dat and, for three beats, small_signal.txt
 proc frontend::main {arguments} {
+    variable swing_start_s
     set count 3
     if {[lindex $arguments 0] eq "-beats"} {
         set count [lindex $arguments 1]
@@ -128,13 +265,20 @@ proc frontend::main {arguments} {
         }
     }
     if {[llength $arguments] == 1} {
-        set path [lindex $arguments 0]
+        set folder [lindex $arguments 0]
     } elseif {[llength $arguments] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) frontend.dat]
+        set folder $::env(SIGNOFF_DIR)
     } else {
-        error "usage: frontend.tcl ?-beats 2|3? TABLE (or SIGNOFF_DIR set)"
+        error "usage: frontend.tcl ?-beats 2|3? FOLDER (or SIGNOFF_DIR set)"
     }
-    set figures [analyse [waveform::read_table $path] $count]
+    set table [waveform::read_table [file join $folder frontend.dat]]
+    set small {}
+    if {$count == 3} {
+        set small [read_figures [file join $folder small_signal.txt]]
+    }
+    set figures [analyse $table $count $small]
+    set switch [waveform::read_table [file join $folder switch.dat]]
+    set figures [dict merge $figures [swing $table $switch $swing_start_s]]
     dict for {name value} $figures {
         puts [format "%s = %.4f" $name $value]
     }

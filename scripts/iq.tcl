@@ -12,18 +12,6 @@ namespace eval iq {
     # The outputs of a bank are valid from its bank edge until the hold ends,
     # one tap later. They are read 0.35 ns after the edge.
     variable read_delay_s 0.35e-9
-
-    # Nominal design figures for the gain formula
-    variable gm_nominal 25e-3
-    variable cs_nominal 2.3e-12
-}
-
-proc iq::formula_gain_db {} {
-    variable tap_s
-    variable gm_nominal
-    variable cs_nominal
-    set linear [expr {sqrt(2.0) * 8 * $gm_nominal * $tap_s / (acos(-1) * $cs_nominal)}]
-    return [expr {20.0 * log10($linear)}]
 }
 
 # Sampling instants from the bank port: a falling edge times bank A, a rising

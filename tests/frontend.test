@@ -23,8 +23,14 @@ proc case {name args} {
     return $path
 }
 
-proc figures {path} {
-    return [frontend::analyse [waveform::read_table $path]]
+# the ideal sampler's small-signal figures: no Cp, an Rout far beyond the window
+set ideal_small {gm_ms 25.0 cs_pf 2.3 iout_cp_ff 0.0 rout_kohm 1e12}
+
+proc figures {path {small {}}} {
+    if {$small eq ""} {
+        set small $::ideal_small
+    }
+    return [frontend::analyse [waveform::read_table $path] 3 $small]
 }
 
 proc near {value expected tolerance} {
@@ -62,9 +68,50 @@ test ideal-readout {an ideal level shift costs no gain} -body {
 } -result 1
 
 test ideal-shortfall {the ideal sampler falls short of the formula only by its sinc droop} -body {
-    set shortfall [dict get [figures [case ideal]] gain_shortfall_db]
-    expr {$shortfall > -0.01 && $shortfall < 0.1}
-} -result 1
+    set result [figures [case ideal]]
+    set shortfall [dict get $result gain_shortfall_db]
+    list [expr {$shortfall > -0.01 && $shortfall < 0.1}] [near [dict get $result gain_formula_db] 27.06 0.01] \
+        [near [dict get $result shortfall_sharing_db] 0.0 1e-6] [near [dict get $result shortfall_rout_db] 0.0 1e-6] \
+        [near [dict get $result shortfall_rest_db] $shortfall 1e-6]
+} -result {1 1 1 1 1}
+
+# The same sampler with 4% of Cs on iout reads 0.534 dB lower, and the split
+# puts all of it on charge sharing.
+test shortfall-sharing {a sampler with Cp of 4% of Cs is short by its sharing loss} -body {
+    set ideal [figures [case ideal]]
+    set result [figures [case shared -cp 0.04] {gm_ms 25.0 cs_pf 2.3 iout_cp_ff 92.0 rout_kohm 1e12}]
+    list [near [expr {[dict get $ideal gain_db] - [dict get $result gain_db]}] 0.534 0.01] \
+        [near [dict get $result shortfall_sharing_db] 0.534 0.005] \
+        [near [dict get $result shortfall_rest_db] [dict get $ideal shortfall_rest_db] 0.01]
+} -result {1 1 1}
+
+test shortfall-parts {the parts of the shortfall add up to it} -body {
+    set result [figures [case ideal] {gm_ms 30.0 cs_pf 2.298 iout_cp_ff 120.0 rout_kohm 20.0}]
+    set sum 0.0
+    foreach part {readout sharing rout rest} {
+        set sum [expr {$sum + [dict get $result shortfall_${part}_db]}]
+    }
+    list [near [dict get $result gain_formula_db] 28.66 0.01] [near $sum [dict get $result gain_shortfall_db] 1e-9] \
+        [expr {[dict get $result shortfall_rout_db] > 0.1}]
+} -result {1 1 1}
+
+test shortfall-missing {three beats without the small-signal figures fail} -body {
+    frontend::analyse [waveform::read_table [case ideal]] 3 {gm_ms 25.0 cs_pf 2.3 rout_kohm 50}
+} -returnCodes error -match glob -result "*no small-signal figure iout_cp_ff*"
+
+test shortfall-garbled {a small-signal figure that is not a number fails} -body {
+    figures [case ideal] {gm_ms 25.0 cs_pf nan iout_cp_ff 90 rout_kohm 50}
+} -returnCodes error -match glob -result "*cs_pf is 'nan'*"
+
+test small-signal-file {the deck's small-signal lines are read back} -body {
+    set path [makeFile "gm_ms = 30.01\ncs_pf = 2.298\niout_cp_ff = 122.5\nrout_kohm = 72.6\n" small_signal.txt $scratch]
+    frontend::read_figures $path
+} -result {gm_ms 30.01 cs_pf 2.298 iout_cp_ff 122.5 rout_kohm 72.6}
+
+test small-signal-garbled {a small-signal line without a number fails} -body {
+    set path [makeFile "gm_ms = 30.01\ncs_pf = \n" small_bad.txt $scratch]
+    frontend::read_figures $path
+} -returnCodes error -match glob -result "*not a figure"
 
 test half-gain {halving every held signal lowers the gain by 6.02 dB} -body {
     set full [dict get [figures [case ideal]] gain_db]
@@ -194,12 +241,89 @@ test low-input-impedance {a pin 3.2 dB under the plan is read when the source ca
 
 test two-beats {the mismatch deck's two beats give gain and rejection only} -body {
     set result [frontend::analyse [waveform::read_table [case ideal]] 2]
-    list [near [dict get $result rejection_db] 36.7 0.2] [dict exists $result compression_db]
-} -result {1 0}
+    list [near [dict get $result rejection_db] 36.7 0.2] [dict exists $result compression_db] \
+        [dict exists $result gain_shortfall_db]
+} -result {1 0 0}
 
 test bad-beat-count {a beat count other than 2 or 3 is refused} -body {
-    frontend::main {-beats 4 x.dat}
+    frontend::main {-beats 4 folder}
 } -returnCodes error -match glob -result "*takes 2 or 3*"
+
+# A swing table: iout is 0.5 V until 800 ns, then swings by 0.3 V at 10 MHz
+# with its highest point (0.80 V) at 825 ns and its lowest (0.20 V) at 875 ns.
+# MC's margin follows iout, ML2's falls against it, and MC's current is
+# 400 uA less 300 uA of the swing's current. -early moves a dip of MC's margin
+# to before the lowest point, -late after it.
+proc swing_table {args} {
+    array set option {-start 800e-9 -stop 900e-9 -dip {}}
+    array set option $args
+    set rows {}
+    for {set n 0} {$n <= 2000} {incr n} {
+        set time [expr {700e-9 + $n * ($option(-stop) - 700e-9) / 2000.0}]
+        set phase [expr {2.0 * acos(-1) * 10e6 * max(0.0, $time - $option(-start))}]
+        set swing [expr {$time < $option(-start) ? 0.0 : 0.3 * sin($phase)}]
+        set iout [expr {0.5 + $swing}]
+        set mc [expr {0.1 + $swing}]
+        set ml2 [expr {0.15 - $swing}]
+        if {[llength $option(-dip)] == 2 && abs($time - [lindex $option(-dip) 0]) < 1e-12} {
+            set mc [lindex $option(-dip) 1]
+        }
+        lappend rows [list $time $iout $mc $ml2 [expr {400e-6 - 1e-3 * $swing}]]
+    }
+    return [dict create names {time v(xcore.iout) mc_margin ml2_margin mc_id} rows $rows]
+}
+
+# A switch copy whose threshold rises from 0.7 V by 0.1 V per volt of source,
+# with its gate at 1.62 V; 10 mV across it drives 40 uA at 0.2 V and 10 uA
+# at 0.8 V, so Ron is 250 ohm and 1 kohm there.
+set switch_table [dict create names {source vth id gate} rows {
+    {0.1 0.71 45e-6 1.62} {0.2 0.72 40e-6 1.62} {0.5 0.75 25e-6 1.62} {0.8 0.78 10e-6 1.62} {1.2 0.82 1e-6 1.62}
+}]
+
+test swing-extremes {margins, overdrive and Ron are read at iout's lowest and highest points} -body {
+    set result [frontend::swing [swing_table] $switch_table 800e-9]
+    lmap name {mc_margin_low_mv mc_margin_high_mv ml2_margin_low_mv ml2_margin_high_mv
+        switch_overdrive_low_mv switch_overdrive_high_mv switch_ron_low_ohm switch_ron_high_ohm} {
+        format %.1f [dict get $result $name]
+    }
+} -result {-200.0 400.0 450.0 -150.0 700.0 40.0 250.0 1000.0}
+
+test swing-least {the least margins and MC's least current over the swing} -body {
+    set result [frontend::swing [swing_table] $switch_table 800e-9]
+    lmap name {mc_margin_min_mv ml2_margin_min_mv mc_id_min_ua mc_id_dc_ua} {
+        format %.1f [dict get $result $name]
+    }
+} -result {-200.0 -150.0 100.0 400.0}
+
+test swing-least-early {a dip of MC's margin before the lowest point is found} -body {
+    set table [swing_table -dip {810e-9 -0.3}]
+    format %.1f [dict get [frontend::swing $table $switch_table 800e-9] mc_margin_min_mv]
+} -result -300.0
+
+test swing-least-late {a dip of MC's margin after the lowest point is found} -body {
+    set table [swing_table -dip {890e-9 -0.3}]
+    format %.1f [dict get [frontend::swing $table $switch_table 800e-9] mc_margin_min_mv]
+} -result -300.0
+
+test swing-before-start {a dip before the swing starts is not counted} -body {
+    set table [swing_table -dip {750e-9 -0.3}]
+    format %.1f [dict get [frontend::swing $table $switch_table 800e-9] mc_margin_min_mv]
+} -result -200.0
+
+test swing-outside-table {iout beyond the switch table fails} -body {
+    set narrow [dict create names {source vth id gate} rows {{0.3 0.73 35e-6 1.62} {0.6 0.76 20e-6 1.62}}]
+    frontend::swing [swing_table] $narrow 800e-9
+} -returnCodes error -match glob -result "*outside the switch table*"
+
+test swing-missing-column {a table without MC's current fails} -body {
+    set table [swing_table]
+    dict set table names {time v(xcore.iout) mc_margin ml2_margin mc_current}
+    frontend::swing $table $switch_table 800e-9
+} -returnCodes error -match glob -result "*no column mc_id*"
+
+test swing-short {a table that ends before the swing fails} -body {
+    frontend::swing [swing_table -start 950e-9] $switch_table 950e-9
+} -returnCodes error -match glob -result "*does not reach the swing*"
 
 test missing-table {a missing table fails} -body {
     waveform::read_table [file join $scratch no_such.dat]

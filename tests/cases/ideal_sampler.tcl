@@ -43,20 +43,23 @@ proc ideal_sampler::charge {segments a b} {
 # options: -conjugate 1 swaps the Q sign, -scale multiplies every held signal,
 # -low_output lowers one output by 0.2 V while it is held, -vdsat gives one
 # output's sink its own Vdsat {out_ia_p 0.3}, -drift {from to slope} moves
-# every held node by slope (V/s) from its value at from, until to
+# every held node by slope (V/s) from its value at from, until to, -cp puts
+# a capacitance on iout (a fraction of Cs) whose charge at the end of each
+# tap moves into the next tap's capacitor
 proc ideal_sampler::write {path segments stop args} {
     variable tap
     variable cs
     variable vcm
     variable shift
     variable vdd
-    array set option {-conjugate 0 -scale 1.0 -step 40e-12 -low_output {} -vdsat {} -drift {}}
+    array set option {-conjugate 0 -scale 1.0 -step 40e-12 -low_output {} -vdsat {} -drift {} -cp 0.0}
     array set option $args
     set q_sign [expr {$option(-conjugate) ? -1.0 : 1.0}]
 
     # held value of each capacitor after each window; window w starts at 8 w taps
     set cycles [expr {int(ceil($stop / (16.0 * $tap))) + 1}]
     set updates {}
+    set iout 0.0
     for {set window 0} {$window < 2 * $cycles} {incr window} {
         set bank [expr {$window % 2 ? "b" : "a"}]
         set base [expr {8.0 * $window * $tap}]
@@ -67,7 +70,9 @@ proc ideal_sampler::write {path segments stop args} {
             set a [expr {$base + $k * $tap}]
             set charge [ideal_sampler::charge $segments $a [expr {$a + $tap}]]
             set name [lindex {ip qp in qn} [expr {$k % 4}]]
-            set stored($name) [expr {$stored($name) + $charge / $cs}]
+            set total [expr {$stored($name) * $cs + $iout * $option(-cp) * $cs + $charge}]
+            set stored($name) [expr {$total / ($cs * (1.0 + $option(-cp)))}]
+            set iout $stored($name)
         }
         set stored(qp) [expr {$q_sign * $stored(qp)}]
         set stored(qn) [expr {$q_sign * $stored(qn)}]
