@@ -39,7 +39,7 @@ Cadc_qb_n out_qb_n 0 0.5p
 Cbank bank 0 50f
 xready ready vss vss vbench vbench ready_load sky130_fd_sc_hd__inv_1
 
-.save v(pd) v(ready) v(xtop.xcore.vcm)
+.save v(pd) v(ready) v(bank) v(xtop.xcore.vcm)
 + v(out_ia_p) v(out_ia_n) v(out_qa_p) v(out_qa_n) v(out_ib_p) v(out_ib_n) v(out_qb_p) v(out_qb_n)
 + @m.xtop.xcore.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
 + @m.xtop.xcore.xlnta.xmcg.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -63,8 +63,8 @@ let ibias = @m.xtop.xcore.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
 let ilnta = @m.xtop.xcore.xlnta.xmcg.msky130_fd_pr__nfet_01v8_lvt[id]
 let isampler = @m.xtop.xcore.xlnta.xml2.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xtop.xcore.xlnta.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
 let vcm = v(xtop.xcore.vcm)
-let held_cm = (v(out_ia_p) + v(out_ia_n) + v(out_qa_p) + v(out_qa_n) + v(out_ib_p) + v(out_ib_n) + v(out_qb_p) + v(out_qb_n)) / 8
-wrdata wakeup.dat v(pd) v(ready) ibias ilnta vcm isampler held_cm
+wrdata wakeup.dat v(pd) v(ready) ibias ilnta vcm isampler v(bank)
++ v(out_ia_p) v(out_ia_n) v(out_qa_p) v(out_qa_n) v(out_ib_p) v(out_ib_n) v(out_qb_p) v(out_qb_n)
 shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Figures of the wake-up bench, from the table that its deck writes
 
-source [file join [file dirname [info script]] waveform.tcl]
+source [file join [file dirname [info script]] iq.tcl]
 
 namespace eval wakeup {
     # Every average spans whole bank cycles (9.219 ns), which hold whole
@@ -79,6 +79,43 @@ proc wakeup::last_outside {times values final band start} {
     return $last
 }
 
+# Held common mode at every read instant from start to stop: the mean of the
+# four outputs of the bank being read, 0.35 ns after its bank edge. Returns a
+# list of {time level}.
+proc wakeup::held_common_mode {table instants start stop} {
+    set times [waveform::column $table time]
+    foreach bank {a b} {
+        foreach name {i q} {
+            foreach side {p n} {
+                set column "v(out_${name}${bank}_${side})"
+                lappend outputs($bank) [waveform::column $table $column]
+            }
+        }
+    }
+    set levels {}
+    foreach instant $instants {
+        lassign $instant time bank
+        if {$time < $start || $time > $stop} continue
+        set sum 0.0
+        foreach values $outputs($bank) {
+            set sum [expr {$sum + [waveform::value_at $times $values $time]}]
+        }
+        lappend levels [list $time [expr {$sum / 4.0}]]
+    }
+    if {[llength $levels] == 0} {
+        error "wakeup: no read instant between [format %.4g $start] and [format %.4g $stop] s"
+    }
+    return $levels
+}
+
+proc wakeup::mean_level {levels} {
+    set sum 0.0
+    foreach level $levels {
+        set sum [expr {$sum + [lindex $level 1]}]
+    }
+    return [expr {$sum / [llength $levels]}]
+}
+
 # First crossing of a digital column through half its swing
 proc wakeup::edge {times values direction what} {
     set low [tcl::mathfunc::min {*}$values]
@@ -132,13 +169,16 @@ proc wakeup::analyse {table} {
     dict set figures sampler_dc_final_ua [expr {1e6 * $current_final}]
     dict set figures sampler_dc_shift_ua [expr {1e6 * ($current_final - [mean $times $current $before_from $last_from])}]
 
-    # held common mode at ready against its final value
-    set held [waveform::column $table held_cm]
-    set held_final [mean $times $held $last_from $stop]
-    set held_ready [mean $times $held $tready [expr {$tready + 2.0 * $cycle_s}]]
+    # Held common mode at ready against its final value, read as the ADC
+    # reads it: a bank's outputs are followers near their cut-off outside its
+    # hold, so only the bank being read counts.
+    set instants [iq::read_instants $times [waveform::column $table v(bank)]]
+    set held_final [mean_level [held_common_mode $table $instants $last_from $stop]]
+    set held_before [mean_level [held_common_mode $table $instants $before_from $last_from]]
+    set held_ready [mean_level [held_common_mode $table $instants $tready [expr {$tready + 2.0 * $cycle_s}]]]
     dict set figures held_cm_final_v $held_final
     dict set figures held_cm_ready_mv [expr {1e3 * ($held_ready - $held_final)}]
-    dict set figures held_cm_shift_mv [expr {1e3 * ($held_final - [mean $times $held $before_from $last_from])}]
+    dict set figures held_cm_shift_mv [expr {1e3 * ($held_final - $held_before)}]
     return $figures
 }
 

@@ -65,15 +65,43 @@ test wakeup-sampler-current {the sampler current is the mean of the measured cur
         [near [dict get $result sampler_dc_shift_ua] 0.0 0.01]
 } -result {1 1 1}
 
-test wakeup-cm-at-ready {a held common mode still settling at ready is seen} -body {
-    # 100 mV settling with 20 ns: its mean over the first 18.4 ns is 0.653 of the step
-    set result [wakeup_figures cm_late -cm_step 0.1]
-    list [near [dict get $result held_cm_ready_mv] 65.3 1.0] [near [dict get $result held_cm_final_v] 0.45 1e-4]
-} -result {1 1}
+# The row wakeup_held_cm holds held_cm_ready_mv within 20 mV. A held common
+# mode 40 mV off for the two bank cycles after ready must read 40 mV and fail
+# the row; averaging all eight outputs at every instant read it near 10 mV,
+# since each bank is held for a quarter of the time.
+test wakeup-cm-step {a 40 mV held common-mode step at ready reads 40 mV} -body {
+    set result [wakeup_figures cm_step -cm_step 0.04 -cm_hold 18.5e-9 -tau_cm 10e-9]
+    list [near [dict get $result held_cm_ready_mv] 40.0 0.5] [expr {abs([dict get $result held_cm_ready_mv]) > 20.0}] \
+        [near [dict get $result held_cm_final_v] 0.45 1e-4]
+} -result {1 1 1}
 
-test wakeup-cm-settled {a held common mode at rest before ready reads zero} -body {
-    near [dict get [wakeup_figures settle] held_cm_ready_mv] 0.0 1e-6
+test wakeup-cm-no-step {a held common mode at rest from ready on reads zero} -body {
+    set result [wakeup_figures settle]
+    list [near [dict get $result held_cm_ready_mv] 0.0 1e-6] [expr {abs([dict get $result held_cm_ready_mv]) <= 20.0}] \
+        [near [dict get $result held_cm_final_v] 0.45 1e-6] [near [dict get $result held_cm_shift_mv] 0.0 1e-6]
+} -result {1 1 1 1}
+
+test wakeup-cm-step-down {a step below the final value reads negative} -body {
+    near [dict get [wakeup_figures cm_down -cm_step -0.04 -cm_hold 18.5e-9 -tau_cm 10e-9] held_cm_ready_mv] -40.0 0.5
 } -result 1
+
+test wakeup-cm-idle-bank {the idle bank's outputs near cut-off are not read} -body {
+    set result [wakeup_figures settle]
+    expr {[dict get $result held_cm_final_v] > 0.4}
+} -result 1
+
+test wakeup-cm-no-bank {a bank port that never toggles fails} -body {
+    set path [file join $::wakeup_scratch still_bank.dat]
+    wakeup_table::write $path
+    set table [waveform::read_table $path]
+    set index [lsearch -exact [dict get $table names] v(bank)]
+    set rows {}
+    foreach row [dict get $table rows] {
+        lappend rows [lreplace $row $index $index 0.0]
+    }
+    dict set table rows $rows
+    wakeup::analyse $table
+} -returnCodes error -match glob -result "*does not toggle*"
 
 test wakeup-short-run {a run that ends too soon after ready fails} -body {
     wakeup_figures short -stop 780e-9
