@@ -38,6 +38,35 @@ proc cpu_report::run_seconds {folder} {
     return [list [expr {[file mtime $log] - [file mtime [file join $folder run.sp]]}] wall]
 }
 
+# {one five fifteen cores}: the load averages and the core count now, since a
+# run's CPU time grows on a loaded machine
+proc cpu_report::machine_load {{loadavg /proc/loadavg} {cpuinfo /proc/cpuinfo}} {
+    if {[catch {open $loadavg r} channel]} {
+        error "cpu_report: no machine load: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    set fields [regexp -all -inline {\S+} $text]
+    set averages [lrange $fields 0 2]
+    if {[llength $averages] < 3} {
+        error "cpu_report: $loadavg holds '[string trim $text]', not three load averages"
+    }
+    foreach value $averages {
+        if {![regexp {^[0-9]+(\.[0-9]+)?$} $value]} {
+            error "cpu_report: $loadavg holds '[string trim $text]', not three load averages"
+        }
+    }
+    if {[catch {open $cpuinfo r} channel]} {
+        error "cpu_report: no core count: $channel"
+    }
+    set cores [regexp -all -line {^processor\s*:} [read $channel]]
+    close $channel
+    if {$cores == 0} {
+        error "cpu_report: $cpuinfo names no processor"
+    }
+    return [list {*}$averages $cores]
+}
+
 proc cpu_report::main {roots} {
     if {[llength $roots] == 0} {
         error "usage: cpu_report.tcl FOLDER ..."
@@ -55,7 +84,9 @@ proc cpu_report::main {roots} {
     if {$count == 0} {
         error "cpu_report: no simulation runs under [join $roots {, }]"
     }
-    puts [format "%8.1f  total of %d runs (%.1f minutes)" $total $count [expr {$total / 60.0}]]
+    lassign [machine_load] one five fifteen cores
+    puts [format "%8.1f  total of %d runs (%.1f minutes); load %s %s %s (1, 5, 15 min) on %d cores" \
+        $total $count [expr {$total / 60.0}] $one $five $fifteen $cores]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -44,6 +44,33 @@ test cpu-report-sum {printed CPU times are summed, the last figure of a log coun
     string match "*300.5  total of 2 runs*" $output
 } -result 1
 
+test cpu-report-load {the machine's load and core count stand beside the total} -body {
+    set folder [cpu_runs load {spec/frontend/tt "cpu_s = 60.0\n"}]
+    set output [exec tclsh [file join $::root scripts cpu_report.tcl] $folder]
+    regexp {60\.0  total of 1 runs \(1\.0 minutes\); load [0-9.]+ [0-9.]+ [0-9.]+ \(1, 5, 15 min\) on [0-9]+ cores} $output
+} -result 1
+
+test cpu-load-known {load averages and cores are read from the kernel's files} -body {
+    set loadavg [makeFile "3.52 2.10 0.75 4/321 12345\n" loadavg $::cpu_scratch]
+    set cpuinfo [makeFile "processor\t: 0\nmodel name\t: x\n\nprocessor\t: 1\nmodel name\t: x\n\nprocessor\t: 2\n\n" cpuinfo $::cpu_scratch]
+    cpu_report::machine_load $loadavg $cpuinfo
+} -result {3.52 2.10 0.75 3}
+
+test cpu-load-missing {an unreadable load fails rather than reading zero} -body {
+    cpu_report::machine_load [file join $::cpu_scratch no_loadavg] /proc/cpuinfo
+} -returnCodes error -match glob -result "*no machine load*"
+
+test cpu-load-garbled {a load line without three averages fails} -body {
+    set loadavg [makeFile "3.52 busy\n" loadavg_bad $::cpu_scratch]
+    cpu_report::machine_load $loadavg /proc/cpuinfo
+} -returnCodes error -match glob -result "*not three load averages"
+
+test cpu-load-no-cores {a processor list without entries fails} -body {
+    set loadavg [makeFile "0.10 0.20 0.30 1/100 5\n" loadavg_ok $::cpu_scratch]
+    set cpuinfo [makeFile "model name\t: x\n" cpuinfo_empty $::cpu_scratch]
+    cpu_report::machine_load $loadavg $cpuinfo
+} -returnCodes error -match glob -result "*names no processor"
+
 test cpu-report-wall {a deck that prints no CPU time counts its wall time} -body {
     set folder [cpu_runs wall {spec/s11/tt "s11_max_db = -20\n"}]
     lindex [cpu_report::run_seconds [file join $folder spec/s11/tt]] 1
