@@ -52,8 +52,7 @@ only trustworthy when the headroom and drift rows of the same run are met.
 ## Results on the first cut's LNTA
 
 Both runs are `signoff sim frontend` with the deck of commit c3428cc (20 ps
-step, trtol 20), extracted array, in build/signoff/fe_tt_step20 and
-build/signoff/fe_ss_cold_20p of this worktree.
+step, trtol 20), extracted array.
 
 | Figure | tt | ss_cold |
 |---|---|---|
@@ -67,9 +66,9 @@ build/signoff/fe_ss_cold_20p of this worktree.
 | power_mw | 7.01 | 3.84 |
 
 The mean of the four outputs of bank A at its read instants shows what
-happens (a scratch script over the tables of the 40 ps runs of commit 9396d4d,
-build/signoff/fe_tt and fe_ss_cold, whose figures differ from those above by
-at most 0.5 dB):
+happens (a scratch script over the tables of `signoff sim frontend` at tt and
+ss_cold with the 40 ps step of commit 9396d4d, whose figures differ from those
+above by at most 0.5 dB):
 
 | Time (ns) | 36 | 146 | 257 | 478 | 810 | 1087 |
 |---|---|---|---|---|---|---|
@@ -89,7 +88,7 @@ corners, which is what these rows are for.
 
 The mismatch deck was run for two samples at tt (`signoff sim mismatch
 --corner tt --samples 2`, deck of commit 863eeaa with a 40 ps step and
-trtol 40, in build/signoff/mm_tt). Both samples keep their outputs in range
+trtol 40). Both samples keep their outputs in range
 and meet gain and rejection, but the held common mode drifts by 314 to 325 mV
 over the first beat, so mismatch_cm_drift fails there as held_cm_drift does in
 the nominal runs.

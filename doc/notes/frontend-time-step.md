@@ -25,8 +25,7 @@ they are held to, and the run costs a third less.
 With the beats moved to 190 ns the run is 1110 ns long, and we tried a 40 ps
 step with trtol 40 to pay for the extra 150 ns. Both runs are `signoff sim
 frontend --corner tt` on the extracted array with the same beats (commit
-9396d4d, and the same deck with the step and trtol set back, in
-build/signoff/fe_tt and build/signoff/fe_tt_step20), on a machine loaded with
+9396d4d, and the same deck with the step and trtol set back), on a machine loaded with
 about eight runs:
 
 | Figure | 20 ps, trtol 20 | 40 ps, trtol 40 |

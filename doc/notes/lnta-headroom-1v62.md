@@ -65,25 +65,25 @@ the NMOS side. At ff_hot with 1.62 V the pin sits 45 mV up on the choke's DC
 resistance, iout at 0.505 V, and the Vdsats of MC and MCG take 0.32 V of the
 0.46 V between them at 3.3 mA. Moving vbc only trades one margin for the
 other. With RBS at L 8, MC gets 96 mV but MCG keeps 38 mV, Gm falls to
-26.3 mS and Rout to 10.5 kohm, and at ss_cold Gm falls to 22.4 mS (run folder
-lnta2, `h/res/t_8`). With the PMOS load replaced by an ideal source the NMOS
-side alone gives 15.7 kohm there (`h/res/nside`), so Rout is held by the
-NMOS side. A wider MC costs about 0.8 fF of iout per micron (`h/res/mc96`).
+26.3 mS and Rout to 10.5 kohm, and at ss_cold Gm falls to 22.4 mS (the s11
+deck by hand). With the PMOS load replaced by an ideal source the NMOS side
+alone gives 15.7 kohm there, so Rout is held by the NMOS side. A wider MC
+costs about 0.8 fF of iout per micron.
 What is left is the first fix in doc/notes/crossings.md: an LNTA current that
 does not grow as 1/R with resistors low. Scaling every LNTA current to 0.7 of
 its value at ff_hot with 1.62 V, which is about the current there with
 resistors high, gives MC 99 mV, MCG 85 mV, ML2 93 mV, Rout 28.2 kohm and Gm
-24.2 mS once RBS is lengthened to L 13 (`h/res/q2_13`, sizes scaled by hand,
+24.2 mS once RBS is lengthened to L 13 (sizes scaled by hand in the s11 deck,
 so not a circuit). Such a reference must keep its current with resistors high,
 because Gm is only 1.5 mS over its row at ss_cold and at ss_cold with 125 C.
 
 ## Attempts
 
-The design runs use the s11 deck with the LNTA swapped, in run folder lnta2
-(`h/`, one folder a variant under `h/res`).
+The design runs use the s11 deck with the LNTA swapped, run by hand with
+ngspice, one variant at a time.
 
 | Attempt | ff_hot, 1.62 V: ML2 / ML1 / MC (mV), Rout | Cost | Run |
 |---|---|---|---|
-| 1. All PMOS degeneration halved, RPC shortened to L 18, both cascodes on vbpc | 141 / 121 / 47, 10.9 kohm | ML1 and MF fall to 65 mV at ss_cold | `h/res/e2_18` |
-| 2. ML2's gate from vcm, all PMOS degeneration halved | 118 / 100 / 54, 11.4 kohm | noise figure 8.54, 8.71, 8.82 dB at tt, ss_cold, ff_hot against 7.83, 8.18, 7.96 dB | `signoff sim` of s11 and noise on the worktree, schematic kept as `lnta_a1.sch` |
+| 1. All PMOS degeneration halved, RPC shortened to L 18, both cascodes on vbpc | 141 / 121 / 47, 10.9 kohm | ML1 and MF fall to 65 mV at ss_cold | the s11 deck by hand |
+| 2. ML2's gate from vcm, all PMOS degeneration halved | 118 / 100 / 54, 11.4 kohm | noise figure 8.54, 8.71, 8.82 dB at tt, ss_cold, ff_hot against 7.83, 8.18, 7.96 dB | `signoff sim` of s11 and noise on a variant schematic that was not kept |
 | 3. ML2's gate from vcm, own reference for ML1 at 0.1 V (kept) | 109 / 87 / 60, 13.3 kohm | none found, see the crossings note | `signoff sim` on 2a7fb7c |

@@ -37,7 +37,7 @@ transient point, which the run logs print):
 The core current spreads by a factor of 1.49 (59.2 to 88.2 mV on the same
 resistor), and the gain follows it at almost 1 dB per dB: a straight line
 through samples 1 and 6 predicts the other four within 0.15 dB. The nominal
-core holds 75.2 mV (the bias without mismatch, /work/runs/spread/op/s6_nomm).
+core holds 75.2 mV (an operating point of the bias without mismatch, ngspice by hand).
 The drift of the held common mode in beat 1 follows the bias current too: weak
 bias, more drift. With the bias's mismatch removed, samples 1 and 6 both drift
 by 15 to 16 mV (next section).
@@ -45,13 +45,13 @@ by 15 to 16 mV (next section).
 ## The runs that show it
 
 Two of the CI decks were run again by hand (ngspice, one thread, the CI
-deck and cells of commit 5ca84eb, 437.31 MHz beat only, ending at 500 ns, in
-/work/runs/spread/runs/s1_nomm and s6_nomm). The bias cell's devices were
+deck and cells of commit 5ca84eb, 437.31 MHz beat only, ending at 500 ns).
+The bias cell's devices were
 pointed at renamed copies of the kit's models whose mismatch factor is 0. The
 copies still draw their random numbers, so every other device keeps the draw
 it had in CI: a copy with the factor left at 1 reproduces the CI operating
 point to every printed digit. Beat 1 is read with the procedures of
-scripts/frontend.tcl (scripts in /work/runs/spread/beat1.tcl).
+scripts/frontend.tcl, called on beat 1 alone by a short script that was not kept.
 
 | Sample | gain_db in CI | gain_db, bias without mismatch | top_gain_db, same | cm_drift_beat1_mv, same |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ of each other (from 3.37 dB), both within 0.3 dB of the nominal 26.41 dB.
 
 A fixed-seed mismatch run of the LNTA's short-circuit Gm (the xlnta3 circuit
 of bench/s11.sp with bias and vcm_buffer, op and one AC point, 40 seeds at tt,
-the cells of this branch, /work/runs/spread/mc) splits the blocks the same
+the cells of commit c4eb495, ngspice by hand) splits the blocks the same
 way:
 
 | Mismatch in | Bias current (M9) sigma | Gm sigma | Gm range over 40 seeds |
@@ -84,8 +84,7 @@ is eight times larger. The core's
 offset then averages over eight draws per device.
 
 Two other mends were tried first and dropped, both on this mismatch bench and
-the start-up deck (bench/startup.sp at ss_cold, by hand, in
-/work/runs/spread/su):
+the start-up deck (bench/startup.sp at ss_cold, ngspice by hand):
 
 | Attempt | Bias current sigma (40 seeds) | Start-up at ss_cold (us) | Nominal M9 current tt, ss_cold, ff_hot (uA) |
 |---|---|---|---|
@@ -102,7 +101,7 @@ lose 7% of the current at ss_cold, where the Gm row has 5% to spare.
 
 The eight cores cost power. The bias cell alone draws 209 uA at tt (63 uA before),
 141 uA at ss_cold (43) and 319 uA at ff_hot (96), that is 0.26, 0.16 and
-0.44 mW more (operating point of the bias cell alone, /work/runs/spread/pw).
+0.44 mW more (an operating point of the bias cell alone, ngspice by hand).
 At ff_hot the frontend bench reads 14.73 mW of the 15 mW row on this branch
 (14.20 mW in CI on 5ca84eb, before the vcm buffer's change as well).
 
@@ -111,10 +110,10 @@ At ff_hot the frontend bench reads 14.73 mW of the 15 mW row on this branch
 Tt samples of commit c4eb495 (eight cores, the vcm buffer's first
 stage at three times the current and the LNTA's switch MBF), run by hand as
 above with the mismatch deck of 5ca84eb, the 437.31 MHz beat only, ending at
-500 ns (/work/runs/spread/runs/new_sN). The bias has more devices, so sample N
+500 ns. The bias has more devices, so sample N
 here draws other offsets than sample N in CI, as the CI run of this branch
 will. The samples were run in the order of their bias operating points,
-lowest and highest vbn first (op runs in /work/runs/spread/op/br_newbias_sN).
+lowest and highest vbn first (an operating point of each sample, ngspice by hand).
 
 | Sample | 6 | 4 | 5 | 1 | 2 | 3 |
 |---|---|---|---|---|---|---|
@@ -131,12 +130,11 @@ with the weakest bias (71.3 mV on R1, 5% under nominal) and the LNTA's own
 share on top. Only beat 1 was run, so these runs give no rejection figure.
 
 The same six seeds on this branch with the first cut's bias hold 59.2 to
-88.2 mV on R1 at the start (op runs in /work/runs/spread/op/br_oldbias_sN),
+88.2 mV on R1 at the start (an operating point of each sample, ngspice by hand),
 as in CI, since the first 19 draws still fall on the bias.
 
 The frontend bench at ss_cold (`signoff sim signoff/notchrx.toml frontend
---corner ss_cold` on c4eb495, build/signoff/notchrx.sim.frontend of this
-worktree) gives gain 23.75 dB, rejection 31.05 dB, compression -0.55 dB,
+--corner ss_cold` on c4eb495) gives gain 23.75 dB, rejection 31.05 dB, compression -0.55 dB,
 power 5.07 mW, least headroom 84.6 mV and held common-mode drift 33.8 mV (CI on
 5ca84eb: 23.72, 31.02, -0.53, 4.89 mW, 80 mV and 48.0 mV). held_cm_drift is
 still missed there and stays pending. At ff_hot (`signoff sim
@@ -146,7 +144,7 @@ least headroom 331.6 mV and drift 8.0 mV (CI on 5ca84eb: 28.10, 29.39, -0.45,
 14.20 mW, 331 mV, 8.4 mV). The power row keeps 0.27 mW at ff_hot.
 
 The short benches, run by hand from the CI decks of 5ca84eb with this branch's
-cells and either bias (/work/runs/spread/hand), move by little:
+cells and either bias, move by little:
 
 | Figure, first cut's bias to eight cores | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -116,7 +116,7 @@ the LNTA's as seen through the sampler's response.
 
 ## Results
 
-`signoff sim signoff/notchrx.toml model --corner C --out build/signoff/model_C`
+`signoff sim signoff/notchrx.toml model --corner C`
 on commit 779082c, one corner after the other on a machine shared with
 other runs. The sampler is extracted and every other block is schematic.
 
@@ -149,8 +149,8 @@ together), the readout's loss (0.47 dB) and Cp's charge sharing.
 ## Where the model reads high
 
 The model reads 0.2 to 0.4 dB above the transistors at every corner. These
-runs, all at tt on the cells of commit 287ec3f (run folders under
-/work/runs/model), narrow down where that comes from:
+runs, ngspice and Icarus by hand, all at tt on the cells of commit 287ec3f,
+narrow down where that comes from:
 
 | Check | Transistors | Model, same parameters, no fold branch |
 |---|---|---|

@@ -92,8 +92,7 @@ frontend bench shows at ss_cold too.
 
 ## The other corners
 
-`signoff sim wakeup` at tt and ff_hot on commit ece7c38, in build/signoff/wk_tt
-and wk_ff_hot:
+`signoff sim wakeup` at tt and ff_hot on commit ece7c38:
 
 | Figure | tt | ff_hot |
 |---|---|---|
