@@ -175,8 +175,8 @@ At ff_hot_1v62 the load cascode ML2 is in triode and at ss_hot_1v62_rc_low
 the NMOS cascode MC keeps only 49 mV. Both cost output resistance (10.8 and
 12.1 kohm, against 20 kohm and more at the other crossings) and add
 capacitance on iout. Operating points from the s11 deck of bf6591c, run
-outside signoff with each device's Vds and Vdsat printed (run folder
-crossings, `op/`), show where the volts go:
+outside signoff with each device's Vds and Vdsat printed (ngspice by hand),
+show where the volts go:
 
 | Corner | CG current (mA) | vdd - sl, RL (V) | ML1 Vsd / Vdsat (V) | ML2 Vsd / Vdsat (V) | iout (V) | MC Vds / Vdsat (V) | MCG Vds / Vdsat (V) |
 |---|---|---|---|---|---|---|---|
@@ -249,7 +249,7 @@ ff_hot (7.83, 8.18 and 7.96 dB on a1ea7f2). The least phase margin is 68.8,
 67.3 and 69.6 deg (67.9 deg at tt on a1ea7f2), and start-up takes 0.150,
 0.181 and 0.132 us. The power-down current at ff_hot is 1.54 uA, and
 pdcurrent was not run at the other corners. The wake-up deck of bias, vcm buffer, LNTA and a switched
-583 ohm (run folder lnta2, `wk2`) shows iout and vg settled at clear's fall
+583 ohm (ngspice by hand) shows iout and vg settled at clear's fall
 at all three corners, moving by less than 0.5 mV over the last 100 ns, and
 within 1 mV of their values on a1ea7f2. vcm is the same on both commits, and
 at ss_cold it still falls 31 mV over the last 100 ns before clear falls.
@@ -369,7 +369,7 @@ The compression row is missed at ss_hot_1v62_rc_low: the -28 dBm beat reads
 1.42 dB under the -60 dBm beat, against a limit of 1 dB. It is a binding row
 of the specification, so the LNTA must be mended for it. Re-reading the same
 table on the top plates instead of the outputs (a scratch script over
-scripts/frontend.tcl, run folder crossings, `top_compression.tcl`) gives
+scripts/frontend.tcl, not kept) gives
 26.20 and 24.84 dB, that is 1.35 dB of the 1.42 dB before the readout. The
 followers keep 17 mV of headroom in that beat and do not clip.
 
@@ -452,8 +452,8 @@ crossings can be rows of the sign-off configuration. Rows of this form,
     reason = "each process corner with its passives over the whole supply and temperature ranges"
 
 run each process corner at all four ends of the supply and temperature ranges.
-The same form for stability and startup was run from a scratch configuration
-(run folder crossings, `rowtest2.toml`) on commits 7209d6f and 68160b8. All
+The same form for stability and startup was run from a scratch configuration,
+not kept, on commits 7209d6f and 68160b8. All
 three rows were met on both, startup by 6 ns on 68160b8, and the figures at
 ss_cold with temp 125 and at ff_hot with vdd 1.62 equal those of ss_hot_1v62
 and ff_hot_1v62 exactly. The three benches take about 4 CPU minutes for the 24

@@ -8,8 +8,7 @@ output becomes a few kohm of resistance and some 600 fF of capacitance. The
 [[fault]] entry aims it at the lnta_rout row, which the s11 bench measures in
 seconds.
 
-`signoff sim signoff/notchrx.toml s11` on a patched copy of 19ac29e (run
-folder lead, f3/b):
+`signoff sim signoff/notchrx.toml s11` on a patched copy of 19ac29e:
 
 | Figure | tt | ff_hot | Without the fault (CI of 8578409) |
 |---|---|---|---|
@@ -23,8 +22,7 @@ temperature sweeps at the same corners give 2.1 to 3.5 kohm.
 
 The same slip moves the model's parameters, because the model bench
 characterises the patched LNTA. `signoff sim signoff/notchrx.toml model
---corner tt` on a patched copy of the model's branch at 779082c (run folder
-lead, f3/m) gave Rout 3.19 kohm, Gm 38.3 mS and an iout capacitance of 622 fF,
+--corner tt` on a patched copy of commit 779082c gave Rout 3.19 kohm, Gm 38.3 mS and an iout capacitance of 622 fF,
 a model gain of 25.14 dB against 24.10 dB on transistors, so the model itself
 misses its agreement row there by 0.04 dB. That row is not the fault's aim,
 because the model bench takes about seven CPU minutes a corner.

@@ -56,7 +56,7 @@ The second version failed the wake-up run at ss_cold: after ready the
 common-gate current was 0.3 nA, iout sat 0.68 V over vcm and vcm at 0.57 V
 (`signoff sim signoff/notchrx.toml wakeup --corner ss_cold` on commit ccfee2c,
 `sampler_dc_ua` 2713). A transient of notchrx_core with bias_en raised at 20 ns
-and clear released at 470 ns (run folder lnta, `wk/`, `wk_v1.dat`) showed why.
+and clear released at 470 ns (ngspice by hand) showed why.
 The local reference ran at 20 uA and took until about 360 ns to pull down the
 2.6 pF of PMOS gates, so the stage reached its diode point only after that, and
 the 2 um clear switch then charged the 20 pF gate too slowly. At release the
@@ -131,7 +131,7 @@ its tap 220 ns after clear falls (doc/notes/vcm-buffer-output-impedance.md).
 
 Measured node by node, the delay was the filter itself. A light deck of the
 bias core, the vcm buffer and the LNTA, with the sampler as 583 ohm switched
-from iout to vcm when clear falls (run folder lead, `wk2/`, about 4 s a run),
+from iout to vcm when clear falls (ngspice by hand, about 4 s a run),
 shows it at ss_cold with bias_en at 140 ns and clear falling at 563 ns, as in
 the sequencer. The bias core is up at 200 ns. vbnf then follows vbn with the
 filter's 73 ns (52 kohm on 1 pF and the gates of MR1 and MR3), and MR1, which

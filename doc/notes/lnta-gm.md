@@ -12,7 +12,7 @@ That opens the common-mode loop, since the loop senses iout and the source fixes
 it. The loop amplifier then sees a constant error and drives the common-gate gate
 to wherever its offset puts it, so the stage runs at a current the design never
 sets and the source absorbs the difference. On the first cut that gave the
-following (run folder lnta, `h/var/held_firstcut`, the deck `h/held.sp` on the first cut's netlist):
+following (a deck of the LNTA with its gate held, ngspice by hand on the first cut's netlist):
 
 | Corner | Gate (V) | CG current (mA) | DC into the source (mA) | Gm held (mS) |
 |---|---|---|---|---|
@@ -32,8 +32,8 @@ the source over the pin voltage. bench/noise.sp reads the same figure the same
 way and uses it in the kT/C and readout terms of its estimate.
 
 With the loop in control the first cut had 24.6, 21.8 and 25.7 mS at tt,
-ss_cold and ff_hot (run folder lnta, `h/var/s11_firstcut_s11`, bench/s11.sp of
-commit 14a9826 on the first cut's schematic), under the 25 mS plan and short of
+ss_cold and ff_hot (bench/s11.sp of commit 14a9826 on the first cut's
+schematic, by hand), under the 25 mS plan and short of
 23 mS at ss_cold.
 
 ## Fix

@@ -15,7 +15,7 @@ The share has three parts:
   capacitance, about 2 fF per micron of width together;
 - the fold node, which iout sees through the cascode as roughly C_nf/(gm*ro);
   adding 300 fF on the fold node raised iout by 8.7, 5.9 and 15.2 fF at tt,
-  ss_cold and ff_hot (run folder lnta, `h/var/s11_nocw2`), so the fold node's
+  ss_cold and ff_hot (the s11 deck by hand), so the fold node's
   own 0.5 to 0.6 pF shows as 15 to 30 fF;
 - the clear switch, the 200 kohm sense resistor and the 10 fF wire estimate,
   about 15 fF.
@@ -31,9 +31,9 @@ Rout raise the fold node's capacitance as well.
 
 | Attempt | LNTA share tt / ss_cold / ff_hot (fF) | With the array at ff_hot (fF) | Run |
 |---|---|---|---|
-| First cut (for reference) | 48 / 46 / 61 | | run folder lnta, `h/var/s11_firstcut_s11` |
-| 1. Common-gate device L 0.25, cascode W 56 L 0.18 | 84 / 81 / 97 | 127 | run folder lnta, `h/var/s11_base` |
-| 2. As 3, with the fold cascode at W 60 on its own gate bias, to shrink the fold node | 87 / 85 / 102 | 131 | run folder lnta, `h/var/s11_try` |
+| First cut (for reference) | 48 / 46 / 61 | | bench/s11.sp by hand on the first cut's netlist |
+| 1. Common-gate device L 0.25, cascode W 56 L 0.18 | 84 / 81 / 97 | 127 | bench/s11.sp by hand on that variant |
+| 2. As 3, with the fold cascode at W 60 on its own gate bias, to shrink the fold node | 87 / 85 / 102 | 131 | bench/s11.sp by hand on that variant |
 | 3. Common-gate device L 0.35, cascode W 64 L 0.25, clear switch W 6 (landed) | 92 / 89 / 110 | 139 | `signoff sim signoff/notchrx.toml s11` at each corner on commit 52997ff |
 
 Attempt 1 misses Rout at ff_hot (16.2 kohm), and attempt 2 costs the fold

@@ -32,8 +32,7 @@ The LNTA loop's DC gain is 74 to 139 with the switch path closed and 146 to 243
 with the running sampler. A 40 uA OTA was tried to slew the gate faster after
 clear. It pushed the running crossover to 12 MHz and the margin to 57 degrees at
 ff_hot, and with a longer input pair it left the OTA's tail source 50 mV short
-of saturation at ss_cold, so the OTA stays at 20 uA (design runs in run folder
-lnta, not kept).
+of saturation at ss_cold, so the OTA stays at 20 uA (design runs by hand, not kept).
 
 ## Step with the sampler running
 

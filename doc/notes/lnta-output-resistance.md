@@ -6,9 +6,8 @@ Rout of at least 20 kohm at ff_hot, which makes Rout*Cs ten windows.
 
 ## First cut
 
-The first cut gave 3.9, 5.5 and 2.2 kohm at tt, ss_cold and ff_hot (run folder
-lnta, `h/var/s11_firstcut_s11`, the `rout_kohm` figure of bench/s11.sp on the
-first cut's netlist). Two things caused it. The PMOS load source ML1 sat in deep
+The first cut gave 3.9, 5.5 and 2.2 kohm at tt, ss_cold and ff_hot (the
+`rout_kohm` figure of bench/s11.sp by hand on the first cut's netlist). Two things caused it. The PMOS load source ML1 sat in deep
 triode, because the cascode gate reference did not match the cascode
 (doc/notes/lnta-pmos-headroom.md), so the PMOS side was one short device. The
 NMOS side was a cascode at L 0.15 over a fold node that the common-gate device at
@@ -37,9 +36,9 @@ s11` at each corner, on commit 52997ff:
 | ss_cold | 61.9 | 34 (Cs +11.5%) |
 | ff_hot | 21.7 | 9.6 (Cs -11.5%) |
 
-Two intermediate steps, from design runs in run folder lnta (`h/var`): the
+Two intermediate steps, from design runs of bench/s11.sp by hand: the
 common-gate device at L 0.25 with the cascode at L 0.18 gave 16.2 kohm at
-ff_hot (`s11_base`), and L 0.35 for the common-gate device alone gave 18.7 kohm
+ff_hot, and L 0.35 for the common-gate device alone gave 18.7 kohm
 (`s11_cgl35`). With the common-mode loop slowed to DC the same output reads
 about 19 kohm at tt and 11.5 kohm at ff_hot near 100 MHz for the `s11_base`
 sizes (`h/rout.sp`), so at the window rate the loop adds to the output

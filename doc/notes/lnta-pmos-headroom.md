@@ -14,8 +14,8 @@ PMOS diode, which left the load source 0.11 V of Vsd. The second version made
 the diode lvt, but at W 0.42 and with its body at its source, while ML2 had its
 body at vdd. The narrow device and the missing body effect put MR4's Vsg well
 away from ML2's, and ML1 was left in deep triode at every corner (Vds less Vdsat
-of -212, -139 and -315 mV at tt, ss_cold and ff_hot, run folder lnta,
-`h/var/s11_firstcut_s11`). That is the main reason for the first cut's low output
+of -212, -139 and -315 mV at tt, ss_cold and ff_hot, bench/s11.sp by hand on
+the first cut's netlist). That is the main reason for the first cut's low output
 resistance (doc/notes/lnta-output-resistance.md).
 
 ## Fix

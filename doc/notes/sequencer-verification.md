@@ -89,12 +89,12 @@ entered both ways.
 tests/faults/sequencer_clear_without_clock.patch releases clear as soon as
 the wake-up count reaches BIAS_WAIT - 1, without asking for activity. The count
 gets there from bias_en alone, so clear falls with ck_mon stopped. Applied to a
-copy of commit 7b10711 in the run folder seq (faultcopy), with `make sequencer`
+copy of commit 7b10711, with `make sequencer`
 and scripts/sequencer_bench.sh, the bench counted 83 failures on the RTL and
 83 on the gate netlist (failures = 166). The reset test stayed at 0.
 
-We also tried a few other slips on the RTL alone in the same run folder
-(mutants/run.sh, with the testbench as it is in 7b10711). They are not part
+We also tried a few other slips on the RTL alone, by hand with the testbench
+as it is in 7b10711. They are not part
 of CI.
 
 | Slip | failures |

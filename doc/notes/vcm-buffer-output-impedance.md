@@ -36,14 +36,14 @@ stability bench gives the buffer 78 degrees of phase margin at every corner.
 The stronger source makes a start-up hazard worse. The source follows vbp as
 soon as the bias starts, while the sink waits for the first stage, whose 4 uA
 tail slews the 4 pF Miller capacitor at 1 V/us. In the wake-up transient of the
-LNTA note (run folder lnta, `wk/wk_v2.dat`, commit 0891ff7, ss_cold) vcm rises to
+LNTA note (ngspice by hand, commit 0891ff7, ss_cold) vcm rises to
 0.68 V while clear is asserted and is still 0.53 V 220 ns after clear falls,
 against a tap of 0.50 V. This is not fixed. A start-up clamp on vcm, or a
 first stage that can slew faster, would remove it.
 
 The first stage now runs at three times the current (MT W 9.6, M3 and M4 W 6),
 so it slews the Miller capacitor three times as fast. In the light wake-up
-deck of doc/notes/lnta-clear.md (run folder lead, `wk2/`, ss_cold) vcm still
+deck of doc/notes/lnta-clear.md (ngspice by hand, ss_cold) vcm still
 rises to 0.70 V while clear is asserted, but it is back within 8 mV of the tap
 when clear falls, instead of 50 mV over it and 220 ns from recovery.
 
@@ -52,14 +52,14 @@ when clear falls, instead of 50 mV over it and 220 ns from recovery.
 When clear falls the sampler starts to lift and discharge its capacitors and
 draws a DC current of some tens of microamps from vcm. With the first stage at
 three times its old current, a frontend run at ss_cold with vcm and the sink's
-gate saved (run folder lead, `fe2/`, circuit of commit a1ea7f2) shows vcm
+gate saved (by hand, circuit of commit a1ea7f2) shows vcm
 falling by 24 mV within 90 ns of clear's fall and coming back only some 260 ns
 later. The sink had to give up most of its current, so its gm and the output
 pole fell with it. The held common mode drifted by 27.5 mV over the first
 beat, which starts 175 ns after clear falls (`signoff sim
 signoff/notchrx.toml frontend --corner ss_cold` on a1ea7f2).
 
-A 60 uA load step on the buffer alone (run folder lead, `wk2/step_*.sp`) gives
+A 60 uA load step on the buffer alone (ngspice by hand) gives
 these figures, in mV from the level before the step:
 
 | Buffer | Corner | Least vcm | 90 ns after | 190 ns after | Supply current with bias core (uA) |
