@@ -1,18 +1,23 @@
-* notchrx mismatch: rejection with device mismatch, two beats
+* notchrx mismatch: rejection, held common mode, power and the LNTA's margins under the swing, with device mismatch
 .include $ROOT/spice/clock_gen.spice
 .include $ROOT/spice/notchrx_core.spice
 
-* the first two beats of the frontend deck: 437.31 MHz at -60 dBm, then
-* 654.27 MHz at -40 dBm, 175 ns after clear falls. scripts/frontend.tcl -beats 2
-* reads them.
-.param t1=190n t2=496.4174n t3=803.6303n
-.param e1=6.3246e-4 e2=6.3246e-3
+* The first two beats of the frontend deck, 437.31 MHz at -60 dBm and
+* 654.27 MHz at -40 dBm from 175 ns after clear falls, which
+* scripts/frontend.tcl -beats 2 reads, then 437.31 MHz at -28 dBm for 70 of its
+* periods (160.07 ns). The held I and Q turn at 3.39 MHz, so half a beat
+* (147.5 ns) takes each through a peak of either sign and iout through its
+* lowest and highest points on every capacitor; the rest covers the first
+* windows of the tone.
+.param t1=190n t2=496.4174n t3=803.6303n t4=963.7002n
+.param e1=6.3246e-4 e2=6.3246e-3 e3=2.5179e-2
 .param w1={2*3.14159265*437.31e6} w2={2*3.14159265*654.27e6}
 .param tck={1/867.84e6} tedge=80p
 
 * antenna: 50 ohm, pad, off-chip choke with Q 30
 Brf emf 0 V = e1*sin(w1*(time-t1))*(time>=t1)*(time<t2)
 + + e2*sin(w2*(time-t2))*(time>=t2)*(time<t3)
++ + e3*sin(w1*(time-t3))*(time>=t3)*(time<t4)
 Rsource emf rf_in 50
 Cpad rf_in 0 0.5p
 Lchoke rf_in choke 200n
@@ -40,6 +45,41 @@ xbuf_pd pd_src vss vss vbench vbench pd sky130_fd_sc_hd__buf_2
 xcore vdd vss rf_in ck_p ck_n pd bias_en clear bank ck_mon
 + out_ia_p out_ia_n out_qa_p out_qa_n out_ib_p out_ib_n out_qb_p out_qb_n notchrx_core
 
+* Copies of one integration switch, gate at the phase high level (vdd) and
+* source at 0.1 to 1.2 V, give its threshold and Ron over the range that iout
+* can reach. The array's own devices are renumbered by extraction, so their
+* threshold cannot be read.
+.subckt switch_copy source gate
+Vdrain drain source 10m
+xm drain gate source 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1
++ ad=1.45 as=1.45 pd=11.58 ps=11.58 nrd=0.058 nrs=0.058
+.ends
+Vsw_gate sw_gate 0 {vdd}
+Vsw_01 sw_01 0 0.1
+Vsw_02 sw_02 0 0.2
+Vsw_03 sw_03 0 0.3
+Vsw_04 sw_04 0 0.4
+Vsw_05 sw_05 0 0.5
+Vsw_06 sw_06 0 0.6
+Vsw_07 sw_07 0 0.7
+Vsw_08 sw_08 0 0.8
+Vsw_09 sw_09 0 0.9
+Vsw_10 sw_10 0 1.0
+Vsw_11 sw_11 0 1.1
+Vsw_12 sw_12 0 1.2
+xsw_01 sw_01 sw_gate switch_copy
+xsw_02 sw_02 sw_gate switch_copy
+xsw_03 sw_03 sw_gate switch_copy
+xsw_04 sw_04 sw_gate switch_copy
+xsw_05 sw_05 sw_gate switch_copy
+xsw_06 sw_06 sw_gate switch_copy
+xsw_07 sw_07 sw_gate switch_copy
+xsw_08 sw_08 sw_gate switch_copy
+xsw_09 sw_09 sw_gate switch_copy
+xsw_10 sw_10 sw_gate switch_copy
+xsw_11 sw_11 sw_gate switch_copy
+xsw_12 sw_12 sw_gate switch_copy
+
 * loads: ADC inputs, ADC clock, the sequencer's first gate
 Cadc_ia_p out_ia_p 0 0.5p
 Cadc_ia_n out_ia_n 0 0.5p
@@ -55,6 +95,10 @@ xmon ck_mon vss vss vbench vbench ck_mon_load sky130_fd_sc_hd__inv_1
 .save v(emf) v(rf_in) v(bank) v(out_ia_p) v(out_ia_n) v(out_qa_p) v(out_qa_n) v(out_ib_p) v(out_ib_n)
 + v(out_qb_p) v(out_qb_n) v(xcore.top_ia_p) v(xcore.top_ia_n) v(xcore.top_qa_p) v(xcore.top_qa_n)
 + v(xcore.top_ib_p) v(xcore.top_ib_n) v(xcore.top_qb_p) v(xcore.top_qb_n) v(xcore.lift_a) v(xcore.lift_b)
++ v(xcore.iout) v(vdd) i(vdd) v(sw_gate)
++ @m.xcore.xlnta.xmc.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xlnta.xmc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xcore.xlnta.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xcore.xlnta.xml2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xlnta.xml2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * the time step of the frontend deck
 .options klu trtol=20
@@ -73,16 +117,66 @@ let vdsat_ib_n = @m.xcore.xro_ib_n.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat_qb_p = @m.xcore.xro_qb_p.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat_qb_n = @m.xcore.xro_qb_n.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 
-tran 20p 803n
+* the switch copies' threshold and drain current (10 mV across), a row each
+let gate = v(sw_gate)
+echo "source vth id gate" > switch.dat
+let vth = @m.xsw_01.xm.msky130_fd_pr__nfet_01v8_lvt[vth]
+let id = @m.xsw_01.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "0.1 $&vth $&id $&gate" >> switch.dat
+let vth = @m.xsw_02.xm.msky130_fd_pr__nfet_01v8_lvt[vth]
+let id = @m.xsw_02.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "0.2 $&vth $&id $&gate" >> switch.dat
+let vth = @m.xsw_03.xm.msky130_fd_pr__nfet_01v8_lvt[vth]
+let id = @m.xsw_03.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "0.3 $&vth $&id $&gate" >> switch.dat
+let vth = @m.xsw_04.xm.msky130_fd_pr__nfet_01v8_lvt[vth]
+let id = @m.xsw_04.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "0.4 $&vth $&id $&gate" >> switch.dat
+let vth = @m.xsw_05.xm.msky130_fd_pr__nfet_01v8_lvt[vth]
+let id = @m.xsw_05.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "0.5 $&vth $&id $&gate" >> switch.dat
+let vth = @m.xsw_06.xm.msky130_fd_pr__nfet_01v8_lvt[vth]
+let id = @m.xsw_06.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "0.6 $&vth $&id $&gate" >> switch.dat
+let vth = @m.xsw_07.xm.msky130_fd_pr__nfet_01v8_lvt[vth]
+let id = @m.xsw_07.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "0.7 $&vth $&id $&gate" >> switch.dat
+let vth = @m.xsw_08.xm.msky130_fd_pr__nfet_01v8_lvt[vth]
+let id = @m.xsw_08.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "0.8 $&vth $&id $&gate" >> switch.dat
+let vth = @m.xsw_09.xm.msky130_fd_pr__nfet_01v8_lvt[vth]
+let id = @m.xsw_09.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "0.9 $&vth $&id $&gate" >> switch.dat
+let vth = @m.xsw_10.xm.msky130_fd_pr__nfet_01v8_lvt[vth]
+let id = @m.xsw_10.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "1.0 $&vth $&id $&gate" >> switch.dat
+let vth = @m.xsw_11.xm.msky130_fd_pr__nfet_01v8_lvt[vth]
+let id = @m.xsw_11.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "1.1 $&vth $&id $&gate" >> switch.dat
+let vth = @m.xsw_12.xm.msky130_fd_pr__nfet_01v8_lvt[vth]
+let id = @m.xsw_12.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "1.2 $&vth $&id $&gate" >> switch.dat
+
+tran 20p 963.7n
+let supply_power = -i(vdd) * v(vdd)
+meas tran power avg supply_power from=190n to=963.7n
+let power_mw = 1e3 * power
+echo "power_mw = $&power_mw"
 foreach name ia_p ia_n qa_p qa_n ib_p ib_n qb_p qb_n
   let sink_vdsat_$name = 0 * time + op1.vdsat_$name
 end
+
+* the LNTA devices on iout: Vds over Vdsat, and the cascode's current
+let mc_margin = @m.xcore.xlnta.xmc.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xlnta.xmc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let ml2_margin = abs(@m.xcore.xlnta.xml2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xlnta.xml2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mc_id = @m.xcore.xlnta.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
 wrdata frontend.dat v(bank) v(emf) v(rf_in) v(xcore.lift_a) v(xcore.lift_b)
 + sink_vdsat_ia_p sink_vdsat_ia_n sink_vdsat_qa_p sink_vdsat_qa_n
 + sink_vdsat_ib_p sink_vdsat_ib_n sink_vdsat_qb_p sink_vdsat_qb_n
 + v(out_ia_p) v(out_ia_n) v(out_qa_p) v(out_qa_n) v(out_ib_p) v(out_ib_n) v(out_qb_p) v(out_qb_n)
 + v(xcore.top_ia_p) v(xcore.top_ia_n) v(xcore.top_qa_p) v(xcore.top_qa_n)
 + v(xcore.top_ib_p) v(xcore.top_ib_n) v(xcore.top_qb_p) v(xcore.top_qb_n)
++ v(xcore.iout) mc_margin ml2_margin mc_id
 shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end
