@@ -52,7 +52,24 @@ Vref_drain ref_drain vcm 0.05
 xref ref_drain ref_gate vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1
 + ad=1.45 as=1.45
 
+* Two more copies give the threshold with the source at iout's lowest and
+* highest points under the -28 dBm beat, which the frontend bench records as
+* iout_min_v and iout_max_v: at most 0.30 V under vcm and 0.34 V over it at
+* tt, ss_cold and ff_hot.
+.param swing_low=0.30 swing_high=0.34
+Vlow_source low_source vcm {-swing_low}
+Vlow_gate low_gate low_source 0.5
+Vlow_drain low_drain low_source 0.05
+xref_low low_drain low_gate low_source vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1
++ ad=1.45 as=1.45
+Vhigh_source high_source vcm {swing_high}
+Vhigh_gate high_gate high_source 0.5
+Vhigh_drain high_drain high_source 0.05
+xref_high high_drain high_gate high_source vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1
++ ad=1.45 as=1.45
+
 .save v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_b0) v(g_b1) v(g_b2) v(g_b3) v(vcm)
++ v(low_source) v(high_source)
 
 .options klu
 .control
@@ -61,12 +78,16 @@ set wr_singlescale
 op
 let vth = @m.xref.msky130_fd_pr__nfet_01v8_lvt[vth]
 let vcm_op = v(vcm)
+let low_threshold = v(low_source) + @m.xref_low.msky130_fd_pr__nfet_01v8_lvt[vth]
+let high_threshold = v(high_source) + @m.xref_high.msky130_fd_pr__nfet_01v8_lvt[vth]
 echo "switch_vth_v = $&vth"
 
 * 10 ps steps: gaps of a few picoseconds are read on 80 ps edges
 tran 10p 60n
 let threshold = 0 * time + op1.vcm_op + op1.vth
-wrdata phases.dat threshold v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_b0) v(g_b1) v(g_b2) v(g_b3)
+let threshold_low = 0 * time + op1.low_threshold
+let threshold_high = 0 * time + op1.high_threshold
+wrdata phases.dat threshold threshold_low threshold_high v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_b0) v(g_b1) v(g_b2) v(g_b3)
 shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

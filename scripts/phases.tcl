@@ -34,9 +34,9 @@ proc phases::intervals {table threshold start} {
     return [lsort -real -index 0 $result]
 }
 
-proc phases::analyse {table} {
+# Gaps and widths of the conducting intervals above one threshold
+proc phases::gaps {table threshold} {
     variable start_s
-    set threshold [lindex [waveform::column $table threshold] 0]
     set found [intervals $table $threshold $start_s]
     if {[llength $found] < 16} {
         error "phases: only [llength $found] integration phases above [format %.3f $threshold] V after [format %.3g $start_s] s, two bank cycles need 16"
@@ -63,6 +63,21 @@ proc phases::analyse {table} {
         width_min_ps [expr {1e12 * [tcl::mathfunc::min {*}$widths]}] \
         width_max_ps [expr {1e12 * [tcl::mathfunc::max {*}$widths]}] \
         phases_read [llength $found]]
+}
+
+# Figures at vcm plus the switch's threshold, and the least gap with the
+# switch's source at iout's lowest and highest points under the -28 dBm
+# beat. A lower source lowers the threshold and narrows the gap, so the
+# lowest point is where an overlap would come first.
+proc phases::analyse {table} {
+    set figures [gaps $table [lindex [waveform::column $table threshold] 0]]
+    foreach point {low high} {
+        set swing [gaps $table [lindex [waveform::column $table threshold_$point] 0]]
+        dict set figures threshold_${point}_v [dict get $swing threshold_v]
+        dict set figures gap_${point}_ps [dict get $swing gap_min_ps]
+    }
+    dict set figures gap_swing_min_ps [expr {min([dict get $figures gap_low_ps], [dict get $figures gap_high_ps])}]
+    return $figures
 }
 
 # phases.tcl ?TABLE?; without TABLE, phases.dat in SIGNOFF_DIR

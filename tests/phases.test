@@ -42,6 +42,27 @@ test phases-threshold {a higher threshold narrows the phases and widens the gaps
     list [near [dict get $result gap_min_ps] 60.0 0.5] [near [dict get $result width_min_ps] 516.1 0.5]
 } -result {1 1}
 
+# 80 ps edges over 1.8 V cross 0.45 V 20 ps further out than 0.9 V, so a
+# 20 ps gap at half swing becomes a 20 ps overlap there.
+test phases-swing-low {a lower source narrows the gap into an overlap} -body {
+    set result [phase_figures swing_low -gap 20e-12 -low 0.45 -high 1.35]
+    list [near [dict get $result gap_low_ps] -20.0 0.5] [near [dict get $result gap_high_ps] 60.0 0.5] \
+        [near [dict get $result gap_swing_min_ps] -20.0 0.5] [near [dict get $result gap_min_ps] 20.0 0.5]
+} -result {1 1 1 1}
+
+test phases-swing-order {the least swing gap is found whichever point holds it} -body {
+    set result [phase_figures swing_swapped -gap 20e-12 -low 1.35 -high 0.45]
+    list [near [dict get $result gap_low_ps] 60.0 0.5] [near [dict get $result gap_swing_min_ps] -20.0 0.5]
+} -result {1 1}
+
+test phases-swing-missing {a table without the swing thresholds fails} -body {
+    set path [file join $::phases_scratch plain.dat]
+    phase_table::write $path
+    set table [waveform::read_table $path]
+    dict set table names [lreplace [dict get $table names] 2 2 threshold_gone]
+    phases::analyse $table
+} -returnCodes error -match glob -result "*no column threshold_low*"
+
 test phases-too-few {a run with too few phases after the start fails} -body {
     phase_figures short -stop 40e-9
 } -returnCodes error -match glob -result "*two bank cycles need 16"

@@ -22,11 +22,18 @@ proc phase_table::level {time on off rise_s vdd} {
 }
 
 # options: -gap (s between a phase's end and the next one's start, at half
-# swing), -late {gate seconds} delays one gate's pulses, -stop, -threshold
+# swing), -late {gate seconds} delays one gate's pulses, -stop, -threshold,
+# and -low and -high, the thresholds with the switch's source at iout's
+# lowest and highest points (-threshold unless given)
 proc phase_table::write {path args} {
     variable tap
     array set option {-gap 20e-12 -late {} -stop 70e-9 -threshold 0.9 -step 5e-12 -rise 80e-12 -vdd 1.8}
     array set option $args
+    foreach point {-low -high} {
+        if {![info exists option($point)]} {
+            set option($point) $option(-threshold)
+        }
+    }
     set gates {g_a0 g_a1 g_a2 g_a3 g_b0 g_b1 g_b2 g_b3}
 
     # pulses of each gate: tap n of 16 belongs to bank a for n < 8
@@ -49,11 +56,11 @@ proc phase_table::write {path args} {
     }
 
     set channel [open $path w]
-    puts $channel "time threshold [join [lmap gate $gates {string cat v( $gate )}] { }]"
+    puts $channel "time threshold threshold_low threshold_high [join [lmap gate $gates {string cat v( $gate )}] { }]"
     set steps [expr {int($option(-stop) / $option(-step))}]
     for {set index 0} {$index <= $steps} {incr index} {
         set time [expr {$index * $option(-step)}]
-        set row [list $time $option(-threshold)]
+        set row [list $time $option(-threshold) $option(-low) $option(-high)]
         foreach gate $gates {
             set value 0.0
             foreach pulse $pulses($gate) {
