@@ -247,8 +247,13 @@ proc frontend::swing {table switch start} {
     }
     dict set figures mc_margin_min_mv [expr {1e3 * [dict get $least mc_margin]}]
     dict set figures ml2_margin_min_mv [expr {1e3 * [dict get $least ml2_margin]}]
+    set dc [expr {[tcl::mathop::+ {*}$reference] / [llength $reference]}]
+    if {$dc <= 0} {
+        error "frontend: MC carries no current before the swing"
+    }
     dict set figures mc_id_min_ua [expr {1e6 * [dict get $least mc_id]}]
-    dict set figures mc_id_dc_ua [expr {1e6 * [tcl::mathop::+ {*}$reference] / [llength $reference]}]
+    dict set figures mc_id_dc_ua [expr {1e6 * $dc}]
+    dict set figures mc_id_min_pct [expr {100.0 * [dict get $least mc_id] / $dc}]
     return $figures
 }
 

@@ -290,10 +290,10 @@ test swing-extremes {margins, overdrive and Ron are read at iout's lowest and hi
 
 test swing-least {the least margins and MC's least current over the swing} -body {
     set result [frontend::swing [swing_table] $switch_table 800e-9]
-    lmap name {mc_margin_min_mv ml2_margin_min_mv mc_id_min_ua mc_id_dc_ua} {
+    lmap name {mc_margin_min_mv ml2_margin_min_mv mc_id_min_ua mc_id_dc_ua mc_id_min_pct} {
         format %.1f [dict get $result $name]
     }
-} -result {-200.0 -150.0 100.0 400.0}
+} -result {-200.0 -150.0 100.0 400.0 25.0}
 
 test swing-least-early {a dip of MC's margin before the lowest point is found} -body {
     set table [swing_table -dip {810e-9 -0.3}]
