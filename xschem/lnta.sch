@@ -8,8 +8,8 @@ T {common-gate input at L 0.35, whose ro keeps the signal current out of the fol
 1/(gm+gmb) sets Zin near 33 ohm at tt and 39 ohm at ss_cold} -60 -560 0 0 0.2 0.2 {}
 T {fold source, 100 units, cascoded by MFC so that the fold node stays high-ohmic} 240 -600 0 0 0.2 0.2 {}
 T {PMOS sources drop 0.2 V on res_high_po (ML1 0.1 V), so their noise is near 4kT/R and the mirrors match} 240 -640 0 0 0.2 0.2 {}
-T {cascode and load carry 24 units, above the signal peak at -28 dBm, so MC keeps current
-through the peak; the fold source gives up the same current. Their drains sit on iout,
+T {cascode and load carry 20 units, near the signal peak at -28 dBm. A peak beyond it is held
+on the fold node for tens of picoseconds, well inside a tap. Their drains sit on iout,
 so both are as narrow as the ff_hot headroom allows} 560 -600 0 0 0.2 0.2 {}
 T {local reference, 60 uA: it slews the 2.6 pF of PMOS gates within the bias wait.
 vbn comes through 60 kohm and 1 pF to keep the readouts' kick off the mirrors.
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} -240 -550 0 0 {name=lbf1 lab=vbn}
 C {devices/lab_pin.sym} -280 -520 0 0 {name=lbf2 lab=clear}
 C {devices/lab_pin.sym} -240 -490 0 0 {name=lbf3 lab=vbnf}
 C {devices/lab_pin.sym} -240 -520 0 0 {name=lbf4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -300 0 0 {name=MR1 W=28.8 L=1 nf=6 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -300 0 0 {name=MR1 W=30 L=1 nf=6 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 -330 0 0 {name=l6 lab=vbpl}
 C {devices/lab_pin.sym} -620 -300 0 0 {name=l7 lab=vbnf}
 C {devices/lab_pin.sym} -580 -270 0 0 {name=l8 lab=vss}
@@ -77,12 +77,12 @@ C {devices/lab_pin.sym} -580 -10 0 0 {name=l24 lab=vbpc}
 C {devices/lab_pin.sym} -620 20 0 0 {name=l25 lab=vbnf}
 C {devices/lab_pin.sym} -580 50 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} -580 20 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -600 220 0 0 {name=MR5 W=6.25 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 220 0 0 {name=MR5 W=5 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 190 0 0 {name=l28 lab=sr5}
 C {devices/lab_pin.sym} -620 220 0 0 {name=l29 lab=vbpl}
 C {devices/lab_pin.sym} -580 250 0 0 {name=l30 lab=vbc}
 C {devices/lab_pin.sym} -580 220 0 0 {name=l31 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} -460 180 0 0 {name=RR5 W=0.35 L=7.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -460 180 0 0 {name=RR5 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -460 150 0 0 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} -460 210 0 0 {name=l33 lab=sr5}
 C {devices/lab_pin.sym} -480 180 0 0 {name=l34 lab=vss}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} -580 290 0 0 {name=l35 lab=vbc}
 C {devices/lab_pin.sym} -620 320 0 0 {name=l36 lab=vbc}
 C {devices/lab_pin.sym} -580 350 0 0 {name=l37 lab=nbs}
 C {devices/lab_pin.sym} -580 320 0 0 {name=l38 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -460 320 0 0 {name=RBS W=0.35 L=8.33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -460 320 0 0 {name=RBS W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -460 290 0 0 {name=l39 lab=nbs}
 C {devices/lab_pin.sym} -460 350 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} -480 320 0 0 {name=l41 lab=vss}
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} -80 680 0 0 {name=l155 lab=vss}
 T {load source reference: ML1 has its own diode, 20 uA and 0.1 V on its resistors, so it gives
 ML2 the room at 1.62 V and 125 C. Its gate is decoupled, where a shared gate with MF let the fold
 node's swing modulate the load current} 160 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=MR8 W=12 L=1 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=MR8 W=10 L=1 nf=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 110 0 0 {name=l156 lab=vbplb}
 C {devices/lab_pin.sym} 180 140 0 0 {name=l157 lab=vbnf}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l158 lab=vss}
