@@ -54,9 +54,9 @@ xref ref_drain ref_gate vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1
 
 * Two more copies give the threshold with the source at iout's lowest and
 * highest points under the -28 dBm beat, which the frontend bench records as
-* iout_min_v and iout_max_v: at most 0.30 V under vcm and 0.34 V over it at
+* iout_min_v and iout_max_v: at most 0.30 V under vcm and 0.35 V over it at
 * tt, ss_cold and ff_hot.
-.param swing_low=0.30 swing_high=0.34
+.param swing_low=0.30 swing_high=0.35
 Vlow_source low_source vcm {-swing_low}
 Vlow_gate low_gate low_source 0.5
 Vlow_drain low_drain low_source 0.05
