@@ -115,7 +115,22 @@ On 198eb41, before the load cascode's reference changed, ml2_margin_min_mv was
 The switch's overdrive at iout's highest point was 8 to 24 mV higher there,
 because ML2 leaving saturation clipped iout's highest steps.
 
-Only ML2 at tt and MC's current at tt and ff_hot meet their rows. The handover steps dominate iout's extremes,
+Only ML2 at tt and MC's current at tt and ff_hot meet their rows.
+
+`signoff sim signoff/notchrx.toml mismatch --corner tt --samples 6` on 00cce9d
+(the circuit of daa7a26) spreads them widely, since every LNTA current follows
+the bias core's offset (doc/notes/mismatch-gain-spread.md):
+
+| Figure | Six samples at tt |
+|---|---|
+| mc_margin_min_mv (row mismatch_swing_mc) | -42.1 to 55.3, three under 0 |
+| ml2_margin_min_mv (row mismatch_swing_ml2) | -23.1 to 66.4, two under 0 |
+| mc_id_min_pct (row mismatch_swing_mc_current) | 17.6 to 35.4, two under 25 |
+| switch_ron_high_ohm | 500 to 820 |
+| power_mw | 7.32 to 9.72 |
+| gain_db, rejection_db | 24.49 to 27.59, 30.81 to 31.06 |
+
+Each sample took 385 to 422 CPU seconds with the -28 dBm segment. The handover steps dominate iout's extremes,
 and the phase gaps that make them are needed (doc/notes/phase-gap-swing.md),
 so the stacks would need about 0.1 V more room on either side. What is left for the next attempt: a
 smaller gap at ss_cold alone, which the clock generator's cells did not give,
