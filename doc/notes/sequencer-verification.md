@@ -97,8 +97,8 @@ bench counted 746 failures over the RTL and the gate netlist. The reset test
 stayed at 0.
 
 Before the wait counted only cycles with the clock seen, the planted fault
-released clear without activity, and the slips below were tried on that RTL
-(tests of commit 7b10711, not part of CI):
+released clear without activity, and the slips below were tried by hand on
+that RTL with the testbench as it is in 7b10711 (not part of CI):
 
 | Slip | failures |
 |---|---|
