@@ -1,6 +1,7 @@
 * bias: constant-gm core over the switched resistor
 
 .subckt bias vdd vss en ck vbn vbp
-xcore vdd vss en vbn vbp degen bias_core
-xresistor vdd vss en ck degen switched_resistor
+* the resistor holds the core off until it has seen the clock
+xcore vdd vss core_en vbn vbp degen bias_core
+xresistor vdd vss en ck degen core_en switched_resistor
 .ends bias
