@@ -23,12 +23,10 @@ xbuf_clear clear_src vss vss vbench vbench clear sky130_fd_sc_hd__buf_2
 xtie vss vss vbench vbench high low sky130_fd_sc_hd__conb_1
 
 * the front end without its level above, so that iout can be stepped
-* averaged bias: the switched resistor as its mean, 1/(2 f Cr) at ck/8, with
-* Cr from the kit's MIM parameters at this corner (17 by 17 um, as drawn in
-* switched_resistor); a row holds this against the switched core
-.param cr_average={sw_cap_mim_ca*(17+sw_cap_mim_dw*1e6)*(17+sw_cap_mim_dw*1e6)}
-xbias vdd vss high vbn vbp degen bias_core
-Raverage degen vss {1/(2*108.48e6*cr_average)}
+* averaged bias, its switched resistor as a resistor; the bias_average row
+* holds it to the switched one
+.include $ROOT/bench/bias_average.spice
+xbias vdd vss high vbn vbp degen bias_average
 xvcm vdd vss high vbp vcm vcm vcm_buffer
 xlnta vdd vss high vbn vbp rf_in iout iout vcm clear_sync gate gate lnta
 xclock vdd vss ck_p ck_n low clear g_a0 g_a1 g_a2 g_a3 g_b0 g_b1 g_b2 g_b3
