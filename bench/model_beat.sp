@@ -31,6 +31,11 @@ xbuf_pd pd_src vss vss vbench vbench pd sky130_fd_sc_hd__buf_2
 xcore vdd vss rf_in ck_p ck_n pd bias_en clear bank ck_mon
 + out_ia_p out_ia_n out_qa_p out_qa_n out_ib_p out_ib_n out_qb_p out_qb_n notchrx_core
 
+* the switched bias has no operating point, so its average holds it there
+* until the first time step
+.include $ROOT/bench/bias_average.spice
+xstart xcore.xbias.degen xcore.xbias.xresistor.idle vss bias_start
+
 Cadc_ia_p out_ia_p 0 0.5p
 Cadc_ia_n out_ia_n 0 0.5p
 Cadc_qa_p out_qa_p 0 0.5p
