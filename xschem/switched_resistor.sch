@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {switched-capacitor resistor between degen and vss} -600 -760 0 0 0.3 0.3 {}
+T {switched-capacitor resistor between degen and vss} -600 -1100 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 -680 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -600 -650 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -600 -620 0 0 {name=p3 lab=en}
@@ -12,7 +12,7 @@ C {devices/ipin.sym} -600 -590 0 0 {name=p4 lab=ck}
 C {devices/iopin.sym} -600 -560 0 0 {name=p5 lab=degen}
 C {devices/opin.sym} -600 -530 0 0 {name=p6 lab=core_en}
 T {input polarities} -300 -700 0 0 0.2 0.2 {}
-T {PMOS are high-Vt: at ff, 1.98 V, 125 C regular ones leak 2.2 uA in power-down} -300 -820 0 0 0.2 0.2 {}
+T {PMOS are high-Vt: at ff, 1.98 V, 125 C regular ones leak 2.2 uA in power-down} -600 -1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -520 0 0 {name=MI1
 W=1.5
 L=0.15
@@ -81,8 +81,8 @@ C {devices/lab_pin.sym} -140 -650 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} -180 -620 0 0 {name=l14 lab=en}
 C {devices/lab_pin.sym} -140 -590 0 0 {name=l15 lab=en_b}
 C {devices/lab_pin.sym} -140 -620 0 0 {name=l16 lab=vdd}
-T {non-overlapping phases} 0 -900 0 0 0.2 0.2 {}
-T {Each NOR waits for the other phase's switch gates to fall, so the capacitors swap\nafter three gate delays (100 to 200 ps). The core sees degen rise faster while no\ncapacitor is on it, which moves the averaged resistor by about 0.05% per 10 ps of gap,\nso these gates are sized for speed.} 0 -870 0 0 0.2 0.2 {}
+T {non-overlapping phases} 0 -960 0 0 0.2 0.2 {}
+T {Each NOR waits for the other phase's switch gates to fall, so the capacitors swap\nafter three gate delays (100 to 200 ps). The core sees degen rise faster while no\ncapacitor is on it, which moves the averaged resistor by about 0.05% per 10 ps of gap,\nso these gates are sized for speed.} 0 -930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -520 0 0 {name=MA1
 W=1.5
 L=0.15
@@ -494,14 +494,14 @@ C {devices/lab_pin.sym} 440 -30 0 0 {name=l109 lab=top_b}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l110 lab=d1}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l112 lab=vss}
-T {Cr, 522 fF at tt. The averaged benches give the same size\nin bench/bias_average.spice} 600 -90 0 0 0.2 0.2 {}
+T {Cr, 522 fF at tt. The averaged benches give the same size\nin bench/bias_average.spice} 600 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CRA model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l113 lab=top_a}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l114 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CRB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -30 0 0 {name=l115 lab=top_b}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l116 lab=vss}
-T {reservoir, 1.94 pF. A larger one shorts the degeneration above the core's own\npoles, where the K = 4 side wins and the constant-gm loop rings: with the loads of\nnotchrx_core, 4 pF gives 0.6 dB of peaking on vbn and 6 pF 3.6 dB} 850 -90 0 0 0.2 0.2 {}
+T {reservoir, 1.94 pF. A larger one shorts the degeneration above the core's own\npoles, where the K = 4 side wins and the constant-gm loop rings: with the loads of\nnotchrx_core, 4 pF gives 0.6 dB of peaking on vbn and 6 pF 3.6 dB} 900 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CF model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l117 lab=degen}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l118 lab=vss}
@@ -646,7 +646,7 @@ C {devices/lab_pin.sym} -60 340 0 0 {name=l150 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 440 0 0 {name=CDET model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 40 410 0 0 {name=l151 lab=idle}
 C {devices/lab_pin.sym} 40 470 0 0 {name=l152 lab=vss}
-T {clock_ok = en and not idle} 200 290 0 0 0.2 0.2 {}
+T {clock_ok = en and not idle} 440 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 540 0 0 {name=MR1
 W=0.42
 L=0.15
