@@ -12,7 +12,7 @@ C {devices/ipin.sym} -600 -590 0 0 {name=p4 lab=ck}
 C {devices/iopin.sym} -600 -560 0 0 {name=p5 lab=degen}
 C {devices/opin.sym} -600 -530 0 0 {name=p6 lab=core_en}
 T {input polarities} -300 -700 0 0 0.2 0.2 {}
-T {PMOS are high-Vt: at ff, 1.98 V, 125 C regular ones leak 2.2 uA in power-down} -600 -1040 0 0 0.2 0.2 {}
+T {PMOS are high-Vt: at ff, 1.98 V, 125 C regular ones leak up to 2.2 uA in power-down} -600 -1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -520 0 0 {name=MI1
 W=1.5
 L=0.15
@@ -425,7 +425,7 @@ C {devices/lab_pin.sym} 1200 -590 0 0 {name=l95 lab=d2}
 C {devices/lab_pin.sym} 1200 -620 0 0 {name=l96 lab=vdd}
 T {drivers: with run low both phases stay high, which shorts degen and\nboth capacitors to vss in power-down and while the clock is lost} 360 -340 0 0 0.2 0.2 {}
 T {switches} 0 -160 0 0 0.2 0.2 {}
-T {W 8 keeps the drop of the charging current across Ron, which lowers the charge\neach capacitor takes, near 0.4% of degen at ss, 1.62 V, 125 C. Drains on the top plates,\nwhere their junctions add to Cr} 0 -130 0 0 0.2 0.2 {}
+T {W 8 keeps the drop of the charging current across Ron, which lowers the charge\neach capacitor takes, at 0.4 to 0.5% of degen over the corners. Drains on the top plates,\nwhere their junctions add to Cr} 0 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MSA
 W=8
 L=0.15
