@@ -93,6 +93,20 @@ Over the first 200 ns (the same deck cut at 260 ns, M9 and the LNTA's common-gat
 
 `signoff sim signoff/notchrx.toml wakeup --corner tt` on 76c912b gives wakeup_us 0.812 (ready), bias_us 0.610, lnta_us 0.673 and vcm_us 0.622. The deck releases pd at 21 ns, so by the sequencer's counts bias_en rises near 145 ns and clear falls near 583 ns. The bias, averaged over two bank cycles, is within 1% of its final value from 355 ns, about 210 ns after bias_en and 230 ns before clear. bias_us is set later by the kick that clear's release and the sampler's start give vbn (9% for one bank cycle, within 1% after 50 ns), which the readout sinks couple in as before.
 
+## Findings of the plan's review
+
+The review of the switched-capacitor bias plan (findings SC1 to SC8) was read before the cell was drawn.
+
+| No. | Finding | Taken as |
+|---|---|---|
+| SC1 | a 10 pF reservoir makes the core a relaxation oscillator | reservoir 1.94 pF and the bias_peaking row |
+| SC2 | R Cf of 79 ns leaves no room in the 437 ns wait | R (Cf + Cr) is 21 ns; settle_ns 167 to 267 ns from en with the loads of notchrx_core. In the 315 MHz mode (ck/8 at 78.75 MHz) the same bench gives 228 ns at tt and 313 ns at ss_cold, and an error of 0.70% and 0.31% (the bias_average deck of 11f0e8d with its clock and f_switch at 78.75 MHz) |
+| SC3 | a late or lost clock leaves the core in a limit cycle and the sequencer's wait short | the clock detector holds the core at zero; the sequencer's wait is open (below) |
+| SC4 | 1/(2 f Cr) is low by the sawtooth's mean | the ratio and trim above, and the bias_average row |
+| SC5 | switch settling does not track, dummies add capacitance | W 8 switches, drains on the top plates, no dummies: the ping-pong cancels the switches' channel charge to first order, and the residue is inside trim |
+| SC6, SC7 | Gm window, supply term and core headroom | properties of the core, which is being resized separately; the cell only sets R |
+| SC8 | transient decks start from an arbitrary state | bias_start. The proposed check of less than 0.2% drift over a deck's first 100 ns is not taken: the frontend deck's bias moves by 12% for one bank cycle when clear falls and the clocks start, whatever its start, and is within 1% after 55 ns |
+
 ## Open
 
 When the clock starts late or comes back after more than 375 ns, the sequencer has already counted out BIAS_WAIT and releases clear one cycle after it sees activity again, 210 to 325 ns after the clock's first edge. The core restarts from zero on that edge and needs 170 to 270 ns to come within 1% with the loads of notchrx_core (settle_ns of the bias_average bench, from en), and the LNTA's loop follows it. The sequencer's wait (these times are from its counts, not simulated) should restart at the first activity it sees after a loss or a late start. No bench covers these cases yet.
