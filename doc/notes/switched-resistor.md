@@ -100,13 +100,13 @@ The review of the switched-capacitor bias plan (findings SC1 to SC8) was read be
 | No. | Finding | Taken as |
 |---|---|---|
 | SC1 | a 10 pF reservoir makes the core a relaxation oscillator | reservoir 1.94 pF and the bias_peaking row |
-| SC2 | R Cf of 79 ns leaves no room in the 437 ns wait | R (Cf + Cr) is 21 ns; settle_ns 167 to 267 ns from en with the loads of notchrx_core. In the 315 MHz mode (ck/8 at 78.75 MHz) the same bench gives 228 ns at tt and 313 ns at ss_cold, and an error of 0.70% and 0.31% (the bias_average deck of 11f0e8d with its clock and f_switch at 78.75 MHz) |
+| SC2 | R Cf of 79 ns leaves no room in the 437 ns wait | R (Cf + Cr) is 21 ns; settle_ns 162 to 267 ns from en with the loads of notchrx_core. In the 315 MHz mode (ck/8 at 78.75 MHz) the same bench gives 228 ns at tt and 313 ns at ss_cold, and an error of 0.70% and 0.31% (the bias_average deck of 11f0e8d with its clock and f_switch at 78.75 MHz) |
 | SC3 | a late or lost clock leaves the core in a limit cycle and the sequencer's wait short | the clock detector holds the core at zero; the sequencer's wait is open (below) |
 | SC4 | 1/(2 f Cr) is low by the sawtooth's mean | the ratio and trim above, and the bias_average row |
 | SC5 | switch settling does not track, dummies add capacitance | W 8 switches, drains on the top plates, no dummies: the ping-pong cancels the switches' channel charge to first order, and the residue is inside trim |
 | SC6, SC7 | Gm window, supply term and core headroom | properties of the core, which is being resized separately; the cell only sets R |
-| SC8 | transient decks start from an arbitrary state | bias_start. The proposed check of less than 0.2% drift over a deck's first 100 ns is not taken: the frontend deck's bias moves by 12% for one bank cycle when clear falls and the clocks start, whatever its start, and is within 1% after 55 ns |
+| SC8 | transient decks start from an arbitrary state | bias_start. The proposed check of less than 0.2% drift over a deck's first 100 ns is not taken: the frontend deck's bias moves by 12% for one bank cycle as clear falls and the clocks start, the same kick that the wake-up bench shows at clear, and is within 1% after 55 ns |
 
 ## Open
 
-When the clock starts late or comes back after more than 375 ns, the sequencer has already counted out BIAS_WAIT and releases clear one cycle after it sees activity again, 210 to 325 ns after the clock's first edge. The core restarts from zero on that edge and needs 170 to 270 ns to come within 1% with the loads of notchrx_core (settle_ns of the bias_average bench, from en), and the LNTA's loop follows it. The sequencer's wait (these times are from its counts, not simulated) should restart at the first activity it sees after a loss or a late start. No bench covers these cases yet.
+When the clock starts late or comes back after more than 375 ns, the sequencer has already counted out BIAS_WAIT and releases clear one cycle after it sees activity again, 210 to 325 ns after the clock's first edge. The core restarts from zero on that edge and needs 160 to 270 ns to come within 1% with the loads of notchrx_core (settle_ns of the bias_average bench, from en), and the LNTA's loop follows it. The sequencer's wait (these times are from its counts, not simulated) should restart at the first activity it sees after a loss or a late start. No bench covers these cases yet.
