@@ -2,6 +2,7 @@
 .include $ROOT/spice/clock_gen.spice
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/notchrx_core.spice
+.include $ROOT/bench/bias_average.spice
 
 * three beats: 437.31 MHz at -60 dBm, 654.27 MHz at -40 dBm, 437.31 MHz at -28 dBm.
 * Segments are whole tone periods long, so every tone starts and stops at zero.
@@ -44,13 +45,17 @@ xbuf_pd pd_src vss vss vbench vbench pd sky130_fd_sc_hd__buf_2
 xcore vdd vss rf_in ck_p ck_n pd bias_en clear bank ck_mon
 + out_ia_p out_ia_n out_qa_p out_qa_n out_ib_p out_ib_n out_qb_p out_qb_n notchrx_core
 
+* the switched bias has no operating point, so its average holds it there
+* until the first time step
+xstart xcore.xbias.degen xcore.xbias.xresistor.idle vss bias_start
+
 * Small-signal instances beside the core, on their own supply so that the
 * power figure stays the core's: short-circuit Gm, iout capacitance with every
 * switch of a sampler copy open, output resistance, and Cs as four MIM units.
-* Their bias is the one line below.
+* Their bias is the averaged one, which has an operating point.
 Vdd_ac vdd_ac 0 {vdd}
 xtie_ac vss vss vdd_ac vdd_ac high low sky130_fd_sc_hd__conb_1
-xbias_ac vdd_ac vss high vbn_ac vbp_ac bias
+xbias_ac vdd_ac vss high vbn_ac vbp_ac degen_ac bias_average
 xvcm_ac vdd_ac vss high vbp_ac vcm_ac vcm_ac vcm_buffer
 
 * short-circuit Gm: iout into 1 nF, a short at the carrier

@@ -2,6 +2,7 @@
 .include $ROOT/spice/clock_gen.spice
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/notchrx_core.spice
+.include $ROOT/bench/bias_average.spice
 
 * The first two beats of the frontend deck, 437.31 MHz at -60 dBm and
 * 654.27 MHz at -40 dBm from 175 ns after clear falls, which
@@ -45,6 +46,10 @@ xbuf_pd pd_src vss vss vbench vbench pd sky130_fd_sc_hd__buf_2
 
 xcore vdd vss rf_in ck_p ck_n pd bias_en clear bank ck_mon
 + out_ia_p out_ia_n out_qa_p out_qa_n out_ib_p out_ib_n out_qb_p out_qb_n notchrx_core
+
+* the switched bias has no operating point, so its average holds it there
+* until the first time step
+xstart xcore.xbias.degen xcore.xbias.xresistor.idle vss bias_start
 
 * Copies of one integration switch, gate at the phase high level (vdd) and
 * source at 0.1 to 1.2 V, give its threshold and Ron over the range that iout
