@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {constant-gm reference with start-up and power-down} -120 -520 0 0 0.3 0.3 {}
-T {vbp units, so vbp is the core node itself} -20 -460 0 0 0.2 0.2 {}
-T {lvt like the LNTA input, gm/Id near 13} -20 -130 0 0 0.2 0.2 {}
-T {K = 4, separate devices for matching} 200 -110 0 0 0.2 0.2 {}
-T {degen: the switched resistor, gm of M3 near its conductance} 760 -250 0 0 0.2 0.2 {}
+T {two vbp units each, so vbp is the core node itself} -20 -460 0 0 0.2 0.2 {}
+T {lvt like the LNTA input at its current per square, gm/Id near 13} -20 -130 0 0 0.2 0.2 {}
+T {K = 32: four devices of eight units, so that 150 mV sits on degen} 200 -110 0 0 0.2 0.2 {}
+T {degen: the switched resistor} 760 -250 0 0 0.2 0.2 {}
 T {four units, 40 uA to charge 5.5 pF of mirror gates} 1100 -300 0 0 0.2 0.2 {}
 T {start-up} -20 20 0 0 0.2 0.2 {}
 T {0.5 uA pull-up} 40 110 0 0 0.2 0.2 {}
@@ -19,9 +19,9 @@ T {power-down clamps} 580 20 0 0 0.2 0.2 {}
 T {en inverter} 940 20 0 0 0.2 0.2 {}
 T {estimated wire loads} -300 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -380 0 0 {name=M1
-W=8
+W=16
 L=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -36,9 +36,9 @@ C {devices/lab_pin.sym} 20 -350 0 0 {name=l2 lab=core_gate}
 C {devices/lab_pin.sym} -20 -380 0 0 {name=l3 lab=vbp}
 C {devices/lab_pin.sym} 20 -380 0 0 {name=l4 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 160 -380 0 0 {name=M2
-W=8
+W=16
 L=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,9 +53,9 @@ C {devices/lab_pin.sym} 180 -350 0 0 {name=l6 lab=vbp}
 C {devices/lab_pin.sym} 140 -380 0 0 {name=l7 lab=vbp}
 C {devices/lab_pin.sym} 180 -380 0 0 {name=l8 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M3
-W=2
-L=0.5
-nf=1
+W=8
+L=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -70,9 +70,9 @@ C {devices/lab_pin.sym} 20 -170 0 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l11 lab=core_gate}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=M4
-W=2
-L=0.5
-nf=1
+W=64
+L=1
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -82,14 +82,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -230 0 0 {name=l13 lab=vbp}
+C {devices/lab_pin.sym} 220 -230 0 0 {name=l13 lab=cascode}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l14 lab=degen}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l15 lab=core_gate}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l16 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 -200 0 0 {name=M5
-W=2
-L=0.5
-nf=1
+W=64
+L=1
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -99,14 +99,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -230 0 0 {name=l17 lab=vbp}
+C {devices/lab_pin.sym} 380 -230 0 0 {name=l17 lab=cascode}
 C {devices/lab_pin.sym} 380 -170 0 0 {name=l18 lab=degen}
 C {devices/lab_pin.sym} 340 -200 0 0 {name=l19 lab=core_gate}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l20 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 -200 0 0 {name=M6
-W=2
-L=0.5
-nf=1
+W=64
+L=1
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -116,14 +116,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 -230 0 0 {name=l21 lab=vbp}
+C {devices/lab_pin.sym} 540 -230 0 0 {name=l21 lab=cascode}
 C {devices/lab_pin.sym} 540 -170 0 0 {name=l22 lab=degen}
 C {devices/lab_pin.sym} 500 -200 0 0 {name=l23 lab=core_gate}
 C {devices/lab_pin.sym} 540 -200 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -200 0 0 {name=M7
-W=2
-L=0.5
-nf=1
+W=64
+L=1
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -133,7 +133,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 700 -230 0 0 {name=l25 lab=vbp}
+C {devices/lab_pin.sym} 700 -230 0 0 {name=l25 lab=cascode}
 C {devices/lab_pin.sym} 700 -170 0 0 {name=l26 lab=degen}
 C {devices/lab_pin.sym} 660 -200 0 0 {name=l27 lab=core_gate}
 C {devices/lab_pin.sym} 700 -200 0 0 {name=l28 lab=vss}
@@ -333,6 +333,78 @@ C {devices/lab_pin.sym} -150 510 0 0 {name=l79 lab=vss}
 C {devices/capa.sym} -50 480 0 0 {name=C3 value=5f m=1}
 C {devices/lab_pin.sym} -50 450 0 0 {name=l80 lab=core_gate}
 C {devices/lab_pin.sym} -50 510 0 0 {name=l81 lab=vss}
+T {cascodes from vbn hold the K side near 0.1 V Vds, so the current does not follow vdd} 200 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -290 0 0 {name=M19
+W=200
+L=0.25
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -320 0 0 {name=l82 lab=vbp}
+C {devices/lab_pin.sym} 220 -260 0 0 {name=l83 lab=cascode}
+C {devices/lab_pin.sym} 180 -290 0 0 {name=l84 lab=vbn}
+C {devices/lab_pin.sym} 220 -290 0 0 {name=l85 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 -290 0 0 {name=M20
+W=200
+L=0.25
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 380 -320 0 0 {name=l87 lab=vbp}
+C {devices/lab_pin.sym} 380 -260 0 0 {name=l88 lab=cascode}
+C {devices/lab_pin.sym} 340 -290 0 0 {name=l89 lab=vbn}
+C {devices/lab_pin.sym} 380 -290 0 0 {name=l90 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 -290 0 0 {name=M21
+W=200
+L=0.25
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 -320 0 0 {name=l92 lab=vbp}
+C {devices/lab_pin.sym} 540 -260 0 0 {name=l93 lab=cascode}
+C {devices/lab_pin.sym} 500 -290 0 0 {name=l94 lab=vbn}
+C {devices/lab_pin.sym} 540 -290 0 0 {name=l95 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -290 0 0 {name=M22
+W=200
+L=0.25
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 700 -320 0 0 {name=l97 lab=vbp}
+C {devices/lab_pin.sym} 700 -260 0 0 {name=l98 lab=cascode}
+C {devices/lab_pin.sym} 660 -290 0 0 {name=l99 lab=vbn}
+C {devices/lab_pin.sym} 700 -290 0 0 {name=l100 lab=vss}
+C {devices/capa.sym} 50 480 0 0 {name=C4 value=10f m=1}
+C {devices/lab_pin.sym} 50 450 0 0 {name=l102 lab=cascode}
+C {devices/lab_pin.sym} 50 510 0 0 {name=l103 lab=vss}
 C {devices/iopin.sym} -300 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -370 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -300 -340 0 0 {name=p3 lab=en}
