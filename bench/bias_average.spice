@@ -11,7 +11,7 @@
 .param switched_cr_side=16 switched_cf_side=31
 
 .subckt average_resistor degen vss release=0
-.param f_switch=108.48e6 average_trim=0.9962
+.param f_switch=108.48e6 average_trim=1.0070
 .param cr_mean={sw_cap_mim_ca*(switched_cr_side+sw_cap_mim_dw*1e6)*(switched_cr_side+sw_cap_mim_dw*1e6)}
 .param cf_mean={sw_cap_mim_ca*(switched_cf_side+sw_cap_mim_dw*1e6)*(switched_cf_side+sw_cap_mim_dw*1e6)}
 .param r_mean={average_trim*(2*cf_mean+cr_mean)/(4*f_switch*cr_mean*(cf_mean+cr_mean))}
