@@ -102,6 +102,7 @@ xmon ck_mon vss vss vbench vbench ck_mon_load sky130_fd_sc_hd__inv_1
 + v(out_qb_p) v(out_qb_n) v(xcore.top_ia_p) v(xcore.top_ia_n) v(xcore.top_qa_p) v(xcore.top_qa_n)
 + v(xcore.top_ib_p) v(xcore.top_ib_n) v(xcore.top_qb_p) v(xcore.top_qb_n) v(xcore.lift_a) v(xcore.lift_b)
 + v(xcore.iout) v(vdd) i(vdd) v(sw_gate)
++ v(xcore.g_a0) v(xcore.g_a1) v(xcore.g_a2) v(xcore.g_a3) v(xcore.g_b0) v(xcore.g_b1) v(xcore.g_b2) v(xcore.g_b3)
 + @m.xcore.xlnta.xmc.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xlnta.xmc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xcore.xlnta.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xcore.xlnta.xml2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xlnta.xml2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -176,13 +177,21 @@ end
 let mc_margin = @m.xcore.xlnta.xmc.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xlnta.xmc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let ml2_margin = abs(@m.xcore.xlnta.xml2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xlnta.xml2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let mc_id = @m.xcore.xlnta.xmc.msky130_fd_pr__nfet_01v8_lvt[id]
+* the highest integration gate, which tells the script when a switch conducts
+let gate_a01 = (v(xcore.g_a0) + v(xcore.g_a1) + abs(v(xcore.g_a0) - v(xcore.g_a1))) / 2
+let gate_a23 = (v(xcore.g_a2) + v(xcore.g_a3) + abs(v(xcore.g_a2) - v(xcore.g_a3))) / 2
+let gate_b01 = (v(xcore.g_b0) + v(xcore.g_b1) + abs(v(xcore.g_b0) - v(xcore.g_b1))) / 2
+let gate_b23 = (v(xcore.g_b2) + v(xcore.g_b3) + abs(v(xcore.g_b2) - v(xcore.g_b3))) / 2
+let gate_a = (gate_a01 + gate_a23 + abs(gate_a01 - gate_a23)) / 2
+let gate_b = (gate_b01 + gate_b23 + abs(gate_b01 - gate_b23)) / 2
+let gate_high = (gate_a + gate_b + abs(gate_a - gate_b)) / 2
 wrdata frontend.dat v(bank) v(emf) v(rf_in) v(xcore.lift_a) v(xcore.lift_b)
 + sink_vdsat_ia_p sink_vdsat_ia_n sink_vdsat_qa_p sink_vdsat_qa_n
 + sink_vdsat_ib_p sink_vdsat_ib_n sink_vdsat_qb_p sink_vdsat_qb_n
 + v(out_ia_p) v(out_ia_n) v(out_qa_p) v(out_qa_n) v(out_ib_p) v(out_ib_n) v(out_qb_p) v(out_qb_n)
 + v(xcore.top_ia_p) v(xcore.top_ia_n) v(xcore.top_qa_p) v(xcore.top_qa_n)
 + v(xcore.top_ib_p) v(xcore.top_ib_n) v(xcore.top_qb_p) v(xcore.top_qb_n)
-+ v(xcore.iout) mc_margin ml2_margin mc_id
++ v(xcore.iout) mc_margin ml2_margin mc_id gate_high
 shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

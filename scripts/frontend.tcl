@@ -187,51 +187,60 @@ proc frontend::switch_at {switch volts} {
 }
 
 # The LNTA devices on iout and the integration switch under the -28 dBm
-# swing, from start to the table's end: MC's and ML2's Vds over Vdsat at
-# iout's lowest and highest points and their least over the swing, MC's least
-# current against its current before the swing, and the switch's overdrive
-# (gate at the phase high level, source at iout) and Ron at both points.
+# swing, from start to the table's end. The rows read the intervals in which
+# an integration switch conducts (the highest gate, gate_high, above 90% of
+# the phase high level): MC's and ML2's Vds over Vdsat at iout's lowest and
+# highest points and their least, MC's least current against its current
+# before the swing, and the switch's overdrive (gate at the phase high level,
+# source at iout) and Ron at both points. In the handovers between phases no
+# switch conducts and the LNTA's current charges iout's own capacitance alone;
+# iout's extremes and the cascodes' least margins there are given apart.
 proc frontend::swing {table switch start} {
     variable swing_reference_s
     set times [waveform::column $table time]
     set iout [waveform::column $table v(xcore.iout)]
+    set gates [waveform::column $table gate_high]
     set columns [dict create]
     foreach name {mc_margin ml2_margin mc_id} {
         dict set columns $name [waveform::column $table $name]
     }
     set gate [lindex [waveform::column $switch gate] 0]
+    set conducting_level [expr {0.9 * $gate}]
     set drain_volts 10e-3
 
-    set low {}
-    set high {}
-    set least [dict create mc_margin {} ml2_margin {} mc_id {}]
+    set extremes [dict create conducting {} handover {}]
+    set least [dict create conducting {} handover {}]
     set reference {}
     set index 0
-    foreach time $times volts $iout {
+    foreach time $times volts $iout gate_volts $gates {
         if {$time >= $start - $swing_reference_s && $time < $start} {
             lappend reference [lindex [dict get $columns mc_id] $index]
         }
         if {$time >= $start} {
+            set part [expr {$gate_volts >= $conducting_level ? "conducting" : "handover"}]
+            lassign [dict get $extremes $part] low high
             if {$low eq "" || $volts < [lindex $low 1]} {
                 set low [list $index $volts]
             }
             if {$high eq "" || $volts > [lindex $high 1]} {
                 set high [list $index $volts]
             }
+            dict set extremes $part [list $low $high]
             dict for {name values} $columns {
                 set value [lindex $values $index]
-                if {[dict get $least $name] eq "" || $value < [dict get $least $name]} {
-                    dict set least $name $value
+                if {![dict exists $least $part $name] || $value < [dict get $least $part $name]} {
+                    dict set least $part $name $value
                 }
             }
         }
         incr index
     }
-    if {$low eq "" || [llength $reference] == 0} {
-        error "frontend: the table does not reach the swing at [format %.4g $start] s with [format %.0f [expr {1e9 * $swing_reference_s}]] ns before it"
+    if {[dict get $extremes conducting] eq "" || [llength $reference] == 0} {
+        error "frontend: the table does not reach the swing at [format %.4g $start] s with [format %.0f [expr {1e9 * $swing_reference_s}]] ns before it, or no switch conducts in it"
     }
 
     set figures [dict create]
+    lassign [dict get $extremes conducting] low high
     foreach {point extreme} [list low $low high $high] {
         lassign $extreme index volts
         foreach name {mc_margin ml2_margin} {
@@ -245,15 +254,27 @@ proc frontend::swing {table switch start} {
             dict set figures switch_ron_${point}_ohm [expr {$drain_volts / $current}]
         }
     }
-    dict set figures mc_margin_min_mv [expr {1e3 * [dict get $least mc_margin]}]
-    dict set figures ml2_margin_min_mv [expr {1e3 * [dict get $least ml2_margin]}]
+    dict set figures iout_conducting_min_v [lindex $low 1]
+    dict set figures iout_conducting_max_v [lindex $high 1]
+    dict set figures mc_margin_min_mv [expr {1e3 * [dict get $least conducting mc_margin]}]
+    dict set figures ml2_margin_min_mv [expr {1e3 * [dict get $least conducting ml2_margin]}]
     set dc [expr {[tcl::mathop::+ {*}$reference] / [llength $reference]}]
     if {$dc <= 0} {
         error "frontend: MC carries no current before the swing"
     }
-    dict set figures mc_id_min_ua [expr {1e6 * [dict get $least mc_id]}]
+    dict set figures mc_id_min_ua [expr {1e6 * [dict get $least conducting mc_id]}]
     dict set figures mc_id_dc_ua [expr {1e6 * $dc}]
-    dict set figures mc_id_min_pct [expr {100.0 * [dict get $least mc_id] / $dc}]
+    dict set figures mc_id_min_pct [expr {100.0 * [dict get $least conducting mc_id] / $dc}]
+
+    # handovers
+    if {[dict get $extremes handover] ne ""} {
+        lassign [dict get $extremes handover] low high
+        dict set figures iout_handover_min_v [lindex $low 1]
+        dict set figures iout_handover_max_v [lindex $high 1]
+        dict set figures handover_mc_margin_min_mv [expr {1e3 * [dict get $least handover mc_margin]}]
+        dict set figures handover_ml2_margin_min_mv [expr {1e3 * [dict get $least handover ml2_margin]}]
+        dict set figures handover_mc_id_min_pct [expr {100.0 * [dict get $least handover mc_id] / $dc}]
+    }
     return $figures
 }
 

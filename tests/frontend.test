@@ -252,10 +252,11 @@ test bad-beat-count {a beat count other than 2 or 3 is refused} -body {
 # A swing table: iout is 0.5 V until 800 ns, then swings by 0.3 V at 10 MHz
 # with its highest point (0.80 V) at 825 ns and its lowest (0.20 V) at 875 ns.
 # MC's margin follows iout, ML2's falls against it, and MC's current is
-# 400 uA less 300 uA of the swing's current. -early moves a dip of MC's margin
-# to before the lowest point, -late after it.
+# 400 uA less 300 uA of the swing's current. -dip puts one point of MC's
+# margin at a given value. The highest gate is at 1.62 V, but for -handover
+# {from to step}, where it is at 0 and iout steps by a further step.
 proc swing_table {args} {
-    array set option {-start 800e-9 -stop 900e-9 -dip {}}
+    array set option {-start 800e-9 -stop 900e-9 -dip {} -handover {}}
     array set option $args
     set rows {}
     for {set n 0} {$n <= 2000} {incr n} {
@@ -268,9 +269,19 @@ proc swing_table {args} {
         if {[llength $option(-dip)] == 2 && abs($time - [lindex $option(-dip) 0]) < 1e-12} {
             set mc [lindex $option(-dip) 1]
         }
-        lappend rows [list $time $iout $mc $ml2 [expr {400e-6 - 1e-3 * $swing}]]
+        set gate 1.62
+        if {[llength $option(-handover)] == 3} {
+            lassign $option(-handover) from to step
+            if {$time >= $from && $time <= $to} {
+                set gate 0.0
+                set iout [expr {$iout + $step}]
+                set mc [expr {$mc + $step}]
+                set ml2 [expr {$ml2 - $step}]
+            }
+        }
+        lappend rows [list $time $iout $mc $ml2 [expr {400e-6 - 1e-3 * $swing}] $gate]
     }
-    return [dict create names {time v(xcore.iout) mc_margin ml2_margin mc_id} rows $rows]
+    return [dict create names {time v(xcore.iout) mc_margin ml2_margin mc_id gate_high} rows $rows]
 }
 
 # A switch copy whose threshold rises from 0.7 V by 0.1 V per volt of source,
@@ -310,6 +321,34 @@ test swing-before-start {a dip before the swing starts is not counted} -body {
     format %.1f [dict get [frontend::swing $table $switch_table 800e-9] mc_margin_min_mv]
 } -result -200.0
 
+# The table's points lie 0.1 ns apart, so with 824 to 826 ns in a handover the
+# conducting points nearest the peak are 1.1 ns from it, where the swing is
+# 0.3 * cos(2 pi 10 MHz 1.1 ns) = 0.29928 V.
+test swing-handover-apart {a step in a handover is reported apart and leaves the rows' figures} -body {
+    set result [frontend::swing [swing_table -handover {824e-9 826e-9 0.15}] $switch_table 800e-9]
+    lmap name {mc_margin_high_mv ml2_margin_min_mv iout_conducting_max_v iout_handover_max_v
+        handover_ml2_margin_min_mv} {
+        format %.3f [dict get $result $name]
+    }
+} -result {399.284 -149.284 0.799 0.950 -300.000}
+
+test swing-handover-low {a downward step in a handover at the lowest point gives the handover's least MC margin} -body {
+    set result [frontend::swing [swing_table -handover {874e-9 876e-9 -0.15}] $switch_table 800e-9]
+    lmap name {mc_margin_min_mv handover_mc_margin_min_mv iout_handover_min_v} {
+        format %.3f [dict get $result $name]
+    }
+} -result {-199.284 -350.000 0.050}
+
+test swing-no-conduction {a swing in which no switch conducts fails} -body {
+    frontend::swing [swing_table -handover {0 1 0.0}] $switch_table 800e-9
+} -returnCodes error -match glob -result "*no switch conducts*"
+
+test swing-missing-gate {a table without the highest gate fails} -body {
+    set table [swing_table]
+    dict set table names {time v(xcore.iout) mc_margin ml2_margin mc_id gate}
+    frontend::swing $table $switch_table 800e-9
+} -returnCodes error -match glob -result "*no column gate_high*"
+
 test swing-outside-table {iout beyond the switch table fails} -body {
     set narrow [dict create names {source vth id gate} rows {{0.3 0.73 35e-6 1.62} {0.6 0.76 20e-6 1.62}}]
     frontend::swing [swing_table] $narrow 800e-9
@@ -317,7 +356,7 @@ test swing-outside-table {iout beyond the switch table fails} -body {
 
 test swing-missing-column {a table without MC's current fails} -body {
     set table [swing_table]
-    dict set table names {time v(xcore.iout) mc_margin ml2_margin mc_current}
+    dict set table names {time v(xcore.iout) mc_margin ml2_margin mc_current gate_high}
     frontend::swing $table $switch_table 800e-9
 } -returnCodes error -match glob -result "*no column mc_id*"
 
