@@ -205,3 +205,31 @@ the power first: an LNTA current that does not grow as 1/R with resistors low
 (doc/notes/lnta-headroom-1v62.md) would free more than 1 mW at ff_hot, since the
 LNTA's common-gate device carries 3.3 mA at ff, 1.62 V and 125 C with
 resistors low against 2.3 mA with them high (doc/notes/crossings.md).
+
+## The core sized for matching
+
+With the switched-capacitor bias the LNTA's current no longer grows with
+resistors low, so the core could take more area again. Commit 67c0b1b gives
+each core branch two vbp units, makes the core devices lvt 8/1 with K of 32
+(146 mV on degen at tt), and cascodes the K side from vbn. The note on the bias
+core gives the sizes and their reasons. Over the same 40 seeds of `signoff sim
+signoff/notchrx.toml s11 --samples 40 --corner tt` the LNTA's Gm sigma falls
+from 9.39% (8060096) to 3.18% (67c0b1b), and the M9 current's sigma is 2.47%.
+The bias cell draws 19 uA more.
+
+| Mismatch only in (scratch copy, 40 seeds) | M9 current sigma |
+|---|---|
+| core NMOS, M3 to M7 | 1.41% |
+| core PMOS, M1 and M2 | 2.32% |
+| output PMOS, M8 | 1.10% |
+
+The PMOS diode M2 is now the largest share, because both M1 and M8 follow
+its offset and vbp fixes its length and current density.
+
+Six samples of the whole front end, read with clear held until the bias has
+settled, spread by 1.45 dB at tt (25.04 to 26.49 dB) and 1.32 dB at ss_cold
+(24.70 to 26.02 dB), so every ss_cold sample keeps the 22 dB row with 2.7 dB
+to spare. The aim of 1 dB at tt is still missed by 0.45 dB. The next steps
+are four vbp units per branch (1.98% in the scratch runs, at about half the
+averaged resistor, so Cr and the reservoir double) and the LNTA's own 2.04% of
+Gm sigma, where MR6 is the largest share.
