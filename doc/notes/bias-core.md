@@ -2,11 +2,12 @@
 
 The bias core in xschem/bias_core.sch is a constant-gm reference whose
 degeneration is the switched capacitor on degen. It sets gm of its lvt diode
-M3 to about 1.9/R, and every bias current in the LNTA's signal path is a copy of
-its output on vbn, so the LNTA's Gm goes as f*Cr and the gain as Cr/Cs. Two things decide
-how well that holds: how closely the core's own gm follows R over process,
-supply and temperature, and how far the core current moves with device
-mismatch. This note gives the sizes that serve both and the runs behind them.
+M3 to about 1.9/R, and every bias current in the LNTA's signal path is a copy
+of its output on vbn, so the LNTA's Gm goes as f*Cr and the gain as Cr/Cs. Two
+things decide how well that holds: how closely the core's own gm follows R
+over process, supply and temperature, and how far the core current moves with
+device mismatch. This note gives the sizes that serve both and the runs behind
+them.
 
 ## Circuit
 
