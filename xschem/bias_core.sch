@@ -15,7 +15,7 @@ T {0.5 uA pull-up} 40 110 0 0 0.2 0.2 {}
 T {M11 trips at a fraction of the final current} -20 310 0 0 0.2 0.2 {}
 T {M12 pulls vbp to vss, never into core_gate. A kick from vbp into core_gate shorts
 the loop and holds a false low-current state at ss_cold below 1.7 V.} 180 340 0 0 0.2 0.2 {}
-T {power-down clamps} 580 20 0 0 0.2 0.2 {}
+T {power-down clamps. M15 outruns M1 fully on: with degen grounded by the idle resistor, a weak clamp let the core latch with vbp low} 580 20 0 0 0.2 0.2 {}
 T {en inverter} 940 20 0 0 0.2 0.2 {}
 T {estimated wire loads} -300 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -380 0 0 {name=M1
@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} 380 270 0 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 340 240 0 0 {name=l54 lab=en_b}
 C {devices/lab_pin.sym} 380 240 0 0 {name=l55 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 80 0 0 {name=M14
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -257,7 +257,7 @@ C {devices/lab_pin.sym} 620 110 0 0 {name=l57 lab=vbp}
 C {devices/lab_pin.sym} 580 80 0 0 {name=l58 lab=en}
 C {devices/lab_pin.sym} 620 80 0 0 {name=l59 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 600 240 0 0 {name=M15
-W=0.42
+W=4
 L=0.15
 nf=1
 mult=1
@@ -274,7 +274,7 @@ C {devices/lab_pin.sym} 620 270 0 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 580 240 0 0 {name=l62 lab=en_b}
 C {devices/lab_pin.sym} 620 240 0 0 {name=l63 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 760 240 0 0 {name=M16
-W=0.42
+W=2
 L=0.15
 nf=1
 mult=1
