@@ -55,7 +55,7 @@ Ripple: M9's current ripples by 0.09 to 0.16% peak to peak, vbn by 0.05 to 0.13 
 
 ## Start-up, power-down and a lost clock
 
-In power-down en is low: the core's clamps hold vbp at vdd and core_gate and vbn at vss, both phases are high, degen and both Cr sit at vss, and ck_bias is static because pd resets the divider chain. After en the core waits for the first clock edge, the start-up kick (M10 to M13, unchanged) starts it, and it overshoots to about four times its final current before settling.
+In power-down en is low: the core's clamps hold vbp at vdd and core_gate and vbn at vss (their sizes are in doc/notes/bias-power-down.md), both phases are high, degen and both Cr sit at vss, and ck_bias is static because pd resets the divider chain. After en the core waits for the first clock edge, the start-up kick (M10 to M13, unchanged) starts it, and it overshoots to about four times its final current before settling.
 
 | Start-up bench | tt | ss_cold | ff_hot | ss_cold and ff_hot, 1.62 and 1.98 V, -40 and 125 C |
 |---|---|---|---|---|
@@ -107,6 +107,12 @@ The review of the switched-capacitor bias plan (findings SC1 to SC8) was read be
 | SC6, SC7 | Gm window, supply term and core headroom | properties of the core, which is being resized separately; the cell only sets R |
 | SC8 | transient decks start from an arbitrary state | bias_start. The proposed check of less than 0.2% drift over a deck's first 100 ns is not taken: the frontend deck's bias moves by 12% for one bank cycle as clear falls and the clocks start, the same kick that the wake-up bench shows at clear, and is within 1% after 55 ns |
 
-## Open
+## A late or returning clock
 
-When the clock starts late or comes back after more than 375 ns, the sequencer has already counted out BIAS_WAIT and releases clear one cycle after it sees activity again, 210 to 325 ns after the clock's first edge. The core restarts from zero on that edge and needs 160 to 270 ns to come within 1% with the loads of notchrx_core (settle_ns of the bias_average bench, from en), and the LNTA's loop follows it. The sequencer's wait (these times are from its counts, not simulated) should restart at the first activity it sees after a loss or a late start. No bench covers these cases yet.
+When the clock starts late or comes back after a loss, the core restarts from
+zero on its first edge and needs 160 to 270 ns to come within 1% with the
+loads of notchrx_core (settle_ns of the bias_average bench, from en). The
+sequencer therefore counts its bias wait only in clk16 cycles in which it has
+seen RF clock activity, and starts the count again after a loss. Its
+testbench releases clear 430.7 to 487.1 ns after a late or returning clock
+(doc/notes/sequencer-verification.md).
