@@ -2,7 +2,7 @@
 
 # Device sizes, the same as xschem/sampler.sch (W is the total width)
 set unit_side 16.8
-set integration {w 10 l 0.15 nf 1}
+set integration {w 5 l 0.15 nf 1}
 set discharge {w 20 l 0.15 nf 4}
 set plate {w 40 l 0.15 nf 8}
 

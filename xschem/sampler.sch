@@ -37,7 +37,7 @@ C {devices/opin.sym} -700 -70 0 0 {name=p22 lab=ib_p}
 C {devices/opin.sym} -700 -40 0 0 {name=p23 lab=qb_p}
 C {devices/opin.sym} -700 -10 0 0 {name=p24 lab=ib_n}
 C {devices/opin.sym} -700 20 0 0 {name=p25 lab=qb_n}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=MSa0 W=10 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=MSa0 W=5 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=ls1a0 lab=iout}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=ls2a0 lab=g_a0}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=ls3a0 lab=ia_p}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 0 280 0 0 {name=lc2a03 lab=bot_a}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 350 0 0 {name=Ca0_4 model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 320 0 0 {name=lc1a04 lab=ia_p}
 C {devices/lab_pin.sym} 0 380 0 0 {name=lc2a04 lab=bot_a}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=MSa1 W=10 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=MSa1 W=5 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=ls1a1 lab=iout}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=ls2a1 lab=g_a1}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=ls3a1 lab=qa_p}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 300 280 0 0 {name=lc2a13 lab=bot_a}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 350 0 0 {name=Ca1_4 model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 320 0 0 {name=lc1a14 lab=qa_p}
 C {devices/lab_pin.sym} 300 380 0 0 {name=lc2a14 lab=bot_a}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -300 0 0 {name=MSa2 W=10 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -300 0 0 {name=MSa2 W=5 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=ls1a2 lab=iout}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=ls2a2 lab=g_a2}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=ls3a2 lab=ia_n}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 600 280 0 0 {name=lc2a23 lab=bot_a}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 350 0 0 {name=Ca2_4 model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 320 0 0 {name=lc1a24 lab=ia_n}
 C {devices/lab_pin.sym} 600 380 0 0 {name=lc2a24 lab=bot_a}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -300 0 0 {name=MSa3 W=10 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -300 0 0 {name=MSa3 W=5 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -330 0 0 {name=ls1a3 lab=iout}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=ls2a3 lab=g_a3}
 C {devices/lab_pin.sym} 920 -270 0 0 {name=ls3a3 lab=qa_n}
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 900 280 0 0 {name=lc2a33 lab=bot_a}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 350 0 0 {name=Ca3_4 model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 320 0 0 {name=lc1a34 lab=qa_n}
 C {devices/lab_pin.sym} 900 380 0 0 {name=lc2a34 lab=bot_a}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -300 0 0 {name=MSb0 W=10 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -300 0 0 {name=MSb0 W=5 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -330 0 0 {name=ls1b0 lab=iout}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=ls2b0 lab=g_b0}
 C {devices/lab_pin.sym} 1220 -270 0 0 {name=ls3b0 lab=ib_p}
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 1200 280 0 0 {name=lc2b03 lab=bot_b}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 350 0 0 {name=Cb0_4 model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 320 0 0 {name=lc1b04 lab=ib_p}
 C {devices/lab_pin.sym} 1200 380 0 0 {name=lc2b04 lab=bot_b}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -300 0 0 {name=MSb1 W=10 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -300 0 0 {name=MSb1 W=5 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -330 0 0 {name=ls1b1 lab=iout}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=ls2b1 lab=g_b1}
 C {devices/lab_pin.sym} 1520 -270 0 0 {name=ls3b1 lab=qb_p}
@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 1500 280 0 0 {name=lc2b13 lab=bot_b}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 350 0 0 {name=Cb1_4 model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 320 0 0 {name=lc1b14 lab=qb_p}
 C {devices/lab_pin.sym} 1500 380 0 0 {name=lc2b14 lab=bot_b}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -300 0 0 {name=MSb2 W=10 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -300 0 0 {name=MSb2 W=5 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -330 0 0 {name=ls1b2 lab=iout}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=ls2b2 lab=g_b2}
 C {devices/lab_pin.sym} 1820 -270 0 0 {name=ls3b2 lab=ib_n}
@@ -191,7 +191,7 @@ C {devices/lab_pin.sym} 1800 280 0 0 {name=lc2b23 lab=bot_b}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 350 0 0 {name=Cb2_4 model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 320 0 0 {name=lc1b24 lab=ib_n}
 C {devices/lab_pin.sym} 1800 380 0 0 {name=lc2b24 lab=bot_b}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -300 0 0 {name=MSb3 W=10 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -300 0 0 {name=MSb3 W=5 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -330 0 0 {name=ls1b3 lab=iout}
 C {devices/lab_pin.sym} 2080 -300 0 0 {name=ls2b3 lab=g_b3}
 C {devices/lab_pin.sym} 2120 -270 0 0 {name=ls3b3 lab=qb_n}

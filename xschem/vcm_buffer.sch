@@ -4,8 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {divider near 0.31*vdd, opened in power-down. A second top leg through an lvt
-diode like the integration switch pulls vcm down where the threshold is high} -600 -420 0 0 0.25 0.25 {}
+T {divider at 0.31*vdd, about 15 uA, opened in power-down} -600 -420 0 0 0.25 0.25 {}
 T {0.5 pF on the tap keeps divider noise out of the loop} -600 -160 0 0 0.2 0.2 {}
 T {two stages: the sampler pushes up to 20 uA of DC into vcm, and a plain 5T
 follower (Zout near 2/gm, about 5 kohm) would move vcm by 100 mV} -100 -460 0 0 0.2 0.2 {}
@@ -29,7 +28,7 @@ C {devices/lab_pin.sym} -480 -350 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -520 -320 0 0 {name=l2 lab=en_n}
 C {devices/lab_pin.sym} -480 -290 0 0 {name=l3 lab=ntop}
 C {devices/lab_pin.sym} -480 -320 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} -480 -220 0 0 {name=RT W=0.35 L=93 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -480 -220 0 0 {name=RT W=0.35 L=76 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -480 -250 0 0 {name=l5 lab=ntop}
 C {devices/lab_pin.sym} -480 -190 0 0 {name=l6 lab=vdiv}
 C {devices/lab_pin.sym} -500 -220 0 0 {name=l7 lab=vss}
@@ -101,12 +100,3 @@ C {devices/lab_pin.sym} 370 70 0 0 {name=l43 lab=vcm}
 C {devices/lab_pin.sym} 330 100 0 0 {name=l44 lab=en_n}
 C {devices/lab_pin.sym} 370 130 0 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 370 100 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -320 0 0 {name=MTR W=5 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -980 -350 0 0 {name=l61 lab=ntop}
-C {devices/lab_pin.sym} -1020 -320 0 0 {name=l62 lab=ntop}
-C {devices/lab_pin.sym} -980 -290 0 0 {name=l63 lab=ntrack}
-C {devices/lab_pin.sym} -980 -320 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -980 -220 0 0 {name=RTR W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -980 -250 0 0 {name=l65 lab=ntrack}
-C {devices/lab_pin.sym} -980 -190 0 0 {name=l66 lab=vdiv}
-C {devices/lab_pin.sym} -1000 -220 0 0 {name=l67 lab=vss}
