@@ -61,7 +61,7 @@ figures for W 5, runs on b1c48d8):
 | 100 ps | 0.710 | 114 | 792 | 0.771 | 630 | 310 |
 | 200 ps | 0.671 | 156 | 598 | 0.771 | 630 | 310 |
 
-Without the tail, iout still reaches 0.671 V at ss_cold: the top plates run
+Without the tail, iout still reaches 0.65 to 0.67 V at ss_cold: the top plates run
 from 0.376 to 0.587 V while integrating (vcm 0.495 V plus the held signal),
 and I*Ron comes on top. At ff_hot the highest point, 0.771 V, lies late in an
 interval, on the top plate's own peak of 0.715 V. So the rows miss even where
@@ -94,7 +94,8 @@ bench's own rows and figures), on the commit named in each column.
 
 Each integration switch is twice as wide (xschem/sampler.sch and the pair
 devices of layout/sampler.tcl, finger width 10). The layout passes DRC and LVS
-(`signoff run signoff/sampler.toml --only drc,lvs` on 6a3ac2e). With twice the
+(`signoff run signoff/sampler.toml --only drc,lvs` on 6a3ac2e), and the cell
+grows from 35742 to 36317 um2 because the switch row is taller. With twice the
 saturation current, the switch pulls iout back from a handover faster, and the
 conducting level drops by about 45 mV, so the handover starts lower too. The
 highest conducting iout falls by 68 mV at ss_cold and 60 mV at ff_hot, and the
