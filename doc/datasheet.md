@@ -24,8 +24,11 @@ clk16, pd ─► sequencer ── bias_en, clear ──► bias ── vbn, vbp 
 
 The LNTA's own 1/gm sets the input match, and a common-mode loop keeps the DC
 current into the sampler near zero. A constant-gm reference biases the LNTA,
-the readout followers and the vcm buffer, which holds the common-mode level of
-the array at 0.31 times vdd. The clock generator divides the 867.84 MHz clock
+the readout followers and the vcm buffer. Its resistor is a pair of MIM
+capacitors switched at 108.48 MHz, a division of the clock input, so the
+LNTA's Gm follows f Cr and the conversion gain follows the ratio of two MIM
+capacitors rather than a poly resistor. Without the clock the reference is
+held off. The vcm buffer holds the common-mode level of the array. The clock generator divides the 867.84 MHz clock
 into four 25% phases and the bank windows. A small wake-up sequencer, clocked
 at 16 MHz, orders the bias, the release of the array and the ready flag.
 
