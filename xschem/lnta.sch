@@ -17,7 +17,8 @@ MBF shorts the 60 kohm while clear is held, so the mirrors start with the bias c
 and not some 200 ns after it (doc/notes/lnta-clear.md)} -700 -580 0 0 0.2 0.2 {}
 T {fold cascode gate: lvt diode near MFC's current density under res_high_po.
 The drop keeps MF and MFC over 100 mV at every corner} -700 -100 0 0 0.2 0.2 {}
-T {NMOS cascode gate: lvt diode over res_high_po, which sets the common-gate device's Vds} -700 160 0 0 0.2 0.2 {}
+T {NMOS cascode gate: lvt diode, L 1 for matching, over a divider from vcm. vcm carries no threshold
+or resistor corner, so MCG keeps about 100 mV over its Vdsat at ff as at ss (doc/notes/lnta-gm-ff.md)} -700 160 0 0 0.2 0.2 {}
 T {common-mode loop: iout is sensed through 200 kohm, which keeps the OTA off iout, by a 20 uA lvt OTA
 that drives the common-gate gate. The 20 pF on the gate is the dominant pole. drive and vg
 are tied by the level above, so that a probe can open the loop there} -60 160 0 0 0.2 0.2 {}
@@ -86,15 +87,19 @@ C {sky130_fd_pr/res_high_po.sym} -460 180 0 0 {name=RR5 W=0.35 L=9 model=res_hig
 C {devices/lab_pin.sym} -460 150 0 0 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} -460 210 0 0 {name=l33 lab=sr5}
 C {devices/lab_pin.sym} -480 180 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 320 0 0 {name=MR6 W=2.3 L=0.25 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 320 0 0 {name=MR6 W=9.2 L=1 nf=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -580 290 0 0 {name=l35 lab=vbc}
 C {devices/lab_pin.sym} -620 320 0 0 {name=l36 lab=vbc}
 C {devices/lab_pin.sym} -580 350 0 0 {name=l37 lab=nbs}
 C {devices/lab_pin.sym} -580 320 0 0 {name=l38 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -460 320 0 0 {name=RBS W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -460 320 0 0 {name=RBS W=0.35 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -460 290 0 0 {name=l39 lab=nbs}
 C {devices/lab_pin.sym} -460 350 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} -480 320 0 0 {name=l41 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -380 320 0 0 {name=RBV W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -380 290 0 0 {name=lbv1 lab=vcm}
+C {devices/lab_pin.sym} -380 350 0 0 {name=lbv2 lab=nbs}
+C {devices/lab_pin.sym} -400 320 0 0 {name=lbv3 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 320 0 0 {name=CBC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 290 0 0 {name=l42 lab=vbc}
 C {devices/lab_pin.sym} -300 350 0 0 {name=l43 lab=vss}
