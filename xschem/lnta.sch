@@ -6,10 +6,11 @@ S {}
 E {}
 T {common-gate input at L 0.35, whose ro keeps the signal current out of the fold node and raises Rout.
 1/(gm+gmb) sets Zin near 33 ohm at tt and 39 ohm at ss_cold} -60 -560 0 0 0.2 0.2 {}
-T {fold source, 100 units, cascoded by MFC so that the fold node stays high-ohmic} 240 -600 0 0 0.2 0.2 {}
+T {fold source, 97.6 units, cascoded by MFC so that the fold node stays high-ohmic} 240 -600 0 0 0.2 0.2 {}
 T {PMOS sources drop 0.2 V on res_high_po (ML1 0.1 V), so their noise is near 4kT/R and the mirrors match} 240 -640 0 0 0.2 0.2 {}
-T {cascode and load carry 20 units, near the signal peak at -28 dBm. A peak beyond it is held
-on the fold node for tens of picoseconds, well inside a tap. Their drains sit on iout,
+T {cascode and load carry 22.4 units, so MC keeps a quarter of its current at the -28 dBm peak
+at ss_cold, where Gm is highest and the current lowest. A peak beyond it is held on the fold node
+for tens of picoseconds, well inside a tap. Their drains sit on iout,
 so both are as narrow as the ff_hot headroom allows} 560 -600 0 0 0.2 0.2 {}
 T {local reference, 60 uA: it slews the 2.6 pF of PMOS gates within the bias wait.
 vbn comes through 60 kohm and 1 pF to keep the readouts' kick off the mirrors.
@@ -50,7 +51,7 @@ C {devices/lab_pin.sym} -240 -550 0 0 {name=lbf1 lab=vbn}
 C {devices/lab_pin.sym} -280 -520 0 0 {name=lbf2 lab=clear}
 C {devices/lab_pin.sym} -240 -490 0 0 {name=lbf3 lab=vbnf}
 C {devices/lab_pin.sym} -240 -520 0 0 {name=lbf4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -300 0 0 {name=MR1 W=30 L=1 nf=6 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -300 0 0 {name=MR1 W=29.3 L=1 nf=6 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 -330 0 0 {name=l6 lab=vbpl}
 C {devices/lab_pin.sym} -620 -300 0 0 {name=l7 lab=vbnf}
 C {devices/lab_pin.sym} -580 -270 0 0 {name=l8 lab=vss}
@@ -78,12 +79,12 @@ C {devices/lab_pin.sym} -580 -10 0 0 {name=l24 lab=vbpc}
 C {devices/lab_pin.sym} -620 20 0 0 {name=l25 lab=vbnf}
 C {devices/lab_pin.sym} -580 50 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} -580 20 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -600 220 0 0 {name=MR5 W=5 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 220 0 0 {name=MR5 W=5.6 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 190 0 0 {name=l28 lab=sr5}
 C {devices/lab_pin.sym} -620 220 0 0 {name=l29 lab=vbpl}
 C {devices/lab_pin.sym} -580 250 0 0 {name=l30 lab=vbc}
 C {devices/lab_pin.sym} -580 220 0 0 {name=l31 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} -460 180 0 0 {name=RR5 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -460 180 0 0 {name=RR5 W=0.35 L=8.04 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -460 150 0 0 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} -460 210 0 0 {name=l33 lab=sr5}
 C {devices/lab_pin.sym} -480 180 0 0 {name=l34 lab=vss}
@@ -92,7 +93,7 @@ C {devices/lab_pin.sym} -580 290 0 0 {name=l35 lab=vbc}
 C {devices/lab_pin.sym} -620 320 0 0 {name=l36 lab=vbc}
 C {devices/lab_pin.sym} -580 350 0 0 {name=l37 lab=nbs}
 C {devices/lab_pin.sym} -580 320 0 0 {name=l38 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -460 320 0 0 {name=RBS W=0.35 L=10.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -460 320 0 0 {name=RBS W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -460 290 0 0 {name=l39 lab=nbs}
 C {devices/lab_pin.sym} -460 350 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} -480 320 0 0 {name=l41 lab=vss}
@@ -225,16 +226,17 @@ C {devices/lab_pin.sym} 700 590 0 0 {name=l136 lab=vss}
 C {devices/capa.sym} 800 560 0 0 {name=CW3 value=20f m=1}
 C {devices/lab_pin.sym} 800 530 0 0 {name=l137 lab=rf_in}
 C {devices/lab_pin.sym} 800 590 0 0 {name=l138 lab=vss}
-T {load cascode gate from vcm: MRV in weak inversion sits about one threshold under vcm,
-and 2.5 uA on RPO lifts it by 0.15 V, so ML2 keeps about its Vdsat plus 100 mV whatever the
-supply, and ML1 takes the rest. MRV's body is at its source: with it at vdd its threshold
-exceeded vcm at tt and ss_cold, MR7 fell into triode and the gate sat near ground} 160 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -140 0 0 {name=MRV W=8 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 -170 0 0 {name=l139 lab=vcm}
+T {load cascode gate from vcm: MRV in weak inversion sits about one threshold under nvs,
+and RPO lifts its gate by 0.1 to 0.2 V, so ML2 keeps room for iout's -28 dBm peak whatever the
+supply, and ML1 takes the rest. MRV is wide and its body at its source, so it still conducts at ss_cold.
+vbpo cannot rise above MRV's source, so nvs sits 0.1 V over vcm (MRL's 11 uA less MRV's on RVS)
+to let vbpo reach vcm at ff_hot. The excess flows into vcm, about what RBV draws from it} 160 -260 0 0 0.2 0.2 {} 160 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -140 0 0 {name=MRV W=40 L=0.35 nf=5 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 -170 0 0 {name=l139 lab=nvs}
 C {devices/lab_pin.sym} 180 -140 0 0 {name=l140 lab=npo}
 C {devices/lab_pin.sym} 220 -110 0 0 {name=l141 lab=vbpo}
-C {devices/lab_pin.sym} 220 -140 0 0 {name=l142 lab=vcm}
-C {sky130_fd_pr/res_high_po.sym} 340 -140 0 0 {name=RPO W=0.35 L=64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 220 -140 0 0 {name=l142 lab=nvs}
+C {sky130_fd_pr/res_high_po.sym} 340 -140 0 0 {name=RPO W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 340 -170 0 0 {name=l143 lab=vbpo}
 C {devices/lab_pin.sym} 340 -110 0 0 {name=l144 lab=npo}
 C {devices/lab_pin.sym} 320 -140 0 0 {name=l145 lab=vss}
@@ -243,6 +245,19 @@ C {devices/lab_pin.sym} 220 -50 0 0 {name=l146 lab=npo}
 C {devices/lab_pin.sym} 180 -20 0 0 {name=l147 lab=vbnf}
 C {devices/lab_pin.sym} 220 10 0 0 {name=l148 lab=vss}
 C {devices/lab_pin.sym} 220 -20 0 0 {name=l149 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -140 0 0 {name=MRL W=2.5 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -170 0 0 {name=lrl1 lab=srl}
+C {devices/lab_pin.sym} 880 -140 0 0 {name=lrl2 lab=vbplb}
+C {devices/lab_pin.sym} 920 -110 0 0 {name=lrl3 lab=nvs}
+C {devices/lab_pin.sym} 920 -140 0 0 {name=lrl4 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1040 -200 0 0 {name=RRL W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1040 -230 0 0 {name=lrl5 lab=vdd}
+C {devices/lab_pin.sym} 1040 -170 0 0 {name=lrl6 lab=srl}
+C {devices/lab_pin.sym} 1020 -200 0 0 {name=lrl7 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1040 -60 0 0 {name=RVS W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1040 -90 0 0 {name=lrl8 lab=nvs}
+C {devices/lab_pin.sym} 1040 -30 0 0 {name=lrl9 lab=vcm}
+C {devices/lab_pin.sym} 1020 -60 0 0 {name=lrl10 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -140 0 0 {name=CBPO model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 440 -170 0 0 {name=l150 lab=vbpo}
 C {devices/lab_pin.sym} 440 -110 0 0 {name=l151 lab=vss}
@@ -251,10 +266,10 @@ C {devices/lab_pin.sym} -80 650 0 0 {name=l152 lab=vbpo}
 C {devices/lab_pin.sym} -120 680 0 0 {name=l153 lab=en_n}
 C {devices/lab_pin.sym} -80 710 0 0 {name=l154 lab=vss}
 C {devices/lab_pin.sym} -80 680 0 0 {name=l155 lab=vss}
-T {load source reference: ML1 has its own diode, 20 uA and 0.1 V on its resistors, so it gives
+T {load source reference: ML1 has its own diode, 22.4 uA and 0.11 V on its resistors, so it gives
 ML2 the room at 1.62 V and 125 C. Its gate is decoupled, where a shared gate with MF let the fold
 node's swing modulate the load current} 160 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=MR8 W=10 L=1 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=MR8 W=11.2 L=1 nf=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 110 0 0 {name=l156 lab=vbplb}
 C {devices/lab_pin.sym} 180 140 0 0 {name=l157 lab=vbnf}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l158 lab=vss}
