@@ -136,3 +136,64 @@ so the stacks would need about 0.1 V more room on either side. What is left for 
 smaller gap at ss_cold alone, which the clock generator's cells did not give,
 or a lower LNTA current at ff_hot from the bias change, which shrinks the
 swing there.
+
+## Room for ML2 and current for MC
+
+With the swing read only while a switch conducts, b1c48d8 still missed
+lnta_swing_ml2 at ss_cold (-89.6 mV) and lnta_swing_mc_current there (17.5%).
+The NMOS cascode gate changed at the same time for the Gm at ff
+(doc/notes/lnta-gm-ff.md), which moves MC's room as well.
+
+ML2's source nl sits at vbpo plus ML2's Vsg. At ss_cold MRV (8/0.35) could not
+carry its current below vcm, so vbpo rested at 53 mV. At ff_hot MRV was in
+triode instead: RPO lifted its gate past its threshold, and vbpo can never
+rise above MRV's source, so vbpo sat 30 mV under vcm and ML2 kept only about
+its own threshold over iout. A wider ML2 does not help there, since its Vsg
+and its Vdsat fall together (W 40 and 46 gave 190 and 187 mV of DC margin at
+ff_hot against 193 mV, with 2.4 and 4.8 fF more on iout). The load cascode's
+reference is now:
+
+| Device | Was | Now | Why |
+|---|---|---|---|
+| MRV | 8/0.35 | 40/0.35, 5 fingers | conducts at ss_cold, so vbpo follows vcm there too |
+| RPO | L 64 | L 40 | the lift that the wider MRV no longer needs at tt |
+| MRL, RRL | none | pfet 2.5/0.5 from vbplb over L 9, 11 uA | feed MRV's source nvs |
+| RVS | none | L 10 from nvs to vcm | nvs sits about 0.1 V over vcm, so vbpo can reach vcm at ff_hot |
+
+MRL's current less MRV's flows into vcm, about what RBV of the cascode gate
+draws from it. MC's current was raised by moving current from the fold
+source to the cascode and load, so that MCG's current, Gm and Zin stay:
+
+| Device | Was | Now |
+|---|---|---|
+| MR8 (load and cascode, 22.4 units) | W 10 | W 11.2 |
+| MR1 (fold source, 97.6 units) | W 30 | W 29.3 |
+| MR5, RR5 (cascode gate current, up with MC's) | W 5, L 9 | W 5.6, L 8.04 |
+
+`signoff sim signoff/notchrx.toml frontend` (schematic LNTA, extracted array)
+at ss_cold on b1c48d8 and 7a59621, and at ff_hot on deb1f42 (the new cascode
+gate alone) and 7a59621:
+
+| Figure | ss_cold before, after | ff_hot before, after |
+|---|---|---|
+| mc_margin_min_mv (lnta_swing_mc) | 18.6, 7.4 | 48.0, 41.5 |
+| ml2_margin_min_mv (lnta_swing_ml2) | **-89.6**, 14.0 | **-44.7**, 29.7 |
+| mc_id_min_pct (lnta_swing_mc_current) | **17.5**, **23.6** | 36.4, 41.9 |
+| iout_min_v, iout_max_v | 0.205, 0.876 to 0.209, 0.906 | 0.386, 0.849 to 0.385, 0.857 |
+| gain_db, rejection_db | 25.26, 31.11 to 25.54, 31.17 | 25.76, 30.36 to 25.92, 30.37 |
+| compression_db | -0.40, -0.33 | -0.31, -0.27 |
+| cm_drift_max_mv (held_cm_drift, at most 20) | 18.78, 19.97 | 4.73, 4.66 |
+| power_mw | 5.81, 5.86 | 10.70, 10.73 |
+
+Both ML2 rows are met. MC's current reaches 23.6% at ss_cold and still misses
+its row. The next step, MR8 at W 12 (24 units, with MR1 W 28.8, MR5 W 6 and
+RR5 L 7.5), leaves MC 8 mV less DC room at ss_cold, where lnta_swing_mc keeps
+only 7.4 mV, and brings lnta_rout_crossings back under its row (19.3 kohm,
+the s11 deck by hand on 7a59621's netlist), so it was not taken. The held
+common mode at ss_cold now drifts by 19.97 mV against 20 mV, which the next
+change must watch.
+
+The load side pays at hot and 1.62 V: ML1 falls into triode at ss and tt with
+125 C (-193 and -55 mV over Vdsat, -52 and 81 mV before), and Rout at ss,
+1.98 V, 125 C falls from 35.7 to 19.4 kohm. No row is read there, but the
+crossings frontend will show it first.
