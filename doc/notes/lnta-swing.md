@@ -197,3 +197,9 @@ The load side pays at hot and 1.62 V: ML1 falls into triode at ss and tt with
 125 C (-193 and -55 mV over Vdsat, -52 and 81 mV before), and Rout at ss,
 1.98 V, 125 C falls from 35.7 to 19.4 kohm. No row is read there, but the
 crossings frontend will show it first.
+
+`signoff sim signoff/notchrx.toml stability startup` at the three corners on
+7a59621, with their supply and temperature sweeps, meets both: the least phase
+margin is 69.6 degrees at ss_cold (67.7 degrees at ss, 1.62 V, 125 C) and the
+longest start-up 0.266 us (0.285 us at ss, 1.62 V, 125 C). The mismatch run
+was not made on this change.
