@@ -111,20 +111,6 @@ Vunit_late unit_late filter_late 0
 Rfilter_late filter_late 0 10k
 Cfilter_late filter_late 0 1p
 
-* power-down from the running levels, on a supply of its own that is up from
-* the start. The operating point is sought from vbp low and core_gate and vbn
-* high, and with the resistor idle degen is grounded, so clamps too weak for
-* the mirrors leave the core latched on there. The bias then wakes at 2.5 us
-* and powers down at 3.0 us with the clock gated, as pd gates it.
-Vsleep sleep 0 pwl(0 0 2.5u 0 2.5001u {vdd} 3.0u {vdd} 3.0001u 0)
-Xsleep1 sleep 0 0 vdd vdd sleep_b sky130_fd_sc_hd__inv_1
-Xsleep2 sleep_b 0 0 vdd vdd en_sleep sky130_fd_sc_hd__inv_1
-Xgate_sleep ck_src sleep 0 0 vdd vdd ck_sleep_gated sky130_fd_sc_hd__and2_1
-Xdriver_sleep vdd 0 ck_sleep_gated ck_sleep cg_inverter
-Vdd_sleep vdd_sleep 0 {vdd}
-Xbias_sleep vdd_sleep 0 en_sleep ck_sleep vbn_sleep vbp_sleep bias
-.nodeset v(vbp_sleep)=0.05 v(vbn_sleep)=0.86 v(xbias_sleep.xcore.core_gate)=0.7
-
 .control
 option noinit
 * Trapezoidal steps ring by 1.2% on the vbp unit at ff, 1.98 V, -40 C, which
@@ -132,7 +118,7 @@ option noinit
 * trtol 20 moves wake_us by 0.1 ns at tt and saves a third of the run.
 option method=gear
 option trtol=20
-save v(vdd) v(en_wake) i(vbias_wake) i(vdd_sleep) i(vread_wake) v(filter_wake) i(vread_ramp) v(filter_ramp) i(vread_late)
+save v(vdd) v(en_wake) i(vbias_wake) i(vread_wake) v(filter_wake) i(vread_ramp) v(filter_ramp) i(vread_late)
 tran 1n 3.3u 0 5n
 
 * final values, 0.8 us after the wake-up and 1.3 us after the ramp
@@ -143,9 +129,6 @@ meas tran read_ramp_end avg i(vread_ramp) from=3.2u to=3.3u
 meas tran unit_ramp_end avg v(filter_ramp) from=3.2u to=3.3u
 meas tran bias_end avg i(vbias_wake) from=3.2u to=3.3u
 meas tran bias_pd avg i(vbias_wake) from=2.1u to=2.35u
-meas tran bias_latch avg i(vdd_sleep) from=1.5u to=2.0u
-meas tran bias_awake avg i(vdd_sleep) from=2.9u to=3.0u
-meas tran bias_asleep avg i(vdd_sleep) from=3.2u to=3.3u
 
 * without a clock the core must be held off, not parked at the start-up's
 * trip point: the largest readout current between en and the late clock
@@ -166,9 +149,6 @@ if abs(unit_wake_end) < 20m
   let started = 0
 end
 if abs(unit_ramp_end) < 20m
-  let started = 0
-end
-if abs(bias_awake) < 30u
   let started = 0
 end
 if abs(read_late_end) < 30u
@@ -215,20 +195,12 @@ let unit_n_ua = abs(read_wake_end) / 15 * 1e6
 let unit_p_ua = abs(unit_wake_end) / 10k * 1e6
 let bias_ua = abs(bias_end) * 1e6
 let bias_pd_na = abs(bias_pd) * 1e9
-let bias_awake_ua = abs(bias_awake) * 1e6
-let bias_latch_na = abs(bias_latch) * 1e9
-let bias_asleep_na = abs(bias_asleep) * 1e9
-let bias_off_na = max(bias_latch_na, bias_asleep_na)
 let clockless_ua = max(abs(read_late_max), abs(read_late_min)) / 15 * 1e6
 let late_us = (read_late_settled - 2.8u) * 1e6
 echo "unit_n_ua = $&unit_n_ua"
 echo "unit_p_ua = $&unit_p_ua"
 echo "bias_ua = $&bias_ua"
 echo "bias_pd_na = $&bias_pd_na"
-echo "bias_awake_ua = $&bias_awake_ua"
-echo "bias_latch_na = $&bias_latch_na"
-echo "bias_asleep_na = $&bias_asleep_na"
-echo "bias_off_na = $&bias_off_na"
 echo "clockless_ua = $&clockless_ua"
 echo "late_us = $&late_us"
 echo "wake_us = $&wake_us"

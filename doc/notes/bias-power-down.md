@@ -37,11 +37,16 @@ mirror gates.
 
 ## How it is covered
 
-The start-up bench has a fourth bias on a supply of its own. Its operating
-point is sought from vbp low and core_gate and vbn high (.nodeset), with en
-low, so a latched state is found if one exists (bias_latch_na). The bias
-then wakes, runs for 0.5 us and powers down with its clock gated, and its
+bench/bias_off.sp holds one bias with its clock gated by en, as pd gates it.
+Its operating point is sought from vbp low and core_gate and vbn high
+(.nodeset), with en low, so a latched state is found if one exists
+(bias_latch_na). The bias then wakes, runs for 0.5 us and powers down, and its
 supply current is read 200 to 300 ns later (bias_asleep_na). The row
 bias_power_down holds the larger of the two at 1 uA, a tenth of the
-power-down row. The planted fault tests/faults/bias_weak_clamps.patch puts
-the clamps back to their old sizes.
+power-down row. `signoff sim signoff/notchrx.toml bias_off` on the commit
+that adds the bench gives 47.8, 5.5 and 138.8 nA at tt, ss_cold and ff_hot
+(about 12 CPU seconds a run). The planted fault
+tests/faults/bias_weak_clamps.patch puts the clamps back to their old sizes,
+and the same bench at tt then reads 1.21 mA from the latched operating point.
+A wake-up and power-down alone does not show the fault (46.5 nA after it at
+tt), which is why the bench seeks the latch.
