@@ -43,8 +43,8 @@ Its operating point is sought from vbp low and core_gate and vbn high
 (bias_latch_na). The bias then wakes, runs for 0.5 us and powers down, and its
 supply current is read 200 to 300 ns later (bias_asleep_na). The row
 bias_power_down holds the larger of the two at 1 uA, a tenth of the
-power-down row. `signoff sim signoff/notchrx.toml bias_off` on the commit
-that adds the bench gives 47.8, 5.5 and 138.8 nA at tt, ss_cold and ff_hot
+power-down row. `signoff sim signoff/notchrx.toml bias_off` on 8eeeb45
+gives 47.8, 5.5 and 138.8 nA at tt, ss_cold and ff_hot
 (about 12 CPU seconds a run). The planted fault
 tests/faults/bias_weak_clamps.patch puts the clamps back to their old sizes,
 and the same bench at tt then reads 1.21 mA from the latched operating point.
