@@ -5,8 +5,11 @@ The plan was reviewed before any design work, and a second set of cases came
 later from reading the plan and the specification. Each finding below names
 the case that fails, how severe it is, what was done, and the test or run in
 this repository that covers it. Findings R1 to R10 are from the first review,
-S1 to S5 from the second, and L1 to L10 from the review of the first
-transistor-level cut, which read its netlists and the waveforms of a CI run.
+S1 to S5 from the second, L1 to L10 from the review of the first
+transistor-level cut, which read its netlists and the waveforms of a CI run,
+N1 to N9 from the review of the corners, the drawn array, the model and the
+sequencer, and SC1 to SC9 from the review of the switched-capacitor bias's
+plan and from its first CI run.
 
 .. list-table::
    :header-rows: 1
@@ -290,3 +293,221 @@ the crossings are in doc/notes/crossings.md.
      - Every beat prints the lowest output over its own sink's Vdsat.
      - Rows readout_headroom_beats, mismatch_headroom and mismatch_gain;
        tests/frontend.test.
+
+Review of the corners, the drawn array, the model and the sequencer
+-------------------------------------------------------------------
+
+The third review read the specification rows at the three corners, the
+mismatch run, the drawn array, the model and the sequencer's bench. Its
+fixes N1, N2 and N6 are the switched-capacitor bias above. Figures marked
+CI are from the CI run of e4a6144.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - N1
+     - The bias core's offset spread the gain by 3.1 dB over six mismatch
+       samples at tt, which would put ss_cold under 22 dB; mismatch ran at tt
+       and ff_hot alone.
+     - high
+     - The core is sized for matching by width (K = 32, lvt 64/1 units, the
+       mirrors at 16/1 and 32/1): the LNTA's Gm sigma fell from 9.39% to
+       3.18% over 40 samples. Over six samples the gain now spreads by 0.96 dB
+       at tt (25.53 to 26.49 dB), and every ss_cold sample has at least
+       24.99 dB (CI).
+     - The rows mismatch_gain, mismatch_headroom and mismatch_cm_drift at tt,
+       ss_cold and ff_hot; the datasheet's spread table;
+       doc/notes/bias-core.md, mismatch-gain-spread.md.
+   * - N2
+     - The LNTA's current followed 1/R of a poly resistor: gain spread by
+       4.4 dB over the corners, S11 reached -10.42 dB, power at ff_hot
+       14.71 mW, and the stacks ran out of headroom at 1.62 V and 125 C.
+     - high
+     - The switched-capacitor bias, so that Gm goes as f Cr and the gain as
+       Cr/Cs. The gain spreads by 0.49 dB over the corners, S11 is at most
+       -13.43 dB at the corners and -11.04 dB over every crossing, and power
+       at ff_hot is 10.72 mW (CI; `make crossings` on 2318354). Gm stays
+       within 23 to 32 mS at the corners but reaches 22.35 and 33.21 mS at
+       three supply and temperature crossings, and with Gm following Cr the
+       stacks are short of room at ss, 1.62 V, 125 C with the passives high
+       (Rout 9.26 kohm); both are listed.
+     - The rows lnta_gm, s11, s11_crossings, lnta_rout, lnta_rout_crossings,
+       lnta_iout_headroom_crossings and active_power_corners; `make
+       crossings` (doc/notes/crossings.md).
+   * - N3
+     - The gain shortfall was read against the formula at 25 mS and 2.3 pF,
+       not at the corner's own Gm and Cs.
+     - medium
+     - The frontend deck measures Gm, Cs, iout's capacitance and Rout beside
+       its transient, and prints the formula at those values and the
+       shortfall split into readout loss, charge sharing on iout, finite Rout
+       and the rest.
+     - scripts/frontend.tcl, scripts/shortfall.tcl and tests/shortfall.test;
+       the datasheet's shortfall table; doc/notes/gain-shortfall.md.
+   * - N4
+     - The least phase gap was 20 ps at ff_hot at vcm plus threshold, and
+       with the switch's source at the swing's low point it is less.
+     - medium
+     - The phases bench reads the gap at iout's lowest and highest points
+       too. At ff_hot the gap at the low point is 8.1 ps (10.5 ps at 1.98 V,
+       -40 C), under the 20 ps aim; four attempts on the phase path are
+       recorded and the rows are listed as unmet.
+     - The rows phase_gap, phase_gap_least, phase_gap_swing and its
+       crossings; doc/notes/phase-gap-swing.md; signoff/pending.
+   * - N5
+     - Notes cited run folders by machine paths, and the CPU figure came
+       from a loaded machine.
+     - low
+     - Notes cite runs by command and commit. The CPU report prints the
+       machine's load beside each total.
+     - scripts/cpu_report.tcl and tests/cpu.test; the notes.
+   * - N6
+     - A switched capacitor has no operating point, so AC, noise and
+       operating-point benches would see an open or shorted core.
+     - high
+     - The small-signal benches take bias_average, whose resistor is the
+       switched pair's average, trimmed from the switched resistor's own
+       ratio.
+     - The row bias_average (within 1% of the switched core at every corner
+       and crossing) and its planted fault.
+   * - N7
+     - The mismatch run did not print power, and the ff_hot margin was
+       0.29 mW.
+     - medium
+     - The mismatch deck prints power_mw. The switched-capacitor bias lowers
+       the ff_hot current: the six samples draw 10.31 to 11.06 mW (CI).
+     - The row mismatch_power (at most 15 mW in every sample at ff_hot).
+   * - N8
+     - The LNTA's headroom was read at its DC point, while at -28 dBm iout
+       swings by 0.3 V either side of vcm; MC cut off on every positive peak
+       at ss_cold, and the integration switch lost its overdrive with iout
+       high.
+     - medium
+     - The frontend and mismatch decks save MC's and ML2's margins, MC's
+       current and the switch's threshold, and the script reads them while a
+       switch conducts. ML2's gate now comes from a branch 0.1 V over vcm
+       and MC carries 12% more current, so MC and ML2 keep 7.4 and 14.0 mV
+       at ss_cold, their least corner. MC's least current is 23.6% of its DC
+       current there, against 25%. The switch keeps its overdrive at ff_hot
+       alone: iout peaks in the tail of each handover between phases, and a
+       wider switch and a vcm that tracks its threshold, apart and together,
+       did not reach the rows. Those rows are listed as unmet.
+     - The rows lnta_swing_mc, lnta_swing_ml2, lnta_swing_mc_current,
+       switch_swing_overdrive, switch_swing_ron and the mismatch_swing rows;
+       doc/notes/lnta-swing.md, integration-switch-swing.md;
+       signoff/pending.
+   * - N9
+     - The wake-up bench's held common mode averaged both banks at every
+       instant, so an error read at about a quarter of its size.
+     - medium
+     - scripts/wakeup.tcl reads the held bank's outputs at the read instants.
+     - tests/wakeup.test: a synthetic 40 mV step at ready fails the row;
+       doc/notes/wakeup-held-common-mode.md.
+
+Review of the switched-capacitor bias plan
+------------------------------------------
+
+Before the bias was drawn, its plan went to one reviewer who had only the
+specification and the architecture. The reviewer built a minimal core of its
+own from kit devices at the sizes the plan gave, so its figures show each
+mechanism and its size, not the drawn circuit's values. SC9 was found later by
+the power-down row in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - SC1
+     - A 10 pF reservoir on degen turns the constant-gm core into a
+       relaxation oscillator: above 1/(R Cf) the reservoir shorts the
+       degeneration and the core's positive loop has a gain above one. The
+       first cut's 9.8 pF reservoir made the drawn core swing from 50 to
+       290 uA at tt in the same way.
+     - high
+     - The reservoir is 1.94 pF, and the core's response on vbn falls
+       monotonically (0.6 dB of peaking at 3.9 pF, 11.6 dB at 10 pF).
+     - The row bias_peaking (at most 1 dB) at every corner and crossing;
+       doc/notes/switched-resistor.md.
+   * - SC2
+     - R Cf of 79 ns leaves the bias no room to settle within the
+       sequencer's wait.
+     - high
+     - R (Cf + Cr) is 21 ns. The bias settles within 1% 162 to 267 ns after
+       en with the loads of notchrx_core, and in 0.20 to 0.27 us from a
+       supply ramp or a wake-up.
+     - The rows startup and startup_crossings; bench/bias_average.sp prints
+       settle_ns; the wake-up row.
+   * - SC3
+     - A clock that starts late, or stops and returns, leaves the core in a
+       limit cycle and the sequencer's wait already spent.
+     - high
+     - A clock detector in the switched resistor holds the core at zero
+       current without a clock. The sequencer counts its wait only in clk16
+       cycles with RF clock activity seen, and starts it again after a loss.
+     - bench/startup.sp (clockless_ua, late_us); the sequencer's testbench
+       (clear after a late or returning clock, 430.7 to 487.1 ns) and its
+       planted fault sequencer_count_without_clock.
+   * - SC4
+     - 1/(2 f Cr) is low by the sawtooth's mean, so an averaged core carries
+       4% less current than the switched one.
+     - medium
+     - The averaged resistor is trim (2 Cf + Cr)/(4 f Cr (Cf + Cr)), with
+       trim taken from the switched resistor's own ratio.
+     - The row bias_average (within 1%) at every corner and crossing, and its
+       planted fault switched_resistor_discharge_phase.
+   * - SC5
+     - The switches' settling does not track the capacitors, and dummies add
+       junction capacitance.
+     - low
+     - W 8 switches with their drains on the top plates and no dummies. The
+       ping-pong cancels the channel charge to first order.
+     - The row bias_average at ss, 1.62 V, 125 C.
+   * - SC6
+     - Gm of 23 to 32 mS is out of reach with the supply term of the first
+       core: 21.9 mS at ff_hot and 1.62 V by the reviewer's arithmetic.
+     - medium
+     - The core's K side has cascodes on vbn, so its current does not follow
+       vdd. What is left is recorded under N2 below.
+     - The row lnta_gm at every corner; the s11 crossings.
+   * - SC7
+     - A long core at 150 mV on degen moves the common-gate device's gm R
+       and runs out of headroom at ss, 1.62 V, 125 C.
+     - high
+     - The core is lvt at the common-gate device's current per square, with
+       K = 32 for 146 mV on degen, and gets its matching from width.
+     - doc/notes/bias-core.md (headroom at each corner and crossing); the
+       gain spread rows.
+   * - SC8
+     - A transient deck starts its switched resistor from an arbitrary state
+       and spends its first beat on the bias's start.
+     - medium
+     - bench/bias_average.spice has bias_start, which holds the averaged
+       resistor on degen for the operating point alone. The proposed check
+       of 0.2% drift over a deck's first 100 ns is not taken, because clear's
+       release kicks the bias by 12% for one bank cycle in the real circuit
+       too.
+     - The frontend, mismatch and model decks; held_cm_drift and
+       mismatch_cm_drift.
+   * - SC9
+     - After a wake-up, with the clock gated and degen grounded by the idle
+       switch, the core could stay latched with vbp near ground, because its
+       minimum-size power-down clamps could not overcome the widened mirrors.
+       The power-down bench found it at ss_cold (6.5 mA, from its operating
+       point), and a scratch deck held the latch at every corner.
+     - high
+     - The clamps on core_gate, vbp and vbn are 4, 2 and 2 um wide.
+     - The row bias_power_down on bench/bias_off.sp, which seeks the latch
+       from the running levels and powers a running bias down, its planted
+       fault bias_weak_clamps, and the locked pd_current row;
+       doc/notes/bias-power-down.md.

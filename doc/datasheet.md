@@ -240,9 +240,9 @@ figures of the sign-off run named in the plot's title, at each corner: the gain
 at 437.31 MHz and the gain at 654.27 MHz (the gain less the rejection). The
 model takes its parameters from its bench's run at tt. Its Gm is the one
 measured at the carrier, so the LNTA's own roll-off away from 434 MHz is not in
-the curve. The model reads 0.2 to 0.4 dB above the transistors at 437.31 MHz
-(the model agreement row) and 0.6 dB above them at 654.27 MHz at tt, where
-the curve moves by about 1.6 dB in each 1.7 MHz step.
+the curve. The model reads 0.1 to 0.3 dB above the transistors at 437.31 MHz
+(the model agreement row). Near 654.27 MHz the curve moves by about 1.6 dB in
+each 1.7 MHz step, so a point there is a sensitive comparison.
 
 Two points step off the curve, at 325.44 and 542.40 MHz, 108.48 MHz from the
 LO. There the tone sits at the Nyquist frequency of the 216.96 MS/s output,
@@ -273,8 +273,9 @@ are not drawn, so the area of the whole macro is not known yet.
 
 Active power is specified at typical (tt, 1.8 V, 27 C) with both clocks
 running and the front end receiving, and a row of the project holds the same
-figure at every corner. It is highest at ff_hot, 14.71 mW against the 15 mW
-limit in the run of the results section. It is the power drawn from vdd by
+figure at every corner. It is highest at ff_hot, 10.72 mW against the 15 mW
+limit in the run of the results section, and at most 11.06 mW in six
+mismatch samples there. It is the power drawn from vdd by
 the analog front end, clock generator included. The clock sources and the
 testbench's own buffers are not counted. The sequencer is not part of that
 testbench, so its own power, a few flip-flops at 16 MHz, is not included
