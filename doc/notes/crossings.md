@@ -52,10 +52,129 @@ alone, for example:
 
     make crossings CROSSING_BENCHES=s11 CROSSING_CORNERS=ff_hot_1v62
 
-The frontend takes 20 to 30 CPU minutes a corner, the array and pdcurrent
-benches 8 to 16, the phases bench about 2, and the others seconds.
+The frontend takes 13 to 30 CPU minutes a corner, the array and pdcurrent
+benches 3 to 16, the phases bench about 2, and the others seconds.
 
-## Results
+## Results on the switched-capacitor bias
+
+The LNTA, common-mode loop and whole front end were run on commit 2318354
+(the circuit of d1c4573, the LNTA with its cascode gate from vcm). The start-up
+and power-down benches ran on 541e6e9 and d1dfc24, and the phases and array
+benches on 33ff13c. The bias, clock generator and array are the same on
+2318354, and the LNTA is in none of those decks except pdcurrent, which holds
+the whole macro in power-down; the CI run of e4a6144 reads that one on the
+changed LNTA at the three corners (0.48 to 1.56 uA). The bias's power-down figures were read by a fourth bias in the
+start-up bench of those commits, which has since moved to bench/bias_off.sp
+with the same circuit and a shorter run. Every figure is
+on the schematic except the sampler, which the frontend, phases and array
+benches take extracted from its layout. The runs are `make crossings` with the
+benches named, and the rows are judged by `signoff sim` as in CI.
+
+### Bias start-up and power-down
+
+| Corner | startup_us (at most 1) | bias_ua | bias_off_na (at most 1000) | pd_current (uA, at most 10) |
+|---|---|---|---|---|
+| ss_hot_1v62 | 0.285 | 139.2 | 102.9 | 0.56 |
+| ff_hot_1v62 | 0.235 | 110.6 | 132.9 | 1.07 |
+| ff_cold_1v98 | 0.193 | 89.5 | 21.1 | 0.69 |
+| ss_cold_rc_low | 0.267 | 79.8 | 4.5 | 0.48 |
+| ss_hot_1v62_rc_low | 0.281 | 110.6 | 96.8 | 0.57 |
+| ff_hot_rc_high | 0.227 | 150.1 | 305.2 | 1.55 |
+| ff_hot_1v62_rc_high | 0.239 | 138.8 | 135.1 | 1.06 |
+
+The bias starts within 0.194 to 0.285 us over all 28 runs (the seven
+crossings and the start-up crossing row's supply and temperature sweeps at
+each). Its current no longer follows the resistors: ss at 1.62 V and 125 C
+carries 139.2 uA with the passives high and 110.6 uA with them low, against
+61.9 and 92.3 uA with the poly-resistor core. What moves it now is Cr, which
+is high with the passives high. The power-down current of the whole macro is
+0.48 to 1.55 uA.
+
+### Sampler array and clock generator
+
+| Corner | array rejection_db (at least 25) | array gain_db | gap_min_ps (at least 20) | gap_low_ps (aim 20) | gap_high_ps |
+|---|---|---|---|---|---|
+| ss_hot_1v62 | 32.94 | 24.85 | 80.1 | 56.9 | 128.5 |
+| ff_hot_1v62 | 32.44 | 26.56 | 51.0 | 32.5 | 83.2 |
+| ff_cold_1v98 | 32.33 | 26.65 | 20.9 | **10.5** | 38.2 |
+| ss_cold_rc_low | 32.23 | 26.56 | 92.4 | 68.9 | 472.4 |
+| ss_hot_1v62_rc_low | 32.15 | 26.56 | 80.1 | 56.9 | 128.5 |
+| ff_hot_rc_high | 33.10 | 24.75 | 20.1 | **8.1** | 37.3 |
+| ff_hot_1v62_rc_high | 33.20 | 24.75 | 51.1 | 32.5 | 83.2 |
+
+No crossing overlaps two phases, and the least gap at vcm plus threshold,
+20.1 ps, is the ff_hot figure. With the switch's source at iout's lowest point
+the gap falls to 8.1 and 10.5 ps at the fast corners with 1.98 V, the two
+crossings of the rows phase_gap_swing and phase_gap_swing_fast_cold, which
+stand in signoff/pending (doc/notes/phase-gap-swing.md).
+
+### LNTA
+
+S11 is the specification's row; Gm, Rout and the margin on iout are the
+project's rows lnta_gm (at least 23 mS), lnta_rout (at least 20 kohm) and
+lnta_iout_headroom (at least 100 mV).
+
+| Corner | S11 (dB, at most -10) | Zin (ohm) | gm_ms | rout_kohm | MC over Vdsat (mV) | ML1 over Vdsat (mV) | iout (fF) |
+|---|---|---|---|---|---|---|---|
+| ss_hot_1v62 | -14.46 | 34.7 - j4.6 | 28.2 | **9.3** | **34** | **-193** | 173 |
+| ff_hot_1v62 | -19.01 | 42.6 - j7.0 | **22.3** | 20.2 | 136 | 111 | 127 |
+| ff_cold_1v98 | -16.05 | 36.8 - j3.4 | 26.5 | 213 | 345 | 549 | 107 |
+| ss_cold_rc_low | -19.67 | 43.6 - j7.1 | **21.3** | 80.1 | 280 | 352 | 119 |
+| ss_hot_1v62_rc_low | -18.95 | 46.5 - j10.1 | **19.8** | **17.9** | 144 | 15 | 132 |
+| ff_hot_rc_high | -11.31 | 28.7 - j2.2 | **34.7** | 22.9 | **62** | 69 | 146 |
+| ff_hot_1v62_rc_high | -13.03 | 32.1 - j3.6 | 31.1 | **8.1** | **18** | **-100** | 185 |
+
+S11 holds at every crossing and every sweep of supply and temperature, worst
+-11.04 dB at ff, 1.98 V, -40 C with the passives high. Gm now follows Cr and
+the devices' temperature, not the resistors: the passives-high crossings carry
+the most current and the passives-low ones the least. So the LNTA's rows miss
+at both ends. With the passives high and 1.62 V at 125 C the stacks run out of
+room (MC 18 and 34 mV, ML1 in triode, Rout 8.1 and 9.3 kohm), and with them low
+at ss and 125 C Gm falls to 19.8 mS. ss, 1.62 V, 125 C with the passives high
+is ss_cold at 125 C, a combination that CI reaches, and the rows
+lnta_rout_crossings and lnta_iout_headroom_crossings now run there and stand in
+signoff/pending. The others swap the passives against the process and run
+only here.
+
+### Common-mode loop and vcm buffer
+
+| Corner | vcm buffer (deg) | LNTA loop (deg) | LNTA loop, running sampler (deg) | Least (deg, at least 60) |
+|---|---|---|---|---|
+| ss_hot_1v62 | 67.7 | 79.2 | 79.1 | 67.7 |
+| ff_hot_1v62 | 71.5 | 84.4 | 82.5 | 71.5 |
+| ff_cold_1v98 | 69.2 | 86.8 | 81.8 | 69.2 |
+| ss_cold_rc_low | 68.4 | 84.4 | 82.6 | 68.4 |
+| ss_hot_1v62_rc_low | 68.2 | 81.9 | 81.7 | 68.2 |
+| ff_hot_rc_high | 71.5 | 82.9 | 78.1 | 71.5 |
+| ff_hot_1v62_rc_high | 71.0 | 81.2 | 79.4 | 71.0 |
+
+Both loops keep at least 7.7 degrees over the row at every crossing and sweep.
+
+### Whole front end
+
+| Corner | gain_db (at least 22) | rejection_db (at least 25) | compression (dB, -1 to 1) | readout headroom (mV, at least 0) | held cm drift (mV, at most 20) | MC under the swing (mV) | ML2 under the swing (mV) |
+|---|---|---|---|---|---|---|---|
+| ss_hot_1v62 | 24.11 | 29.94 | **-0.98** | 65.2 | 14.2 | -120.1 | 14.0 |
+| ff_hot_1v62 | 24.39 | 29.90 | -0.52 | 190.2 | 10.2 | -19.9 | -100.4 |
+| ff_cold_1v98 | 26.41 | 30.40 | -0.38 | 418.8 | 12.4 | 206.9 | 182.4 |
+| ss_cold_rc_low | 24.39 | 30.28 | -0.48 | 93.1 | 16.6 | 72.9 | 12.6 |
+| ss_hot_1v62_rc_low | 23.31 | 30.04 | -0.70 | 89.1 | 14.8 | -37.2 | -33.5 |
+| ff_hot_rc_high | 26.49 | 30.39 | -0.40 | 386.5 | 3.8 | -79.5 | 71.1 |
+| ff_hot_1v62_rc_high | 24.75 | 29.36 | -0.69 | 170.5 | 9.3 | -112.7 | -55.1 |
+
+Every specification row of the frontend bench holds at all seven crossings:
+gain 23.31 dB at least (ss_hot_1v62_rc_low), rejection 29.36 dB at least,
+power 13.42 mW at most (ff_hot_rc_high) and the readout's headroom 65.2 mV at
+least (ss_hot_1v62). Compression at ss, 1.62 V, 125 C with the passives low,
+-1.42 dB with the poly-resistor bias, is now -0.70 dB, so that crossing no
+longer misses. The least compression margin is at ss_hot_1v62, -0.98 dB
+against -1 dB: this is ss_cold at 125 C, which the compression row in CI does
+not run, and it comes with the LNTA's stacks short of room there (MC 120 mV
+under saturation at the swing's peak). The swing rows miss at most crossings,
+as they do at ss_cold (doc/notes/lnta-swing.md and
+integration-switch-swing.md).
+
+## Results on the poly-resistor bias
 
 The record that counts was run on commit bf6591c, which holds the LNTA's second
 cut and the benches' settled reads. Every figure below is on the schematic
