@@ -94,7 +94,9 @@ comes in the tail of each handover between phases); the phase gap at iout's
 lowest point at the fast corners (8.1 and 10.5 ps against 20 ps); one
 mismatch sample whose first beat has not settled (32.1 mV of held
 common-mode drift against 20 mV); iout over its capacitance budget (117.6 to
-121.4 fF against 80 fF); the LNTA's layout; and CI's CPU time. `make
+121.4 fF against 80 fF); the LNTA's layout; and CI's time, 410.5 CPU
+minutes of ngspice and 3841 s of wall time on 8 cores in this run, against
+200 CPU minutes and 45 minutes. `make
 crossings` on 2318354 also shows the LNTA's rows missed where the passives
 are swapped against the process (doc/notes/crossings.md).
 

@@ -163,58 +163,77 @@ The sequencer's rows have no corner of their own and stand in the tt column.
 
 <!-- results begin: written by scripts/datasheet.tcl, do not edit -->
 
-This section is written by scripts/datasheet.tcl from signoff's spec/table.md and spec/values.csv of the sign-off run of commit 0094b4e (2026-12-22). Every figure in it comes from that run. Edit the script, never the tables.
+This section is written by scripts/datasheet.tcl from signoff's spec/table.md and spec/values.csv of the sign-off run of commit e4a6144 (2026-12-23). Every figure in it comes from that run. Edit the script, never the tables.
 
 ### Rows of the specification, notchrx
 
 | Row | tt | ss_cold | ff_hot | Limit | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain at 437.31 MHz, -60 dBm | 26.46 | 23.83 | 28.19 | at least 22 | dB | met | schematic, extracted sampler |
-| Rejection of 654.27 MHz | 30.74 | 31.15 | 29.73 | at least 25 | dB | met | schematic, extracted sampler |
-| Rejection of 654.27 MHz, mismatch samples | 30.64 to 30.90 |  | 29.29 to 30.20 | at least 25 | dB | met | schematic, extracted sampler |
-| Worst S11, 420 to 450 MHz | -13.25 | -17.08 | -11.49 | at most -10 | dB | met | schematic, extracted sampler |
-| Gain at -28 dBm less gain at -60 dBm | -0.3427 | -0.5150 | -0.4422 | at least -1, at most 1 | dB | met | schematic, extracted sampler |
-| Wake-up, pd falling to ready with bias settled | 0.8125 | 0.8128 | 0.8123 | at most 1 | us | met | schematic, extracted sampler |
-| Supply current in power-down, clocks running | 0.5858 | 0.4728 | 1.530 | at most 10 | uA | met | schematic, extracted sampler |
-| Active power | 8.545 |  |  | at most 15 | mW | met | schematic, extracted sampler |
-| Passband gain, whole front end at typical | 26.46 |  |  | at least 22 | dB | met | schematic, extracted sampler |
-| Notch rejection, whole front end at typical | 30.74 |  |  | at least 25 | dB | met | schematic, extracted sampler |
-| Bias start-up after a slow supply ramp | 0.1500 | 0.1807 | 0.1318 | at most 1 | us | met | schematic |
-| Smallest phase margin, vcm buffer and LNTA loop | 69.49 | 68.53 | 70.31 | at least 60 | deg | met | schematic, extracted sampler |
-| Model gain less transistor gain | 0.2089 | 0.2736 | 0.3989 | at least -1, at most 1 | dB | met | model against schematic, extracted sampler |
+| Conversion gain at 437.31 MHz, -60 dBm | 26.03 | 25.54 | 25.90 | at least 22 | dB | met | schematic, extracted sampler |
+| Rejection of 654.27 MHz | 30.91 | 31.17 | 30.37 | at least 25 | dB | met | schematic, extracted sampler |
+| Rejection of 654.27 MHz, mismatch samples | 30.87 to 31.00 |  | 30.26 to 30.43 | at least 25 | dB | met | schematic, extracted sampler |
+| Worst S11, 420 to 450 MHz | -14.38 | -13.43 | -16.64 | at most -10 | dB | met | schematic, extracted sampler |
+| Gain at -28 dBm less gain at -60 dBm | -0.3003 | -0.3284 | -0.2738 | at least -1, at most 1 | dB | met | schematic, extracted sampler |
+| Wake-up, pd falling to ready with bias settled | 0.8124 | 0.8128 | 0.8123 | at most 1 | us | met | schematic, extracted sampler |
+| Supply current in power-down, clocks running | 0.5851 | 0.4767 | 1.559 | at most 10 | uA | met | schematic, extracted sampler |
+| Active power | 7.950 |  |  | at most 15 | mW | met | schematic, extracted sampler |
+| Passband gain, whole front end at typical | 26.03 |  |  | at least 22 | dB | met | schematic, extracted sampler |
+| Notch rejection, whole front end at typical | 30.91 |  |  | at least 25 | dB | met | schematic, extracted sampler |
+| Bias start-up after a slow supply ramp | 0.2257 | 0.2665 | 0.2115 | at most 1 | us | met | schematic |
+| Smallest phase margin, vcm buffer and LNTA loop | 69.66 | 69.56 | 70.38 | at least 60 | deg | met | schematic, extracted sampler |
+| Model gain less transistor gain | 0.1257 | 0.3154 | 0.2293 | at least -1, at most 1 | dB | met | model against schematic, extracted sampler |
 | Sequencer bench failures | 0 |  |  | at most 0 |  | met | RTL |
 | Sequencer outputs unknown after reset | 0 |  |  | at most 0 |  | met | RTL |
-| Sequencer setup slack, 5% derate | 16.30 |  |  | at least 0 | ns | met | routed layout |
-| Sequencer hold slack, 5% derate | 0.1960 |  |  | at least 0 | ns | met | routed layout |
+| Sequencer setup slack, 5% derate | 16.27 |  |  | at least 0 | ns | met | routed layout |
+| Sequencer hold slack, 5% derate | 0.1930 |  |  | at least 0 | ns | met | routed layout |
 | Sequencer routing and DRC violations | 0 |  |  | at most 0 |  | met | routed layout |
-| DSB noise figure, estimate from .noise plus kT/C | 7.721 | 8.033 | 7.872 | at most 10 | dB | met (stretch) | schematic |
-| IIP3, tones at 440 and 445 MHz | -11.14 | -15.14 | -7.133 | at least -18 | dBm | met (stretch) | model |
-| Gain formula less transistor gain | 0.6049 | 3.229 | -1.123 | no limit | dB | measured (stretch) | schematic, extracted sampler |
-| Readout headroom at -28 dBm | 232.4 | 107.0 | 334.5 | at least 0 | mV | met (stretch) | schematic, extracted sampler |
+| DSB noise figure, estimate from .noise plus kT/C | 7.603 | 7.091 | 8.225 | at most 10 | dB | met (stretch) | schematic |
+| IIP3, tones at 440 and 445 MHz | -10.55 | -12.15 | -9.077 | at least -18 | dBm | met (stretch) | model |
+| Gain formula less transistor gain | 2.141 | 2.027 | 2.469 | no limit | dB | measured (stretch) | schematic, extracted sampler |
+| Readout headroom at -28 dBm | 248.4 | 79.57 | 404.1 | at least 0 | mV | met (stretch) | schematic, extracted sampler |
 
 ### Rows of the project, notchrx
 
 | Row | tt | ss_cold | ff_hot | Limit | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|
-| DC current into the sampler after ready | 5.112 | 5.293 | 6.534 | at least -20, at most 20 | uA | met | schematic, extracted sampler |
-| Lead of a bank edge over its hold end | 637.8 | 666.7 | 627.8 | at least 350 | ps | met | schematic, extracted sampler |
-| Active power, every corner | 8.545 | 5.095 | 14.71 | at most 15 | mW | met | schematic, extracted sampler |
-| Least output margin over its sink's Vdsat, every beat | 232.4 | 107.0 | 334.5 | at least 0 | mV | met | schematic, extracted sampler |
-| Held common-mode drift over a beat | 4.970 | 15.87 | 4.998 | at most 20 | mV | met | schematic, extracted sampler |
-| Least output margin, mismatch samples | 302.9 to 388.6 |  | 412.7 to 500.1 | at least 0 | mV | met | schematic, extracted sampler |
-| Conversion gain, mismatch samples | 24.47 to 27.57 |  | 27.01 to 28.84 | at least 22 | dB | met | schematic, extracted sampler |
-| Held common-mode drift, mismatch samples | 3.087 to 3.968 |  | 4.104 to 4.582 | at most 20 | mV | met | schematic, extracted sampler |
+| DC current into the sampler after ready | 5.176 | 5.438 | 5.500 | at least -20, at most 20 | uA | met | schematic, extracted sampler |
+| Lead of a bank edge over its hold end | 637.3 | 666.6 | 627.0 | at least 350 | ps | met | schematic, extracted sampler |
+| Active power, every corner | 7.950 | 5.860 | 10.72 | at most 15 | mW | met | schematic, extracted sampler |
+| Least output margin over its sink's Vdsat, every beat | 248.4 | 79.57 | 404.1 | at least 0 | mV | met | schematic, extracted sampler |
+| Held common-mode drift over a beat | 5.073 | 19.97 | 4.659 | at most 20 | mV | met | schematic, extracted sampler |
+| Least output margin, mismatch samples | 341.7 to 364.7 | 179.9 to 200.0 | 502.5 to 522.2 | at least 0 | mV | met | schematic, extracted sampler |
+| Conversion gain, mismatch samples | 25.53 to 26.49 | 24.99 to 26.00 | 25.50 to 26.33 | at least 22 | dB | met | schematic, extracted sampler |
+| Held common-mode drift, mismatch samples | 3.543 to 32.14 | 2.531 to 2.873 | 4.258 to 4.961 | at most 20 | mV | missed | schematic, extracted sampler |
 | Least gap between integration phases | 49.50 | 92.41 | 20.12 | at least 0 | ps | met | schematic, extracted sampler |
-| Shift of the wake-up final values over the last two spans | 0.03188 | 0.06888 | 0.005151 | at most 0.5 | % | met | schematic, extracted sampler |
-| Held common mode at ready less its final value | -0.1644 | 0.1031 | -0.02523 | at least -20, at most 20 | mV | met | schematic, extracted sampler |
-| LNTA short-circuit Gm | 30.01 | 24.44 | 34.05 | at least 23 | mS | met | schematic, extracted sampler |
-| LNTA output resistance at 108.48 MHz | 72.64 | 89.96 | 29.59 | at least 20 | kohm | met | schematic, extracted sampler |
-| Least Vds over Vdsat on iout (MC, ML2) | 131.1 | 221.1 | 117.1 | at least 100 | mV | met | schematic, extracted sampler |
-| Worst S11, 1.62 to 1.98 V, -40 to 125 C |  | -17.12 to -13.89 | -13.70 to -10.42 | at most -10 | dB | met | schematic, extracted sampler |
-| Smallest phase margin, 1.62 to 1.98 V, -40 to 125 C |  | 68.53 to 69.62 | 69.36 to 71.42 | at least 60 | deg | met | schematic, extracted sampler |
-| Bias start-up, 1.62 to 1.98 V, -40 to 125 C |  | 0.1436 to 0.1892 | 0.1173 to 0.1491 | at most 1 | us | met | schematic |
-| LNTA output resistance at 1.62 V |  |  | 13.28 | at least 20 | kohm | missed | schematic, extracted sampler |
-| Least Vds over Vdsat on iout at 1.62 V |  |  | 59.59 | at least 100 | mV | missed | schematic, extracted sampler |
+| Shift of the wake-up final values over the last two spans | 0.03945 | 0.04722 | 0.01110 | at most 0.5 | % | met | schematic, extracted sampler |
+| Held common mode at ready less its final value | -0.1485 | -0.03816 | -0.09886 | at least -20, at most 20 | mV | met | schematic, extracted sampler |
+| Active power in every mismatch sample at ff_hot (review N7) |  |  | 10.31 to 11.06 | at most 15 | mW | met | schematic, extracted sampler |
+| LNTA short-circuit Gm | 28.37 | 29.83 | 25.55 | at least 23 | mS | met | schematic, extracted sampler |
+| LNTA output resistance at 108.48 MHz | 79.19 | 118.9 | 42.07 | at least 20 | kohm | met | schematic, extracted sampler |
+| Least Vds over Vdsat on iout (MC, ML2) | 215.7 | 214.8 | 204.2 | at least 100 | mV | met | schematic, extracted sampler |
+| Worst S11, 1.62 to 1.98 V, -40 to 125 C |  | -14.45 to -11.76 | -19.01 to -16.05 | at most -10 | dB | met | schematic, extracted sampler |
+| Smallest phase margin, 1.62 to 1.98 V, -40 to 125 C |  | 67.67 to 69.56 | 69.18 to 71.54 | at least 60 | deg | met | schematic, extracted sampler |
+| Bias start-up, 1.62 to 1.98 V, -40 to 125 C |  | 0.2277 to 0.2851 | 0.1935 to 0.2346 | at most 1 | us | met | schematic |
+| Bias supply current in power-down, from an operating point sought at the running levels and 200 ns after en falls from a running bias with the clock gated (bench bias_off), a tenth of the power-down row | 47.81 | 5.501 | 138.8 | at most 1000 | nA | met | schematic |
+| LNTA output resistance at 1.62 V |  | 9.258 | 20.17 | at least 20 | kohm | missed | schematic, extracted sampler |
+| Least Vds over Vdsat on iout at 1.62 V |  | 34.05 | 136.3 | at least 100 | mV | missed | schematic, extracted sampler |
+| Least Vds over Vdsat of the NMOS cascode MC over the -28 dBm beat while a switch conducts, which falls at iout's lowest point (review N8) | 39.57 | 7.418 | 42.04 | at least 0 | mV | met | schematic, extracted sampler |
+| Least Vds over Vdsat of the load cascode ML2 over the -28 dBm beat while a switch conducts, which falls at iout's highest point (review N8) | 104.3 | 14.02 | 29.70 | at least 0 | mV | met | schematic, extracted sampler |
+| MC's least drain current over the -28 dBm beat while a switch conducts, as a share of its current before the beat (review N8) | 31.19 | 23.62 | 41.81 | at least 25 | % | missed | schematic, extracted sampler |
+| Integration switch's Vgs less its threshold with the gate at the phase high level and the source at iout's highest point while it conducts under the -28 dBm beat; 343 mV gives the 300 ohm budget at ss_cold (reviews N8, R4) | 228.5 | -94.03 | 561.7 | at least 343 | mV | missed | schematic, extracted sampler |
+| Integration switch's Ron with the gate at the phase high level and the source at iout's highest point while it conducts under the -28 dBm beat, from a copy's operating point (reviews N8, R4) | 561.4 | 35132 | 340.5 | at most 300 | ohm | missed | schematic, extracted sampler |
+| Least Vds over Vdsat of MC in the phase handovers of the -28 dBm beat, where no switch conducts | -19.00 | -44.19 | -3.300 | no limit | mV | measured (stretch) | schematic, extracted sampler |
+| Least Vds over Vdsat of ML2 in the phase handovers of the -28 dBm beat, where no switch conducts | 96.75 | 9.461 | 8.852 | no limit | mV | measured (stretch) | schematic, extracted sampler |
+| Least Vds over Vdsat of MC over the -28 dBm segment while a switch conducts, in every mismatch sample (review N8) | 22.29 to 56.55 | -3.822 to 17.39 | 16.88 to 56.86 | at least 0 | mV | missed | schematic, extracted sampler |
+| Least Vds over Vdsat of ML2 over the -28 dBm segment while a switch conducts, in every mismatch sample (review N8) | 87.53 to 138.3 | -0.9538 to 45.93 | 20.28 to 56.61 | at least 0 | mV | missed | schematic, extracted sampler |
+| MC's least drain current over the -28 dBm segment while a switch conducts, as a share of its current before it, in every mismatch sample (review N8) | 28.95 to 33.05 | 20.94 to 25.49 | 40.23 to 43.13 | at least 25 | % | missed | schematic, extracted sampler |
+| Least gap between consecutive integration phases at vcm plus the switch's threshold (review N4) | 49.50 | 92.41 | 20.12 | at least 20 | ps | met | schematic, extracted sampler |
+| Least gap between consecutive integration phases with the switch's source at iout's lowest and highest points under the -28 dBm beat (review N4) | 34.51 | 68.89 | 8.141 | at least 20 | ps | missed | schematic, extracted sampler |
+| Least phase gap at the swing's ends at ss, 1.62 V, 125 C (review N4) |  | 56.92 |  | at least 20 | ps | met | schematic, extracted sampler |
+| Least phase gap at the swing's ends at ff, 1.62 V, 125 C (review N4) |  |  | 32.45 | at least 20 | ps | met | schematic, extracted sampler |
+| Least phase gap at the swing's ends at ff, 1.98 V, -40 C (review N4) |  |  | 10.53 | at least 20 | ps | missed | schematic, extracted sampler |
+| Core current of the averaged bias at DC against the switched bias's settled mean with the clock running (review N6) | 0.05261 | -0.6117 | 0.1354 | at least -1, at most 1 | % | met | schematic, extracted sampler |
+| Peaking of vbn's response to a current into degen, the constant-gm loop closed with its reservoir | 0 | 0 | 0 | at most 1 | dB | met | schematic, extracted sampler |
 
 ### Rows of the specification, sampler
 
@@ -227,6 +246,17 @@ This section is written by scripts/datasheet.tcl from signoff's spec/table.md an
 | Row | Value | Limit | Unit | Status | Source |
 |---|---|---|---|---|---|
 | Area of the drawn sampler | 35742 | no limit | um2 | measured (stretch) | drawn layout |
+
+### Spreads
+
+The greatest value less the least, from the same rows.
+
+| Row | Over | Spread | Unit |
+|---|---|---|---|
+| Conversion gain at 437.31 MHz, -60 dBm | tt, ss_cold, ff_hot | 0.4890 | dB |
+| Conversion gain, mismatch samples | 6 samples at tt | 0.9601 | dB |
+| Conversion gain, mismatch samples | 6 samples at ss_cold | 1.007 | dB |
+| Conversion gain, mismatch samples | 6 samples at ff_hot | 0.8370 | dB |
 
 <!-- results end -->
 

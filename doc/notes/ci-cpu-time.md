@@ -116,3 +116,30 @@ rejection by 0.33 dB) and a 10 ps step for the phases bench (kept). The
 mismatch and wake-up runs hold two thirds of the total, and their lengths are
 set by the settled reads that held_cm_drift and wakeup_final judge. The budget
 of 200 CPU minutes stays missed.
+
+## CI of e4a6144
+
+CI on a clean clone of e4a6144, with the switched-capacitor bias, the mismatch
+rows at ss_cold, the -28 dBm segment in the mismatch deck and the LNTA of
+d1c4573, spent 408.9 CPU minutes in the 96 ngspice runs of
+signoff/notchrx.toml and 1.6 in the sampler's three (scripts/cpu_report.tcl,
+load 1.0, 2.4 and 5.2 at the end). The spec check took 3321 s, the planted
+faults 344 s, and the whole of CI 3841 s on 8 cores.
+
+| Bench | Runs | CPU (min) |
+|---|---|---|
+| mismatch, tt, ss_cold and ff_hot | 18 | 203.8 |
+| frontend | 3 | 69.5 |
+| wakeup | 3 | 61.0 |
+| startup, with its crossings | 11 | 29.1 |
+| pdcurrent | 3 | 14.7 |
+| model | 9 | 11.8 |
+| planted faults | 12 | 7.0 |
+| bias_average | 3 | 5.7 |
+
+The wake-up runs start only after the frontend and most mismatch runs have
+been handed out, so their 20 minutes each end the spec check. The frontend
+deck took 1125 s at ss_cold on the LNTA of d1c4573 against 903 s on b1c48d8
+in the same kind of loaded run (`signoff sim signoff/notchrx.toml frontend
+--corner ss_cold`), a fifth more, which the mismatch runs share. The 45
+minutes of wall time are missed.
