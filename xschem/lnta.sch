@@ -230,7 +230,7 @@ T {load cascode gate from vcm: MRV in weak inversion sits about one threshold un
 and RPO lifts its gate by 0.1 to 0.2 V, so ML2 keeps room for iout's -28 dBm peak whatever the
 supply, and ML1 takes the rest. MRV is wide and its body at its source, so it still conducts at ss_cold.
 vbpo cannot rise above MRV's source, so nvs sits 0.1 V over vcm (MRL's 11 uA less MRV's on RVS)
-to let vbpo reach vcm at ff_hot. The excess flows into vcm, about what RBV draws from it} 160 -260 0 0 0.2 0.2 {} 160 -260 0 0 0.2 0.2 {}
+to let vbpo reach vcm at ff_hot. The excess flows into vcm, about what RBV draws from it} 160 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -140 0 0 {name=MRV W=40 L=0.35 nf=5 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l139 lab=nvs}
 C {devices/lab_pin.sym} 180 -140 0 0 {name=l140 lab=npo}
