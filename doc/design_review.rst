@@ -7,7 +7,7 @@ the case that fails, how severe it is, what was done, and the test or run in
 this repository that covers it. Findings R1 to R10 are from the first review,
 S1 to S5 from the second, L1 to L10 from the review of the first
 transistor-level cut, which read its netlists and the waveforms of a CI run,
-N1 to N9 from the review of the corners, the drawn array, the model and the
+N1 to N10 from the review of the corners, the drawn array, the model and the
 sequencer, and SC1 to SC9 from the review of the switched-capacitor bias's
 plan and from its first CI run.
 
@@ -409,6 +409,13 @@ CI are from the CI run of e4a6144.
      - scripts/wakeup.tcl reads the held bank's outputs at the read instants.
      - tests/wakeup.test: a synthetic 40 mV step at ready fails the row;
        doc/notes/wakeup-held-common-mode.md.
+   * - N10
+     - A release of clear just before an aux_n edge left the divider stuck at
+       ss, 1.62 V, 125 C.
+     - high
+     - Two static synchroniser flops release the divider a fixed delay after
+       the edge.
+     - The rows release_start and release_lead; doc/notes/clear-release.md.
 
 Review of the switched-capacitor bias plan
 ------------------------------------------

@@ -12,8 +12,11 @@ x_input_p vdd vss ck_p pd_n clock_p aux_p cg_clock_input
 x_input_n vdd vss ck_n pd_n clock_n aux_n cg_clock_input
 
 * clear synchroniser, released on a ck_n edge
-x_sync_1 vdd vss aux_n clear clear_n sync_1 cg_sync_first
-x_sync_2 vdd vss aux_n sync_1 clear sync_2 cg_sync_second
+* Two static flops: a release of clear near an edge leaves the first one
+* a whole period to resolve, so the second releases the divider at its
+* own clock-to-output delay after the edge, whatever the phase of clear.
+x_sync_1 vdd vss aux_n vss clear clear_n sync_1 cg_sync_flop
+x_sync_2 vdd vss aux_n sync_1 clear clear_n sync_2 cg_sync_flop
 x_sync_n vdd vss sync_2 clear_sync_n cg_inverter_drive
 x_sync vdd vss clear_sync_n clear_sync cg_inverter_drive
 

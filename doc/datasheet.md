@@ -84,8 +84,11 @@ READY_WAIT 4).
 | pd falling to ready | 12 to 14 | 750 to 875 ns |
 
 While clear is asserted the dividers are held, every discharge switch is on and
-the LNTA biases itself as a diode. The release of clear is resynchronised to
-the 867.84 MHz clock, so the first window always starts on phase 0 of bank A.
+the LNTA biases itself as a diode. Clear may be released at any phase of the
+867.84 MHz clock. Two static flops on ck_n resynchronise the release, and the
+dividers leave clear a fixed delay after the second ck_n edge, so the first
+window starts on phase 0 of bank A. The rows release_start and release_lead in
+the results hold this over 80 releases spread across one clock period.
 
 The bias is a switched-capacitor circuit clocked from the RF clock, so it can
 only settle while ck_p and ck_n run. The clock generator sends ck divided by 16

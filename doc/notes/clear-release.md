@@ -1,0 +1,89 @@
+# The divider's start after the release of clear
+
+In use clear comes from the sequencer, in the clk16 domain, so its release
+falls at any phase of the 867.84 MHz clock. Every bench before the release
+bench released it at one fixed instant against ck. At ss, 1.62 V, 125 C with
+the passives high a release in a window of a few picoseconds of the 1152 ps
+period left the quarter-phase divider stuck for good.
+
+## Bench
+
+bench/release.sp drives clear through a kit buffer from 50 ps source edges
+and releases it 64 times, a 64th of a clock period apart, across one period.
+Clear is asserted for two periods and released for seven in each cycle. The
+deck then finds the two neighbouring releases between which the divider's
+release moves a whole period later, the synchroniser's decision point, and
+releases clear 16 more times, a 512th of a period apart, across those two.
+scripts/release.tcl counts the releases after which the first five
+integration pulses are not g_a0, g_a1, g_a2, g_a3 and g_a0, each at least
+three quarters of a tap wide, or bank does not toggle before clear returns
+(row release_start, and release_start_slow_hot at ss, 1.62 V, 125 C). It
+fails when the fine releases do not straddle the decision point. It also
+prints the lead of the divider's hold (release) on the rise of clock_p that
+ends its low phase and its lag after the fall that starts it.
+
+## Cause
+
+The synchroniser was two dynamic stages, cg_sync_first and cg_sync_second,
+clocked by aux_n. A release of clear just before an aux_n edge left the second
+stage's output part-way and falling slowly, so the divider's hold fell up to
+270 ps later than at other phases. Each pair of divider flops is one
+cg_fast_reset and one cg_fast_set. The set flop needs the hold low early in
+the low phase of its clock to precharge y, while the reset flop leaves clear
+even when the hold falls during its evaluation. A late hold therefore released
+a but not a_n on the rise of clock_p, and on the next ck_n edge b and b_n both
+took 0. With a = a_n = 1 and b = b_n = 0 the ring holds its state, because a
+takes the inverse of b and a_n that of b_n, b that of a_n and b_n that of a,
+so nothing restores a complementary pair until clear is asserted again.
+
+On commit b00c3a1, the release bench on the old synchroniser,
+`signoff sim signoff/notchrx.toml release --corner tt,ss_cold,ff_hot` found no
+failed start at tt, ss_cold and ff_hot, and two of the 16 fine releases at
+ss, 1.62 V, 125 C failed. Their holds fell 70 ps before and 104 ps after the
+rise of clock_p, while one that led by 128 ps started.
+
+## Fix
+
+Both stages are now cg_sync_flop, a static master-slave flop set by clear.
+The first takes vss, the second the first one's output, both on the rising
+edge of aux_n. Both latches regenerate, so a release of clear near an edge
+leaves the first flop a whole period to resolve before the second samples
+it, and the second releases the divider at its own clock-to-output delay
+after the edge. Its slave is a clocked inverter whose pull-down takes aux_n
+directly, so the falling output follows the edge by one stage. Its d passes
+two inverters before the master, so that the master has closed before the
+first flop's output moves on the same edge.
+
+The first cut of cg_sync_flop had a NAND output behind a transmission-gate
+slave and a small NOR master. Its hold fell 540 ps after aux_n at ss_cold,
+after the rise of clock_p, and 79 of 80 releases failed there (a `signoff
+sim` of the release bench on that uncommitted cut). A wider NOR, a lighter
+local clock inverter and the clocked-inverter slave brought it to the figures
+below.
+
+| Corner | Failed starts | Least lead (ps) | Least lag (ps) |
+|---|---|---|---|
+| tt | 0 | 353.1 | 183.4 |
+| ss_cold | 0 | 241.8 | 272.7 |
+| ss, 1.62 V, 125 C | 0 | 261.3 | 263.3 |
+| ff_hot | 0 | 401.5 | 139.9 |
+
+These are the same `signoff sim` on the fixed circuit of this change
+(schematic, extracted sampler). At each corner the lead varies by at most 2 ps
+over the 80 releases, so the hold no longer depends on the phase of clear.
+Over the 64 releases across the period the old synchroniser's hold led by 176
+to 293 ps at ss, 1.62 V, 125 C and by 319 to 358 ps at ss_cold on commit
+b00c3a1, so ss_cold now keeps the least lead. The phases bench (`signoff sim`
+at tt, ss_cold and ff_hot with its crossings) gives every phase gap row of the
+CI run of e4a6144 within 0.05 ps, because the divider and its drivers are
+unchanged. `signoff sim` of pdcurrent gives 1.60 uA at ff_hot against 1.56 uA
+in that CI run, the leakage of the two flops.
+
+## What was not changed
+
+The ring itself still cannot leave a state with both pairs equal. Any path
+that restores a pair from one member of the other pair gives one flop a d
+whose falling edge is the late one of that pair. Its x then rises late in the
+precharge, which moved the first pulse by up to 8 ps at ss_cold in an early
+cut (clock_gen-fixes.md), and the least phase gap at ff_hot keeps only 0.1 ps
+over its 20 ps row. The fix therefore removes the late release instead.
