@@ -40,7 +40,7 @@ at 16 MHz, orders the bias, the release of the array and the ready flag.
 | ck_p, ck_n | in | 867.84 MHz differential clock, CMOS levels |
 | clk16 | in | 16 MHz sequencer clock, CMOS levels |
 | pd | in | Power-down, active high, asynchronous. Must be high while the supply ramps. |
-| ready | out | High while the samples are valid |
+| ready | out | High from the end of the wake-up while the clock runs; a short clock stop does not drop it (see Wake-up and power-down) |
 | bank | out | 108.48 MHz square wave. A falling edge times bank A's outputs, a rising edge bank B's. |
 | out_ia_p, out_ia_n, out_qa_p, out_qa_n | out | Held I and Q voltages of bank A |
 | out_ib_p, out_ib_n, out_qb_p, out_qb_n | out | Held I and Q voltages of bank B |
@@ -53,10 +53,11 @@ at 16 MHz, orders the bias, the release of the array and the ready flag.
 | Supply (vdd) | 1.62 to 1.98 V |
 | Temperature | -40 to 125 C |
 | ck_p, ck_n | 867.84 MHz, complementary, swinging 0 to vdd. The testbenches drive each through 50 ohm with 80 ps edges. |
-| clk16 | 16 MHz, 0 to vdd |
+| clk16 | 16 MHz, 0 to vdd. The testbenches drive it through a sky130_fd_sc_hd__buf_2 from 1 ns source edges. Slower edges add to the power-down current, because clk16 still clocks the sequencer's pd synchroniser and clock gate in power-down. |
 | Antenna port | 50-ohm source with a 0.5 pF pad. The choke must give rf_in a DC path to ground. The testbenches use 200 nH with the series resistance of a Q of 30 at 433.92 MHz (18.2 ohm, also at DC). |
 | Input level | -60 dBm nominal, up to -28 dBm, as the available power of the 50-ohm source |
 | ADC load | 0.5 pF on each of the eight outputs |
+| bank | At most 50 fF (one gate or buffer input). Buffer a larger load. |
 
 The results are given at three corners of process, supply, temperature and
 passives. The PDK's resistor and capacitor corners move together.
@@ -99,9 +100,12 @@ which the clock is seen as running, so the bias gets at least 0.39 us of
 running clock before clear is released, also when the clock starts after pd
 falls. If ck_p and ck_n stop, ready falls and clear is asserted again seven to
 eight clk16 cycles after the last divided edge, which is 0.36 to 0.5 us after
-the clock stops. Once the clock is back, the count starts again from zero, and
-clear is released about 0.45 us after the clock returns, with ready READY_WAIT
-cycles later, as at wake-up. Raising pd drops bias_en and ready and asserts
+the clock stops. A stop shorter than that does not drop ready, although the
+bias is held off during it, so the samples are not valid from the stop until
+the bias has settled again after the clock returns. Once the clock is back,
+the count starts again from zero, and clear is released BIAS_WAIT clk16 cycles
+after the sequencer sees the clock again, with ready READY_WAIT cycles later,
+as at wake-up. Raising pd drops bias_en and ready and asserts
 clear at once, without waiting for clk16.
 
 These times follow from the RTL. The sequencer's own testbench
