@@ -1,16 +1,15 @@
 #!/usr/bin/env tclsh
 # Figures of the release bench: how the clock generator starts after each release of clear
 
-source [file join [file dirname [info script]] waveform.tcl]
+source [file join [file dirname [info script]] phases.tcl]
 
 namespace eval release {
-    variable gates {g_a0 g_a1 g_a2 g_a3 g_b0 g_b1 g_b2 g_b3}
     variable tap [expr {1.0 / (4.0 * 433.92e6)}]
 
     # A start is the first five integration pulses of bank A in phase order,
     # 0 to 3 and 0 again, each at least three quarters of a tap wide at half
     # swing, and a bank edge before clear is asserted again.
-    variable first_pulses {g_a0 g_a1 g_a2 g_a3 g_a0}
+    variable first_pulses {v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_a0)}
     variable width_min_taps 0.75
     variable releases 64
     variable fine_releases 16
@@ -19,27 +18,17 @@ namespace eval release {
     variable report stderr
 }
 
-# Pulses {on off gate} of every gate at threshold between two instants, in time order
-proc release::pulses {times levels threshold from to} {
-    variable gates
+# Pulses {on off gate} that start and end between two instants, from a
+# time-ordered list of every pulse
+proc release::pulses {all from to} {
     set result {}
-    foreach gate $gates {
-        set values [dict get $levels $gate]
-        set rises [waveform::crossings $times $values $threshold rise]
-        set falls [waveform::crossings $times $values $threshold fall]
-        foreach on $rises {
-            if {$on < $from || $on > $to} continue
-            foreach off $falls {
-                if {$off > $on} {
-                    if {$off <= $to} {
-                        lappend result [list $on $off $gate]
-                    }
-                    break
-                }
-            }
+    foreach pulse $all {
+        lassign $pulse on off
+        if {$on >= $from && $off <= $to} {
+            lappend result $pulse
         }
     }
-    return [lsort -real -index 0 $result]
+    return $result
 }
 
 # Why the clock generator did not start in one release window, or "" when it did
@@ -69,14 +58,10 @@ proc release::fault {pulses bank_edges} {
 # lead on the rise that ends that low phase, the edge on which the A pair
 # leaves clear. A release after that rise has a negative lead.
 proc release::windows {table count} {
-    variable gates
     variable report
     set times [waveform::column $table time]
     set threshold [expr {0.5 * [lindex [waveform::column $table v(vdd)] 0]}]
-    set levels {}
-    foreach gate $gates {
-        dict set levels $gate [waveform::column $table v($gate)]
-    }
+    set all [phases::intervals $table $threshold [lindex $times 0]]
     set clear [waveform::column $table v(clear)]
     set bank [waveform::column $table v(bank)]
     set hold [waveform::column $table v(xclock.release)]
@@ -111,7 +96,7 @@ proc release::windows {table count} {
                 incr edges
             }
         }
-        set reason [fault [pulses $times $levels $threshold $fall $end] $edges]
+        set reason [fault [pulses $all $fall $end] $edges]
         if {$reason ne ""} {
             incr failed
             puts $report [format "release at %.4f ns: %s" [expr {1e9 * $fall}] $reason]
