@@ -109,6 +109,11 @@ xmon ck_mon vss vss vbench vbench ck_mon_load sky130_fd_sc_hd__inv_1
 
 * the time step of the frontend deck
 .options klu trtol=20
+
+* A 1 Tohm shunt on every node gives the stack nodes that are cut off at the
+* operating point a DC path. Without it Newton found no point in some
+* samples, and the transient fallback left the run too slow to finish.
+.options rshunt=1e12
 .control
 set wr_vecnames
 set wr_singlescale
