@@ -25,7 +25,7 @@ timing and a results table written from a sign-off run, is doc/datasheet.md.
 
 ## Results
 
-The figures come from one run, CI on a clean clone of commit e4a6144,
+The figures come from one run, CI on a clean clone of commit c3e51dd,
 2026-12-23 (`make test`, that is `signoff run` on signoff/notchrx.toml and
 signoff/sampler.toml), unless a row names another run. signoff/notchrx.toml
 ended SIGNOFF OPEN, with every failure on the pending list, and signoff/sampler.toml ended SIGNOFF PASS. The
@@ -37,18 +37,20 @@ each figure. Every bench that holds the sampler simulates its extraction
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Conversion gain at 437.31 MHz, -60 dBm (dB) | at least 22 | 26.03 | 25.54 | 25.90 |
-| Rejection of 654.27 MHz (dB) | at least 25 | 30.91 | 31.17 | 30.37 |
-| Rejection under mismatch, 6 fixed-seed samples (dB) | at least 25 | 30.87 to 31.00 | | 30.26 to 30.43 |
+| Rejection of 654.27 MHz (dB) | at least 25 | 30.91 | 31.25 | 30.36 |
+| Rejection under mismatch, 6 fixed-seed samples (dB) | at least 25 | 30.80 to 31.03 | | 30.17 to 30.43 |
 | Worst S11, 420 to 450 MHz (dB) | at most -10 | -14.38 | -13.43 | -16.64 |
 | Compression, -28 dBm against -60 dBm (dB) | -1 to 1 | -0.30 | -0.33 | -0.27 |
 | Wake-up, power-down release to ready (us) | at most 1 | 0.812 | 0.813 | 0.812 |
-| Power-down current, clocks running (uA) | at most 10 | 0.59 | 0.48 | 1.56 |
-| Active power (mW), held at tt by the specification | at most 15 | 7.95 | 5.86 | 10.72 |
-| Readout headroom over the sinks' Vdsat (mV) | at least 0 | 248.4 | 79.6 | 404.1 |
-| Model gain less transistor gain (dB) | -1 to 1 | 0.13 | 0.32 | 0.23 |
+| Power-down current, clocks running (uA) | at most 10 | 0.59 | 0.48 | 1.60 |
+| Active power (mW), held at tt by the specification | at most 15 | 7.97 | 5.87 | 10.74 |
+| Readout headroom over the sinks' Vdsat (mV) | at least 0 | 248.4 | 82.8 | 404.1 |
+| Model gain less transistor gain (dB) | -1 to 1 | 0.13 | 0.13 | 0.21 |
 | IIP3, 440 and 445 MHz, on the model (dBm, stretch) | at least -18 | -10.5 | -12.1 | -9.1 |
 | Noise figure, an estimate from .noise plus kT/C (dB, stretch) | at most 10 | 7.60 | 7.09 | 8.23 |
 | Sampler array rejection, ideal LNTA and phases (dB) | at least 25 | 32.82 | 33.01 | 32.35 |
+| Releases of clear, 80 across one clock period, after which the divider does not start | 0 | 0 | 0 (also 0 at ss, 1.62 V, 125 C) | 0 |
+| Lead of the divider's release on its first clock edge, least over those releases (ps) | at least 150 | 353.1 | 241.8 (261.3 at ss, 1.62 V, 125 C) | 401.5 |
 | Sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | | |
 | Sequencer slack at the slow and fast corners, 5% derate (ns) | at least 0 | setup 16.27, hold 0.193 | | |
 
@@ -61,23 +63,34 @@ except where named:
 | Aim | Before | Now |
 |---|---|---|
 | Gain spread over the three corners, at most 1.5 dB | 4.4 dB | 0.49 dB |
-| Gain spread over six mismatch samples at tt, at most 1 dB | 3.1 dB | 0.96 dB (25.53 to 26.49 dB) |
-| Gain in every mismatch sample at ss_cold, at least 22 dB | not run | 24.99 to 26.00 dB |
+| Gain spread over six mismatch samples at tt, at most 1 dB | 3.1 dB | 0.96 dB (25.55 to 26.51 dB) |
+| Gain in every mismatch sample at ss_cold, at least 22 dB | not run | 25.01 to 26.02 dB |
 | LNTA Gm within 23 to 32 mS at every corner and crossing | 24.4 to 36.6 mS | 25.55 to 29.83 mS at the corners; 22.35 to 33.21 mS over the supply and temperature crossings, so missed at three of them (doc/notes/lnta-gm-ff.md, `signoff sim signoff/notchrx.toml s11` on 7a59621) |
 | S11 at most -11 dB at every corner and crossing | -10.42 dB | -13.43 dB at the corners, -11.76 dB over the crossings in CI, -11.04 dB over the crossings of `make crossings` on 2318354 |
-| Active power at ff_hot at most 13.5 mW | 14.71 mW | 10.72 mW, and at most 11.06 mW in six mismatch samples |
+| Active power at ff_hot at most 13.5 mW | 14.71 mW | 10.74 mW, and at most 11.08 mW in six mismatch samples |
 | Phase gap at least 20 ps | 20.1 ps | 20.1 ps at vcm plus threshold; 8.1 ps at ff_hot with the switch's source at iout's lowest point, missed (doc/notes/phase-gap-swing.md) |
 
 Every specification row holds at every corner, in the mismatch run and with
 the array extracted. Against the CI run of 0094b4e every specification row
 kept or gained margin at its worst corner except two: the readout headroom at
-ss_cold fell from 107 to 79.6 mV, because the switched-capacitor bias runs the
+ss_cold fell from 107 to 82.8 mV, because the switched-capacitor bias runs the
 readout's followers harder there (Cr is high at ss_cold), and the power-down
-current at ff_hot rose from 1.53 to 1.56 uA. The noise figure estimate at
-ff_hot rose from 7.87 to 8.23 dB. The project's row held_cm_drift keeps only
-0.03 mV at ss_cold (19.97 mV against 20 mV).
+current at ff_hot rose from 1.53 to 1.60 uA, 0.04 uA of it the leakage of the
+static clear synchroniser. The noise figure estimate at ff_hot rose from 7.87
+to 8.23 dB.
 
-The model agrees with the transistors within 0.32 dB at every corner. It is a
+The clock generator releases its divider from two static flops on ck_n, so
+every one of 80 releases of clear spread over one clock period starts the
+phases on phase 0 of bank A at every corner and at ss, 1.62 V, 125 C
+(doc/notes/clear-release.md). The front end's benches release clear at a fixed
+instant, and from it the divider now starts one clock period earlier at
+ss_cold, so the -28 dBm beat is read at other RF phases. The circuit being the
+same, the project's rows on the beat's extremes move with that phase: ML2's
+least margin at ss_cold went from 14.0 to 1.9 mV, MC's from 7.4 to 12.4 mV,
+and held_cm_drift there from 19.97 to 14.65 mV (`signoff sim` of the frontend
+on 72dd66f and c3e51dd). No run over the RF phase has been made.
+
+The model agrees with the transistors within 0.21 dB at every corner. It is a
 real-number SystemVerilog model (model/) whose parameters the model bench
 characterises at each corner (doc/notes/model.md). All six planted faults
 were caught: two in the LNTA's schematic, two in the bias (the switched
@@ -89,14 +102,12 @@ What stays open, each with its reason, best figure and attempts in
 125 C with the passives high (9.26 kohm and 34 mV against 20 kohm and
 100 mV), now the worst case because Gm follows Cr; the LNTA's cascode and
 the integration switch under the -28 dBm swing at ss_cold (MC's least current
-23.6% against 25%, and the switch's overdrive at iout's highest point, which
+23.06% against 25%, and the switch's overdrive at iout's highest point, which
 comes in the tail of each handover between phases); the phase gap at iout's
-lowest point at the fast corners (8.1 and 10.5 ps against 20 ps); one
-mismatch sample whose first beat has not settled (32.1 mV of held
-common-mode drift against 20 mV); iout over its capacitance budget (117.6 to
-121.4 fF against 80 fF); the LNTA's layout; and CI's time, 410.5 CPU
-minutes of ngspice and 3841 s of wall time on 8 cores in this run, against
-200 CPU minutes and 45 minutes. `make
+lowest point at the fast corners (8.1 and 10.5 ps against 20 ps); iout over
+its capacitance budget (117.6 to 121.4 fF against 80 fF); the LNTA's layout;
+and CI's time, 426.7 CPU minutes of ngspice and 3706 s of wall time on
+8 cores in this run, against 200 CPU minutes and 45 minutes. `make
 crossings` on 2318354 also shows the LNTA's rows missed where the passives
 are swapped against the process (doc/notes/crossings.md).
 

@@ -40,7 +40,7 @@ at 16 MHz, orders the bias, the release of the array and the ready flag.
 | ck_p, ck_n | in | 867.84 MHz differential clock, CMOS levels |
 | clk16 | in | 16 MHz sequencer clock, CMOS levels |
 | pd | in | Power-down, active high, asynchronous. Must be high while the supply ramps. |
-| ready | out | High from the end of the wake-up while the clock runs; a short clock stop does not drop it (see Wake-up and power-down) |
+| ready | out | High from the end of the wake-up while the clock runs. A short clock stop does not drop it (see Wake-up and power-down). |
 | bank | out | 108.48 MHz square wave. A falling edge times bank A's outputs, a rising edge bank B's. |
 | out_ia_p, out_ia_n, out_qa_p, out_qa_n | out | Held I and Q voltages of bank A |
 | out_ib_p, out_ib_n, out_qb_p, out_qb_n | out | Held I and Q voltages of bank B |
@@ -170,25 +170,25 @@ The sequencer's rows have no corner of their own and stand in the tt column.
 
 <!-- results begin: written by scripts/datasheet.tcl, do not edit -->
 
-This section is written by scripts/datasheet.tcl from signoff's spec/table.md and spec/values.csv of the sign-off run of commit e4a6144 (2026-12-23). Every figure in it comes from that run. Edit the script, never the tables.
+This section is written by scripts/datasheet.tcl from signoff's spec/table.md and spec/values.csv of the sign-off run of commit c3e51dd (2026-12-23). Every figure in it comes from that run. Edit the script, never the tables.
 
 ### Rows of the specification, notchrx
 
 | Row | tt | ss_cold | ff_hot | Limit | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|
 | Conversion gain at 437.31 MHz, -60 dBm | 26.03 | 25.54 | 25.90 | at least 22 | dB | met | schematic, extracted sampler |
-| Rejection of 654.27 MHz | 30.91 | 31.17 | 30.37 | at least 25 | dB | met | schematic, extracted sampler |
-| Rejection of 654.27 MHz, mismatch samples | 30.87 to 31.00 |  | 30.26 to 30.43 | at least 25 | dB | met | schematic, extracted sampler |
+| Rejection of 654.27 MHz | 30.91 | 31.25 | 30.36 | at least 25 | dB | met | schematic, extracted sampler |
+| Rejection of 654.27 MHz, mismatch samples | 30.80 to 31.03 |  | 30.17 to 30.43 | at least 25 | dB | met | schematic, extracted sampler |
 | Worst S11, 420 to 450 MHz | -14.38 | -13.43 | -16.64 | at most -10 | dB | met | schematic, extracted sampler |
-| Gain at -28 dBm less gain at -60 dBm | -0.3003 | -0.3284 | -0.2738 | at least -1, at most 1 | dB | met | schematic, extracted sampler |
+| Gain at -28 dBm less gain at -60 dBm | -0.3010 | -0.3336 | -0.2691 | at least -1, at most 1 | dB | met | schematic, extracted sampler |
 | Wake-up, pd falling to ready with bias settled | 0.8124 | 0.8128 | 0.8123 | at most 1 | us | met | schematic, extracted sampler |
-| Supply current in power-down, clocks running | 0.5851 | 0.4767 | 1.559 | at most 10 | uA | met | schematic, extracted sampler |
-| Active power | 7.950 |  |  | at most 15 | mW | met | schematic, extracted sampler |
+| Supply current in power-down, clocks running | 0.5872 | 0.4807 | 1.595 | at most 10 | uA | met | schematic, extracted sampler |
+| Active power | 7.966 |  |  | at most 15 | mW | met | schematic, extracted sampler |
 | Passband gain, whole front end at typical | 26.03 |  |  | at least 22 | dB | met | schematic, extracted sampler |
 | Notch rejection, whole front end at typical | 30.91 |  |  | at least 25 | dB | met | schematic, extracted sampler |
 | Bias start-up after a slow supply ramp | 0.2257 | 0.2665 | 0.2115 | at most 1 | us | met | schematic |
 | Smallest phase margin, vcm buffer and LNTA loop | 69.66 | 69.56 | 70.38 | at least 60 | deg | met | schematic, extracted sampler |
-| Model gain less transistor gain | 0.1257 | 0.3154 | 0.2293 | at least -1, at most 1 | dB | met | model against schematic, extracted sampler |
+| Model gain less transistor gain | 0.1300 | 0.1316 | 0.2131 | at least -1, at most 1 | dB | met | model against schematic, extracted sampler |
 | Sequencer bench failures | 0 |  |  | at most 0 |  | met | RTL |
 | Sequencer outputs unknown after reset | 0 |  |  | at most 0 |  | met | RTL |
 | Sequencer setup slack, 5% derate | 16.27 |  |  | at least 0 | ns | met | routed layout |
@@ -196,25 +196,30 @@ This section is written by scripts/datasheet.tcl from signoff's spec/table.md an
 | Sequencer routing and DRC violations | 0 |  |  | at most 0 |  | met | routed layout |
 | DSB noise figure, estimate from .noise plus kT/C | 7.603 | 7.091 | 8.225 | at most 10 | dB | met (stretch) | schematic |
 | IIP3, tones at 440 and 445 MHz | -10.55 | -12.15 | -9.077 | at least -18 | dBm | met (stretch) | model |
-| Gain formula less transistor gain | 2.141 | 2.027 | 2.469 | no limit | dB | measured (stretch) | schematic, extracted sampler |
-| Readout headroom at -28 dBm | 248.4 | 79.57 | 404.1 | at least 0 | mV | met (stretch) | schematic, extracted sampler |
+| Gain formula less transistor gain | 2.141 | 2.025 | 2.474 | no limit | dB | measured (stretch) | schematic, extracted sampler |
+| Readout headroom at -28 dBm | 248.4 | 82.83 | 404.1 | at least 0 | mV | met (stretch) | schematic, extracted sampler |
 
 ### Rows of the project, notchrx
 
 | Row | tt | ss_cold | ff_hot | Limit | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|
-| DC current into the sampler after ready | 5.176 | 5.438 | 5.500 | at least -20, at most 20 | uA | met | schematic, extracted sampler |
-| Lead of a bank edge over its hold end | 637.3 | 666.6 | 627.0 | at least 350 | ps | met | schematic, extracted sampler |
-| Active power, every corner | 7.950 | 5.860 | 10.72 | at most 15 | mW | met | schematic, extracted sampler |
-| Least output margin over its sink's Vdsat, every beat | 248.4 | 79.57 | 404.1 | at least 0 | mV | met | schematic, extracted sampler |
-| Held common-mode drift over a beat | 5.073 | 19.97 | 4.659 | at most 20 | mV | met | schematic, extracted sampler |
-| Least output margin, mismatch samples | 341.7 to 364.7 | 179.9 to 200.0 | 502.5 to 522.2 | at least 0 | mV | met | schematic, extracted sampler |
-| Conversion gain, mismatch samples | 25.53 to 26.49 | 24.99 to 26.00 | 25.50 to 26.33 | at least 22 | dB | met | schematic, extracted sampler |
-| Held common-mode drift, mismatch samples | 3.543 to 32.14 | 2.531 to 2.873 | 4.258 to 4.961 | at most 20 | mV | missed | schematic, extracted sampler |
-| Least gap between integration phases | 49.50 | 92.41 | 20.12 | at least 0 | ps | met | schematic, extracted sampler |
-| Shift of the wake-up final values over the last two spans | 0.03945 | 0.04722 | 0.01110 | at most 0.5 | % | met | schematic, extracted sampler |
-| Held common mode at ready less its final value | -0.1485 | -0.03816 | -0.09886 | at least -20, at most 20 | mV | met | schematic, extracted sampler |
-| Active power in every mismatch sample at ff_hot (review N7) |  |  | 10.31 to 11.06 | at most 15 | mW | met | schematic, extracted sampler |
+| DC current into the sampler after ready | 5.185 | 5.577 | 5.528 | at least -20, at most 20 | uA | met | schematic, extracted sampler |
+| Lead of a bank edge over its hold end | 637.4 | 666.8 | 627.1 | at least 350 | ps | met | schematic, extracted sampler |
+| Active power, every corner | 7.966 | 5.871 | 10.74 | at most 15 | mW | met | schematic, extracted sampler |
+| Least output margin over its sink's Vdsat, every beat | 248.4 | 82.83 | 404.1 | at least 0 | mV | met | schematic, extracted sampler |
+| Held common-mode drift over a beat | 5.080 | 14.65 | 4.673 | at most 20 | mV | met | schematic, extracted sampler |
+| Least output margin, mismatch samples | 344.2 to 364.1 | 179.5 to 198.5 | 501.9 to 521.5 | at least 0 | mV | met | schematic, extracted sampler |
+| Conversion gain, mismatch samples | 25.55 to 26.51 | 25.01 to 26.02 | 25.50 to 26.34 | at least 22 | dB | met | schematic, extracted sampler |
+| Held common-mode drift, mismatch samples | 3.765 to 4.258 | 2.974 to 3.382 | 4.489 to 5.001 | at most 20 | mV | met | schematic, extracted sampler |
+| Least gap between integration phases | 49.50 | 92.43 | 20.12 | at least 0 | ps | met | schematic, extracted sampler |
+| Shift of the wake-up final values over the last two spans | 0.03611 | 0.04446 | 0.01131 | at most 0.5 | % | met | schematic, extracted sampler |
+| Held common mode at ready less its final value | -0.1278 | -0.04607 | -0.1221 | at least -20, at most 20 | mV | met | schematic, extracted sampler |
+| Active power in every mismatch sample at ff_hot (review N7) |  |  | 10.34 to 11.08 | at most 15 | mW | met | schematic, extracted sampler |
+| Releases of clear, 64 across one clock period and 16 across the synchroniser's decision point, after which the integration phases do not start on phase 0 of bank A or bank does not toggle | 0 | 0 | 0 | at most 0 | releases | met | schematic, extracted sampler |
+| The same count at ss, 1.62 V, 125 C |  | 0 |  | at most 0 | releases | met | schematic, extracted sampler |
+| Least lead of the divider's hold on the rise of clock_p that ends its low phase, the edge on which the A pair leaves clear, over every release | 353.1 | 241.8 | 401.5 | at least 150 | ps | met | schematic, extracted sampler |
+| The same lead at ss, 1.62 V, 125 C |  | 261.3 |  | at least 150 | ps | met | schematic, extracted sampler |
+| Least lag of the divider's hold after the fall of clock_p that starts its low phase, when the reset flops of the A pair have ended their evaluation | 183.4 | 272.7 | 139.9 | no limit | ps | measured (stretch) | schematic, extracted sampler |
 | LNTA short-circuit Gm | 28.37 | 29.83 | 25.55 | at least 23 | mS | met | schematic, extracted sampler |
 | LNTA output resistance at 108.48 MHz | 79.19 | 118.9 | 42.07 | at least 20 | kohm | met | schematic, extracted sampler |
 | Least Vds over Vdsat on iout (MC, ML2) | 215.7 | 214.8 | 204.2 | at least 100 | mV | met | schematic, extracted sampler |
@@ -224,18 +229,18 @@ This section is written by scripts/datasheet.tcl from signoff's spec/table.md an
 | Bias supply current in power-down, from an operating point sought at the running levels and 200 ns after en falls from a running bias with the clock gated (bench bias_off), a tenth of the power-down row | 47.81 | 5.501 | 138.8 | at most 1000 | nA | met | schematic |
 | LNTA output resistance at 1.62 V |  | 9.258 | 20.17 | at least 20 | kohm | missed | schematic, extracted sampler |
 | Least Vds over Vdsat on iout at 1.62 V |  | 34.05 | 136.3 | at least 100 | mV | missed | schematic, extracted sampler |
-| Least Vds over Vdsat of the NMOS cascode MC over the -28 dBm beat while a switch conducts, which falls at iout's lowest point (review N8) | 39.57 | 7.418 | 42.04 | at least 0 | mV | met | schematic, extracted sampler |
-| Least Vds over Vdsat of the load cascode ML2 over the -28 dBm beat while a switch conducts, which falls at iout's highest point (review N8) | 104.3 | 14.02 | 29.70 | at least 0 | mV | met | schematic, extracted sampler |
-| MC's least drain current over the -28 dBm beat while a switch conducts, as a share of its current before the beat (review N8) | 31.19 | 23.62 | 41.81 | at least 25 | % | missed | schematic, extracted sampler |
-| Integration switch's Vgs less its threshold with the gate at the phase high level and the source at iout's highest point while it conducts under the -28 dBm beat; 343 mV gives the 300 ohm budget at ss_cold (reviews N8, R4) | 228.5 | -94.03 | 561.7 | at least 343 | mV | missed | schematic, extracted sampler |
-| Integration switch's Ron with the gate at the phase high level and the source at iout's highest point while it conducts under the -28 dBm beat, from a copy's operating point (reviews N8, R4) | 561.4 | 35132 | 340.5 | at most 300 | ohm | missed | schematic, extracted sampler |
-| Least Vds over Vdsat of MC in the phase handovers of the -28 dBm beat, where no switch conducts | -19.00 | -44.19 | -3.300 | no limit | mV | measured (stretch) | schematic, extracted sampler |
-| Least Vds over Vdsat of ML2 in the phase handovers of the -28 dBm beat, where no switch conducts | 96.75 | 9.461 | 8.852 | no limit | mV | measured (stretch) | schematic, extracted sampler |
-| Least Vds over Vdsat of MC over the -28 dBm segment while a switch conducts, in every mismatch sample (review N8) | 22.29 to 56.55 | -3.822 to 17.39 | 16.88 to 56.86 | at least 0 | mV | missed | schematic, extracted sampler |
-| Least Vds over Vdsat of ML2 over the -28 dBm segment while a switch conducts, in every mismatch sample (review N8) | 87.53 to 138.3 | -0.9538 to 45.93 | 20.28 to 56.61 | at least 0 | mV | missed | schematic, extracted sampler |
-| MC's least drain current over the -28 dBm segment while a switch conducts, as a share of its current before it, in every mismatch sample (review N8) | 28.95 to 33.05 | 20.94 to 25.49 | 40.23 to 43.13 | at least 25 | % | missed | schematic, extracted sampler |
-| Least gap between consecutive integration phases at vcm plus the switch's threshold (review N4) | 49.50 | 92.41 | 20.12 | at least 20 | ps | met | schematic, extracted sampler |
-| Least gap between consecutive integration phases with the switch's source at iout's lowest and highest points under the -28 dBm beat (review N4) | 34.51 | 68.89 | 8.141 | at least 20 | ps | missed | schematic, extracted sampler |
+| Least Vds over Vdsat of the NMOS cascode MC over the -28 dBm beat while a switch conducts, which falls at iout's lowest point (review N8) | 39.62 | 12.37 | 42.04 | at least 0 | mV | met | schematic, extracted sampler |
+| Least Vds over Vdsat of the load cascode ML2 over the -28 dBm beat while a switch conducts, which falls at iout's highest point (review N8) | 112.4 | 1.882 | 29.35 | at least 0 | mV | met | schematic, extracted sampler |
+| MC's least drain current over the -28 dBm beat while a switch conducts, as a share of its current before the beat (review N8) | 31.20 | 23.06 | 41.80 | at least 25 | % | missed | schematic, extracted sampler |
+| Integration switch's Vgs less its threshold with the gate at the phase high level and the source at iout's highest point while it conducts under the -28 dBm beat; 343 mV gives the 300 ohm budget at ss_cold (reviews N8, R4) | 237.4 | -107.1 | 561.5 | at least 343 | mV | missed | schematic, extracted sampler |
+| Integration switch's Ron with the gate at the phase high level and the source at iout's highest point while it conducts under the -28 dBm beat, from a copy's operating point (reviews N8, R4) | 540.9 | 39964 | 340.7 | at most 300 | ohm | missed | schematic, extracted sampler |
+| Least Vds over Vdsat of MC in the phase handovers of the -28 dBm beat, where no switch conducts | -18.97 | -44.27 | -3.312 | no limit | mV | measured (stretch) | schematic, extracted sampler |
+| Least Vds over Vdsat of ML2 in the phase handovers of the -28 dBm beat, where no switch conducts | 96.73 | 0.7100 | 8.782 | no limit | mV | measured (stretch) | schematic, extracted sampler |
+| Least Vds over Vdsat of MC over the -28 dBm segment while a switch conducts, in every mismatch sample (review N8) | 17.37 to 58.71 | -12.30 to 25.58 | 15.98 to 56.73 | at least 0 | mV | missed | schematic, extracted sampler |
+| Least Vds over Vdsat of ML2 over the -28 dBm segment while a switch conducts, in every mismatch sample (review N8) | 90.89 to 142.8 | -20.83 to 22.78 | 22.30 to 50.71 | at least 0 | mV | missed | schematic, extracted sampler |
+| MC's least drain current over the -28 dBm segment while a switch conducts, as a share of its current before it, in every mismatch sample (review N8) | 29.05 to 33.14 | 20.34 to 25.03 | 40.25 to 43.18 | at least 25 | % | missed | schematic, extracted sampler |
+| Least gap between consecutive integration phases at vcm plus the switch's threshold (review N4) | 49.50 | 92.43 | 20.12 | at least 20 | ps | met | schematic, extracted sampler |
+| Least gap between consecutive integration phases with the switch's source at iout's lowest and highest points under the -28 dBm beat (review N4) | 34.51 | 68.89 | 8.140 | at least 20 | ps | missed | schematic, extracted sampler |
 | Least phase gap at the swing's ends at ss, 1.62 V, 125 C (review N4) |  | 56.92 |  | at least 20 | ps | met | schematic, extracted sampler |
 | Least phase gap at the swing's ends at ff, 1.62 V, 125 C (review N4) |  |  | 32.45 | at least 20 | ps | met | schematic, extracted sampler |
 | Least phase gap at the swing's ends at ff, 1.98 V, -40 C (review N4) |  |  | 10.53 | at least 20 | ps | missed | schematic, extracted sampler |
@@ -260,10 +265,10 @@ The greatest value less the least, from the same rows.
 
 | Row | Over | Spread | Unit |
 |---|---|---|---|
-| Conversion gain at 437.31 MHz, -60 dBm | tt, ss_cold, ff_hot | 0.4890 | dB |
-| Conversion gain, mismatch samples | 6 samples at tt | 0.9601 | dB |
-| Conversion gain, mismatch samples | 6 samples at ss_cold | 1.007 | dB |
-| Conversion gain, mismatch samples | 6 samples at ff_hot | 0.8370 | dB |
+| Conversion gain at 437.31 MHz, -60 dBm | tt, ss_cold, ff_hot | 0.4874 | dB |
+| Conversion gain, mismatch samples | 6 samples at tt | 0.9555 | dB |
+| Conversion gain, mismatch samples | 6 samples at ss_cold | 1.008 | dB |
+| Conversion gain, mismatch samples | 6 samples at ff_hot | 0.8324 | dB |
 
 <!-- results end -->
 
@@ -277,7 +282,7 @@ figures of the sign-off run named in the plot's title, at each corner: the gain
 at 437.31 MHz and the gain at 654.27 MHz (the gain less the rejection). The
 model takes its parameters from its bench's run at tt. Its Gm is the one
 measured at the carrier, so the LNTA's own roll-off away from 434 MHz is not in
-the curve. The model reads 0.1 to 0.3 dB above the transistors at 437.31 MHz
+the curve. The model reads 0.1 to 0.2 dB above the transistors at 437.31 MHz
 (the model agreement row). Near 654.27 MHz the curve moves by about 1.6 dB in
 each 1.7 MHz step, so a point there is a sensitive comparison.
 
@@ -310,8 +315,8 @@ are not drawn, so the area of the whole macro is not known yet.
 
 Active power is specified at typical (tt, 1.8 V, 27 C) with both clocks
 running and the front end receiving, and a row of the project holds the same
-figure at every corner. It is highest at ff_hot, 10.72 mW against the 15 mW
-limit in the run of the results section, and at most 11.06 mW in six
+figure at every corner. It is highest at ff_hot, 10.74 mW against the 15 mW
+limit in the run of the results section, and at most 11.08 mW in six
 mismatch samples there. It is the power drawn from vdd by
 the analog front end, clock generator included. The clock sources and the
 testbench's own buffers are not counted. The sequencer is not part of that

@@ -143,3 +143,27 @@ deck took 1125 s at ss_cold on the LNTA of d1c4573 against 903 s on b1c48d8
 in the same kind of loaded run (`signoff sim signoff/notchrx.toml frontend
 --corner ss_cold`), a fifth more, which the mismatch runs share. The 45
 minutes of wall time are missed.
+
+## CI of c3e51dd
+
+CI on a clean clone of c3e51dd, with the release bench and the mismatch
+deck's node shunt, spent 425.2 CPU minutes in the 100 ngspice runs of
+signoff/notchrx.toml and 1.5 in the sampler's three (scripts/cpu_report.tcl,
+load 1.1, 3.4 and 5.9 at the end). The spec check took 3250 s, the planted
+faults 281 s, and the whole of CI 3706 s on 8 cores.
+
+| Bench | Runs | CPU (min) |
+|---|---|---|
+| mismatch, tt, ss_cold and ff_hot | 18 | 192.6 |
+| wakeup | 3 | 61.8 |
+| frontend | 3 | 57.6 |
+| release, tt, ss_cold, ff_hot and ss, 1.62 V, 125 C | 4 | 38.0 |
+| startup, with its crossings | 11 | 31.0 |
+| pdcurrent | 3 | 14.3 |
+| model | 9 | 12.7 |
+| planted faults | 12 | 5.8 |
+| bias_average | 3 | 5.1 |
+
+The release bench adds 38 CPU minutes, about 9.5 a run for 80 releases of
+nine clock periods each. The budget of 200 CPU minutes and the 45 minutes of
+wall time stay missed.

@@ -87,3 +87,28 @@ whose falling edge is the late one of that pair. Its x then rises late in the
 precharge, which moved the first pulse by up to 8 ps at ss_cold in an early
 cut (clock_gen-fixes.md), and the least phase gap at ff_hot keeps only 0.1 ps
 over its 20 ps row. The fix therefore removes the late release instead.
+
+## Effect on the other benches
+
+The frontend, mismatch, model, loopstep and phases decks release clear 15 ns
+into the run. The two synchronisers decide at different phases of the clock,
+and at ss_cold the new one starts the divider one clock period earlier from
+that instant: bank first rises at 20.48 ns against 21.63 ns before. The beats are then read
+at other phases of the RF tone against the windows. `signoff sim
+signoff/notchrx.toml frontend --corner ss_cold` on 72dd66f and on c3e51dd
+gives the same gain (25.54 dB) and bank lead (667 ps), while the rows that
+read the -28 dBm beat's extremes move.
+
+| Row at ss_cold | 72dd66f | c3e51dd |
+|---|---|---|
+| lnta_swing_mc (mV) | 7.42 | 12.37 |
+| lnta_swing_ml2 (mV) | 14.02 | 1.88 |
+| lnta_swing_mc_current (%) | 23.62 | 23.06 |
+| switch_swing_overdrive (mV) | -94.0 | -107.1 |
+| held_cm_drift (mV) | 19.97 | 14.65 |
+| readout_headroom_beats (mV) | 79.6 | 82.8 |
+
+The circuit of the front end is the same in both, so these rows depend on
+the RF phase at which the windows fall, and a beat of 64 samples does not
+find the worst of them. ML2's least margin over every phase is therefore
+1.88 mV or less. No run over the RF phase has been made.
