@@ -1,12 +1,16 @@
-* notchrx release: the clock generator's start after clear, at 64 release phases across one clock period
+* notchrx release: the clock generator's start after clear, at 64 release phases across one clock period and four subdivisions around the synchroniser's decision point
 .include $ROOT/spice/clock_gen.spice
 .param tck={1/867.84e6} tedge=80p
 
 * In use clear comes from the clk16 domain, so its release may fall at any
 * phase of ck. Clear is asserted for two clock periods and released for
-* seven, and each cycle is a 64th of a period longer than nine periods, so
-* the 64 releases step through one whole period.
-.param releases=64 phase_step={tck/releases} tfirst=5n tlow={7*tck} tcycle={9*tck+phase_step}
+* seven, and each cycle is phase_step longer than nine periods, so that
+* successive releases step through the phase. Phases are counted in units
+* of a 419904th of a period, 64 times 9^4, so that every subdivision below
+* falls on a whole number of units and passes through alterparam exactly.
+.param units=419904 first_units=0 step_units=6561
+.param phase_step={step_units*tck/units} tfirst={5n+first_units*tck/units}
+.param tlow={7*tck} tcycle={9*tck+phase_step}
 
 * iout held at vcm, as the LNTA's common-mode loop leaves it
 Vvcm vcm 0 {0.309*vdd}
@@ -56,44 +60,99 @@ Cbias ck_bias 0 20f
 set wr_vecnames
 set wr_singlescale
 
-* 64 releases a 64th of a period apart, ending before the next one
+* 64 releases a 64th of a period apart, ending before the next one. Each
+* table carries the source instant of its first release and the step, so
+* that the script knows every release's phase.
 tran 10p 668n
+let tck = 1 / 867.84e6
+let release_first = time * 0 + 5e-9
+let release_step = time * 0 + tck / 64
 wrdata release.dat v(vdd) v(clear) v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_b0) v(g_b1) v(g_b2) v(g_b3)
-+ v(bank) v(xclock.release) v(xclock.clock_p)
++ v(bank) v(xclock.release) v(xclock.clock_p) release_first release_step
 
 * The synchroniser's decision point is where a later release of clear
-* moves the divider's release a whole period later. It lies between two
-* of the releases above, so 16 more, a 512th of a period apart, span it.
-let tck = 1 / 867.84e6
+* moves the divider's hold a whole period later, the largest jump of the
+* delay from clear to the hold between neighbouring releases.
 let vmid = 0.5 * v(vdd)[0]
 let jump = 0
 let jump_at = 1
 let k = 1
 while k <= 64
   meas tran clear_fall when v(clear)=$&vmid fall=$&k
-  meas tran hold_fall when v(xclock.release)=$&vmid fall=$&k
+  meas tran hold_fall when v(xclock.release)=$&vmid td=$&clear_fall fall=1
   let delay = hold_fall - clear_fall
   if k > 1
     if delay - delay_last > jump
       let jump = delay - delay_last
       let jump_at = k - 1
+      let delay_lo = delay_last
+      let delay_hi = delay
     end
   end
   let delay_last = delay
   let k = k + 1
 end
-let fine_first = 5e-9 + (jump_at - 1.5) * tck / 64
-let fine_step = tck / 512
-let fine_stop = fine_first + 15 * (9 * tck + fine_step) + 7 * tck + 1e-9
-set fine_first = "$&fine_first"
-set fine_step = "$&fine_step"
-set fine_stop = "$&fine_stop"
-alterparam tfirst = $fine_first
-alterparam phase_step = $fine_step
-reset
-tran 10p $fine_stop
-wrdata release_fine.dat v(vdd) v(clear) v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_b0) v(g_b1) v(g_b2) v(g_b3)
-+ v(bank) v(xclock.release) v(xclock.clock_p)
+let lo_units = (jump_at - 1) * 6561
+set lo = "$&lo_units"
+set step = 6561
+set delay_lo = "$&delay_lo"
+set delay_hi = "$&delay_hi"
+
+* Four times over, 8 releases divide the interval between the two
+* releases around the jump into nine, down to a 419904th of a period,
+* 2.7 fs, and the jump among those ten releases bounds the next interval.
+* A release near the decision point leaves a flop to resolve from a small
+* imbalance, so these runs take a 1 ps step.
+set level = 1
+repeat 4
+  let step_units = $step / 9
+  let first_units = $lo + step_units
+  let tck = 1 / 867.84e6
+  let first_s = 5e-9 + first_units * tck / 419904
+  let step_s = step_units * tck / 419904
+  let stop = first_s + 7 * (9 * tck + step_s) + 7 * tck + 1e-9
+  set step = "$&step_units"
+  set first = "$&first_units"
+  set stop = "$&stop"
+  alterparam first_units = $first
+  alterparam step_units = $step
+  reset
+  tran 1p $stop
+  let tck = 1 / 867.84e6
+  let first_s = 5e-9 + $first * tck / 419904
+  let release_first = time * 0 + first_s
+  let release_step = time * 0 + $step * tck / 419904
+  wrdata release_fine_{$level}.dat v(vdd) v(clear) v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_b0) v(g_b1) v(g_b2) v(g_b3)
+  + v(bank) v(xclock.release) v(xclock.clock_p) release_first release_step
+  let vmid = 0.5 * v(vdd)[0]
+  let delay_last = $delay_lo
+  let jump = 0
+  let jump_at = 0
+  let k = 1
+  while k <= 9
+    if k <= 8
+      meas tran clear_fall when v(clear)=$&vmid fall=$&k
+      meas tran hold_fall when v(xclock.release)=$&vmid td=$&clear_fall fall=1
+      let delay = hold_fall - clear_fall
+    else
+      let delay = $delay_hi
+    end
+    if delay - delay_last > jump
+      let jump = delay - delay_last
+      let jump_at = k - 1
+      let delay_lo = delay_last
+      let delay_hi = delay
+    end
+    let delay_last = delay
+    let k = k + 1
+  end
+  let lo_units = $lo + jump_at * $step
+  set lo = "$&lo_units"
+  set delay_lo = "$&delay_lo"
+  set delay_hi = "$&delay_hi"
+  let next = $level + 1
+  set level = "$&next"
+end
 shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

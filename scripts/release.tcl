@@ -4,6 +4,7 @@
 source [file join [file dirname [info script]] phases.tcl]
 
 namespace eval release {
+    variable period [expr {1.0 / 867.84e6}]
     variable tap [expr {1.0 / (4.0 * 433.92e6)}]
 
     # A start is the first five integration pulses of bank A in phase order,
@@ -11,8 +12,14 @@ namespace eval release {
     # swing, and a bank edge before clear is asserted again.
     variable first_pulses {v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_a0)}
     variable width_min_taps 0.75
+
+    # 64 releases across one period, then four subdivisions of 8 releases
+    # each around the synchroniser's decision point, which must close in on
+    # it to 0.01 ps or finer
     variable releases 64
-    variable fine_releases 16
+    variable fine_releases 8
+    variable levels 4
+    variable resolution_ps 0.01
 
     # where each failed start is reported
     variable report stderr
@@ -52,14 +59,21 @@ proc release::fault {pulses bank_edges} {
     return ""
 }
 
-# One table's release windows, each from a fall of clear to its next rise:
-# the failed starts, and for each window the delay from clear to the
+# One table's release windows, each from a fall of clear to its next rise.
+# The table's columns release_first and release_step give the source
+# instant of its first release and the step added to each window, so that
+# the k-th release (from 0) falls at release_first + k release_step into
+# the clock period. For each window: whether it failed to start, that
+# phase, the delay from clear to the
 # divider's release, its lag after the fall of clock_p before it and its
 # lead on the rise that ends that low phase, the edge on which the A pair
 # leaves clear. A release after that rise has a negative lead.
 proc release::windows {table count} {
     variable report
+    variable period
     set times [waveform::column $table time]
+    set first [lindex [waveform::column $table release_first] 0]
+    set step [lindex [waveform::column $table release_step] 0]
     set threshold [expr {0.5 * [lindex [waveform::column $table v(vdd)] 0]}]
     set all [phases::intervals $table $threshold [lindex $times 0]]
     set clear [waveform::column $table v(clear)]
@@ -78,11 +92,16 @@ proc release::windows {table count} {
     set clock_rises [waveform::crossings $times $clock $threshold rise]
     set clock_falls [waveform::crossings $times $clock $threshold fall]
 
-    set failed 0
+    set faults {}
+    set phases {}
     set delays {}
     set leads {}
     set lags {}
+    set index 0
     foreach fall $falls {
+        set phase [expr {fmod($first + $index * $step, $period)}]
+        lappend phases $phase
+        incr index
         set end [lindex $times end]
         foreach rise $rises {
             if {$rise > $fall} {
@@ -97,9 +116,10 @@ proc release::windows {table count} {
             }
         }
         set reason [fault [pulses $all $fall $end] $edges]
+        lappend faults [expr {$reason ne ""}]
         if {$reason ne ""} {
-            incr failed
-            puts $report [format "release at %.4f ns: %s" [expr {1e9 * $fall}] $reason]
+            puts $report [format "release at %.4f ns, %.4f ps into the period: %s" \
+                [expr {1e9 * $fall}] [expr {1e12 * $phase}] $reason]
         }
 
         set release ""
@@ -131,48 +151,108 @@ proc release::windows {table count} {
             }
         }
     }
-    return [dict create failed $failed delays $delays leads $leads lags $lags]
+    return [dict create faults $faults phases $phases delays $delays leads $leads lags $lags]
 }
 
-# Figures over the 64 releases across one period and the 16 fine ones
-# around the synchroniser's decision point. The fine ones must straddle it:
-# between two of them the divider's release moves more than half a clock
-# period, one tap, later.
-proc release::analyse {coarse fine} {
-    variable releases
-    variable fine_releases
-    variable tap
-    set across [windows $coarse $releases]
-    set around [windows $fine $fine_releases]
-    set straddled 0
-    foreach earlier [lrange [dict get $around delays] 0 end-1] later [lrange [dict get $around delays] 1 end] {
-        if {$later - $earlier > $tap} {
-            set straddled 1
+
+# Circular span of a list of phases within one period: the period less the
+# largest gap between neighbours, 0 for one phase or none
+proc release::span {phases} {
+    variable period
+    if {[llength $phases] < 2} {
+        return 0.0
+    }
+    set sorted [lsort -real $phases]
+    set gap [expr {[lindex $sorted 0] + $period - [lindex $sorted end]}]
+    foreach earlier [lrange $sorted 0 end-1] later [lrange $sorted 1 end] {
+        if {$later - $earlier > $gap} {
+            set gap [expr {$later - $earlier}]
         }
     }
-    if {!$straddled} {
-        error "the fine releases do not straddle the synchroniser's decision point"
-    }
-    set leads [concat [dict get $across leads] [dict get $around leads]]
-    set lags [concat [dict get $across lags] [dict get $around lags]]
-    return [dict create \
-        releases_read [expr {$releases + $fine_releases}] \
-        failed_starts [expr {[dict get $across failed] + [dict get $around failed]}] \
-        release_lead_min_ps [expr {1e12 * [tcl::mathfunc::min {*}$leads]}] \
-        release_lag_min_ps [expr {1e12 * [tcl::mathfunc::min {*}$lags]}]]
+    return [expr {$period - $gap}]
 }
 
-# release.tcl ?COARSE FINE?; without them, release.dat and release_fine.dat in SIGNOFF_DIR
+# The closest two releases, neighbours in phase order around the period,
+# between which the divider's hold moves more than a tap later: how finely
+# the bench has found the synchroniser's decision point. An error when no
+# two do.
+proc release::decision_step {phases delays} {
+    variable period
+    variable tap
+    set pairs [lsort -real -index 0 [lmap phase $phases delay $delays {list $phase $delay}]]
+    lappend pairs [list [expr {[lindex $pairs 0 0] + $period}] [lindex $pairs 0 1]]
+    set closest ""
+    foreach earlier [lrange $pairs 0 end-1] later [lrange $pairs 1 end] {
+        if {[lindex $later 1] - [lindex $earlier 1] > $tap} {
+            set step [expr {[lindex $later 0] - [lindex $earlier 0]}]
+            if {$closest eq "" || $step < $closest} {
+                set closest $step
+            }
+        }
+    }
+    if {$closest eq ""} {
+        error "no release moves the divider's hold a period later than its neighbour"
+    }
+    return $closest
+}
+
+# Figures over the releases across one period and the subdivisions around
+# the synchroniser's decision point, which must find it to resolution_ps:
+# the failed starts, the span of their phases, and the hold's least lead
+# and lag
+proc release::analyse {coarse fines} {
+    variable releases
+    variable fine_releases
+    variable levels
+    variable resolution_ps
+    if {[llength $fines] != $levels} {
+        error "[llength $fines] subdivision tables, the bench makes $levels"
+    }
+    set results [list [windows $coarse $releases]]
+    foreach fine $fines {
+        lappend results [windows $fine $fine_releases]
+    }
+    foreach key {faults phases delays leads lags} {
+        set all($key) [concat {*}[lmap result $results {dict get $result $key}]]
+    }
+    set step_ps [expr {1e12 * [decision_step $all(phases) $all(delays)]}]
+    if {$step_ps > $resolution_ps} {
+        error [format "the releases find the synchroniser's decision point to %.4g ps, not %.4g ps" \
+            $step_ps $resolution_ps]
+    }
+    set failed_phases {}
+    foreach fault $all(faults) phase $all(phases) {
+        if {$fault} {
+            lappend failed_phases $phase
+        }
+    }
+    return [dict create \
+        releases_read [llength $all(faults)] \
+        failed_starts [llength $failed_phases] \
+        failed_span_ps [expr {1e12 * [span $failed_phases]}] \
+        decision_step_ps $step_ps \
+        release_lead_min_ps [expr {1e12 * [tcl::mathfunc::min {*}$all(leads)]}] \
+        release_lag_min_ps [expr {1e12 * [tcl::mathfunc::min {*}$all(lags)]}]]
+}
+
+# release.tcl ?COARSE FINE...?; without them, release.dat and
+# release_fine_1.dat to release_fine_4.dat in SIGNOFF_DIR
 proc release::main {arguments} {
-    if {[llength $arguments] == 2} {
-        lassign $arguments coarse fine
+    variable levels
+    if {[llength $arguments] >= 2} {
+        set coarse [lindex $arguments 0]
+        set fines [lrange $arguments 1 end]
     } elseif {[llength $arguments] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
         set coarse [file join $::env(SIGNOFF_DIR) release.dat]
-        set fine [file join $::env(SIGNOFF_DIR) release_fine.dat]
+        set fines {}
+        for {set level 1} {$level <= $levels} {incr level} {
+            lappend fines [file join $::env(SIGNOFF_DIR) release_fine_$level.dat]
+        }
     } else {
-        error "usage: release.tcl COARSE FINE (or SIGNOFF_DIR set)"
+        error "usage: release.tcl COARSE FINE... (or SIGNOFF_DIR set)"
     }
-    dict for {name value} [analyse [waveform::read_table $coarse] [waveform::read_table $fine]] {
+    set tables [lmap fine $fines {waveform::read_table $fine}]
+    dict for {name value} [analyse [waveform::read_table $coarse] $tables] {
         puts [format "%s = %.4g" $name $value]
     }
 }

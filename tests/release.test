@@ -7,10 +7,13 @@ source [file join $root tests cases release_table.tcl]
 
 set release_scratch [makeDirectory release_cases]
 
-# Four coarse and four fine windows keep the tables small. The fine ones
-# start 4 ps before the instant past which the hold falls a period later.
+# Four coarse windows and two subdivisions of four keep the tables small.
+# The hold falls a period later for a release past boundary; the first
+# subdivision's releases lie 3 and 1 ps either side of it, the second's 12
+# and 4 fs.
 set release::releases 4
 set release::fine_releases 4
+set release::levels 2
 set release::report [open /dev/null w]
 set boundary [expr {4.5 / 867.84e6}]
 
@@ -20,12 +23,14 @@ proc release_table {name args} {
     return [waveform::read_table $path]
 }
 
-proc fine_table {} {
-    return [release_table fine -first [expr {$::boundary - 4e-12}] -phase_step 2e-12]
+proc fine_tables {args} {
+    return [list \
+        [release_table fine_1 -first [expr {$::boundary - 3e-12}] -phase_step 2e-12 {*}$args] \
+        [release_table fine_2 -first [expr {$::boundary - 12e-15}] -phase_step 8e-15]]
 }
 
 proc release_figures {name args} {
-    return [release::analyse [release_table $name {*}$args] [fine_table]]
+    return [release::analyse [release_table $name {*}$args] [fine_tables]]
 }
 
 proc near {value expected tolerance} {
@@ -39,7 +44,7 @@ test release-clean {every window starts, and the lead and lag are read} -body {
     set result [release_figures clean]
     list [dict get $result releases_read] [dict get $result failed_starts] \
         [near [dict get $result release_lead_min_ps] 276.1 2.0] [near [dict get $result release_lag_min_ps] 300.0 2.0]
-} -result {8 0 1 1}
+} -result {12 0 1 1}
 
 test release-stuck {a divider that stops after its first pulse is a failed start} -body {
     dict get [release_figures stuck -stuck {2}] failed_starts
@@ -66,12 +71,34 @@ test release-count {a table with another number of releases fails} -body {
     release_figures extra -extra_fall 1
 } -returnCodes error -match glob -result "clear falls 5 times, the bench releases it 4 times"
 
-test release-not-straddled {fine releases that miss the decision point fail} -body {
-    release::analyse [release_table coarse] [release_table away -first [expr {$::boundary + 100e-12}] -phase_step 2e-12]
-} -returnCodes error -match glob -result "*do not straddle*"
+test release-span {the span of the failed releases is read across the subdivisions} -body {
+    set result [release::analyse [release_table coarse] [fine_tables -stuck {1 2}]]
+    list [dict get $result failed_starts] [near [dict get $result failed_span_ps] 2.0 0.001] \
+        [near [dict get $result decision_step_ps] 0.008 0.0001]
+} -result {2 1 1}
+
+test release-one-failed {one failed release has a span of 0} -body {
+    dict get [release::analyse [release_table coarse] [fine_tables -stuck {3}]] failed_span_ps
+} -result 0.0
+
+test release-not-straddled {releases that miss the decision point fail} -body {
+    release::analyse [release_table coarse] [list \
+        [release_table away_1 -first [expr {$::boundary + 100e-12}] -phase_step 2e-12] \
+        [release_table away_2 -first [expr {$::boundary + 200e-12}] -phase_step 2e-12]]
+} -returnCodes error -match glob -result "*decision point to 231.3 ps, not 0.01 ps"
+
+test release-coarse-step {a last subdivision coarser than 0.01 ps fails} -body {
+    release::analyse [release_table coarse] [list \
+        [release_table fine_1 -first [expr {$::boundary - 3e-12}] -phase_step 2e-12] \
+        [release_table wide_2 -first [expr {$::boundary - 1.5e-12}] -phase_step 1e-12]]
+} -returnCodes error -match glob -result "*decision point to 1 ps, not 0.01 ps"
+
+test release-levels {a missing subdivision fails} -body {
+    release::analyse [release_table coarse] [lrange [fine_tables] 0 0]
+} -returnCodes error -result "1 subdivision tables, the bench makes 2"
 
 test release-no-hold {a window whose hold never falls fails} -body {
-    release::analyse [release_table no_hold -hold_delay 20e-9] [fine_table]
+    release::analyse [release_table no_hold -hold_delay 20e-9] [fine_tables]
 } -returnCodes error -match glob -result "*hold does not fall*"
 
 close $release::report

@@ -26,7 +26,8 @@ proc release_table::level {time intervals rise_s vdd} {
 }
 
 # options: -releases, -first (s, the first fall of clear), -phase_step (s
-# added to each window of nine periods), -hold_delay (s from a fall of
+# added to each window of nine periods), both also written as the columns
+# release_first and release_step, -hold_delay (s from a fall of
 # clock_p to the hold's fall), -stuck, -narrow, -shifted and -no_bank (lists
 # of 0-based windows with that fault), -late (windows whose hold falls just
 # after the rise of clock_p), -extra_fall (one more fall of clear at the end)
@@ -104,7 +105,7 @@ proc release_table::write {path args} {
     }
 
     set channel [open $path w]
-    puts $channel "time v(vdd) v(clear) [join [lmap gate $gates {string cat v( $gate )}] { }] v(bank) v(xclock.release) v(xclock.clock_p)"
+    puts $channel "time v(vdd) v(clear) [join [lmap gate $gates {string cat v( $gate )}] { }] v(bank) v(xclock.release) v(xclock.clock_p) release_first release_step"
     set steps [expr {int($stop / $option(-step))}]
     for {set i 0} {$i <= $steps} {incr i} {
         set time [expr {$i * $option(-step)}]
@@ -114,8 +115,9 @@ proc release_table::write {path args} {
         }
         lappend row [level $time $bank_high $option(-rise) $option(-vdd)] \
             [level $time $hold_high $option(-rise) $option(-vdd)] \
-            [level $time $clock_high $option(-rise) $option(-vdd)]
-        puts $channel [join [lmap value $row {format %.6g $value}] " "]
+            [level $time $clock_high $option(-rise) $option(-vdd)] \
+            $option(-first) $option(-phase_step)
+        puts $channel [join [lmap value $row {format %.12g $value}] " "]
     }
     close $channel
 }

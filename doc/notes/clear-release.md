@@ -11,16 +11,27 @@ period left the quarter-phase divider stuck for good.
 bench/release.sp drives clear through a kit buffer from 50 ps source edges
 and releases it 64 times, a 64th of a clock period apart, across one period.
 Clear is asserted for two periods and released for seven in each cycle. The
-deck then finds the two neighbouring releases between which the divider's
-release moves a whole period later, the synchroniser's decision point, and
-releases clear 16 more times, a 512th of a period apart, across those two.
-scripts/release.tcl counts the releases after which the first five
-integration pulses are not g_a0, g_a1, g_a2, g_a3 and g_a0, each at least
-three quarters of a tap wide, or bank does not toggle before clear returns
-(row release_start, and release_start_slow_hot at ss, 1.62 V, 125 C). It
-fails when the fine releases do not straddle the decision point. It also
-prints the lead of the divider's hold (release) on the rise of clock_p that
-ends its low phase and its lag after the fall that starts it.
+deck then finds the two neighbouring releases between which the delay from
+clear to the divider's hold (release) jumps most, the synchroniser's
+decision point, and four times over releases clear 8 more times, dividing
+the interval between the two releases around the largest jump into nine.
+The last subdivision's releases are a 419904th of a period, 2.7 fs, apart.
+The subdivisions run with a 1 ps time step, because a release near the
+decision point leaves a flop to resolve from a small imbalance. Each table
+carries the source instant of its first release and the step, so that
+scripts/release.tcl knows every release's phase. It counts the releases
+after which the first five integration pulses are not g_a0, g_a1, g_a2, g_a3
+and g_a0, each at least three quarters of a tap wide, or bank does not
+toggle before clear returns (row release_start, and release_start_slow_hot
+at ss, 1.62 V, 125 C), and the span of their phases (release_failed_span).
+It fails when no two releases closer than 0.01 ps straddle the decision
+point. It also prints the lead of the hold on the rise of clock_p that ends
+its low phase and its lag after the fall that starts it.
+
+The first form of the bench followed its 64 releases with 16 more, a 512th
+of a period (2.25 ps) apart, across the two around the decision point. That
+step is some twenty times the width of the window that the static
+synchroniser below still left open, so it stepped over it.
 
 ## Cause
 
