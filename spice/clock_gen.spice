@@ -12,10 +12,14 @@ x_input_p vdd vss ck_p pd_n clock_p aux_p cg_clock_input
 x_input_n vdd vss ck_n pd_n clock_n aux_n cg_clock_input
 
 * clear synchroniser, released on a ck_n edge
-* Two static flops: a release of clear near an edge leaves the first one
-* a whole period to resolve, so the second releases the divider at its
-* own clock-to-output delay after the edge, whatever the phase of clear.
-x_sync_1 vdd vss aux_n vss clear clear_n sync_1 cg_sync_flop
+* Two static flops set by clear. The first takes clear itself as d, so
+* while clear is high its master holds the set state in both phases of
+* aux_n: a release while aux_n is high waits for the next rising edge, and
+* only a release just before a rising edge leaves the master to resolve,
+* with nearly a period before the second flop samples sync_1 on the next
+* one. The second releases the divider at its own clock-to-output delay
+* after that edge, whatever the phase of clear.
+x_sync_1 vdd vss aux_n clear clear clear_n sync_1 cg_sync_flop
 x_sync_2 vdd vss aux_n sync_1 clear clear_n sync_2 cg_sync_flop
 x_sync_n vdd vss sync_2 clear_sync_n cg_inverter_drive
 x_sync vdd vss clear_sync_n clear_sync cg_inverter_drive

@@ -477,4 +477,4 @@ C {devices/lab_pin.sym} 1270 1220 0 0 {name=l105 lab=keep_s_n}
 C {devices/lab_pin.sym} 1230 1250 0 0 {name=l106 lab=qb}
 C {devices/lab_pin.sym} 1270 1280 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 1270 1250 0 0 {name=l108 lab=vss}
-T {both latches are static and regenerate, so a release of clear near an edge resolves within the phase} -300 -370 0 0 0.2 0.2 {}
+T {d must be high while clear is, so that both latches hold the set state in either phase of clk; a release of clear then takes effect only at a rising edge, where the master regenerates} -300 -370 0 0 0.2 0.2 {}

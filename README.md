@@ -79,12 +79,14 @@ current at ff_hot rose from 1.53 to 1.60 uA, 0.04 uA of it the leakage of the
 static clear synchroniser. The noise figure estimate at ff_hot rose from 7.87
 to 8.23 dB.
 
-The clock generator releases its divider from two static flops on ck_n, so
-every one of 80 releases of clear spread over one clock period starts the
-phases on phase 0 of bank A at every corner and at ss, 1.62 V, 125 C
+The clock generator releases its divider from two static flops on ck_n, the
+first of which takes clear as its data and so decides only at a clock edge.
+Every one of 96 releases of clear, 64 spread over one clock period and 32
+subdivided around the synchroniser's decision point down to 2.7 fs, starts
+the phases on phase 0 of bank A at every corner and at ss, 1.62 V, 125 C
 (doc/notes/clear-release.md). The front end's benches release clear at a fixed
-instant, and from it the divider now starts one clock period earlier at
-ss_cold, so the -28 dBm beat is read at other RF phases. The circuit being the
+instant, and from it the divider starts one clock period earlier at ss_cold
+than it did with the dynamic synchroniser before 9d49597, so the -28 dBm beat is read at other RF phases. The circuit being the
 same, the project's rows on the beat's extremes move with that phase: ML2's
 least margin at ss_cold went from 14.0 to 1.9 mV, MC's from 7.4 to 12.4 mV,
 and held_cm_drift there from 19.97 to 14.65 mV (`signoff sim` of the frontend

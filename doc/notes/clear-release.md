@@ -53,42 +53,67 @@ failed start at tt, ss_cold and ff_hot, and two of the 16 fine releases at
 ss, 1.62 V, 125 C failed. Their holds fell 70 ps before and 104 ps after the
 rise of clock_p, while one that led by 128 ps started.
 
-## Fix
+## First fix: two static flops
 
-Both stages are now cg_sync_flop, a static master-slave flop set by clear.
-The first takes vss, the second the first one's output, both on the rising
-edge of aux_n. Both latches regenerate, so a release of clear near an edge
-leaves the first flop a whole period to resolve before the second samples
-it, and the second releases the divider at its own clock-to-output delay
-after the edge. Its slave is a clocked inverter whose pull-down takes aux_n
-directly, so the falling output follows the edge by one stage. Its d passes
-two inverters before the master, so that the master has closed before the
-first flop's output moves on the same edge.
+Both stages became cg_sync_flop, a static master-slave flop set by clear, on
+the rising edge of aux_n, the second taking the first one's output. Its
+slave is a clocked inverter whose pull-down takes aux_n directly, so the
+falling output follows the edge by one stage. Its d passes two inverters
+before the master, so that the master has closed before the first flop's
+output moves on the same edge.
 
 The first cut of cg_sync_flop had a NAND output behind a transmission-gate
 slave and a small NOR master. Its hold fell 540 ps after aux_n at ss_cold,
 after the rise of clock_p, and 79 of 80 releases failed there (a `signoff
 sim` of the release bench on that uncommitted cut). A wider NOR, a lighter
-local clock inverter and the clocked-inverter slave brought it to the figures
-below.
+local clock inverter and the clocked-inverter slave gave no failed start in
+the first form of the release bench at any corner (9d49597).
+
+## Second fault: the first flop's master
+
+The first flop took d from vss. While clear was high, the NOR held mb low,
+but in the low phase of aux_n the open master drove ma to 0, and in the high
+phase only the master's clocked keeper pulled ma back up, slowly. A release
+of clear in the high phase before ma had risen, up to about 245 ps after
+the rising edge at ss_cold, let mb rise against the keeper and left the
+master undecided, and the open slave passed its slow resolution on to
+sync_1, which then reached the second flop's edge undecided in turn. Its
+hold fell late and slowly, and the divider stuck as before. This account
+follows the circuit; the release bench saves only clear, the hold, clock_p,
+bank and the gates, so the flops' inner nodes were not read in its runs.
+
+On 313123b, with the subdividing bench of e03c61b, `signoff sim
+signoff/notchrx.toml release --corner ss_cold` found one failed start at
+ss_cold, 835.41 ps into the clock period, whose hold led the rise of
+clock_p by 86.75 ps, and one at ss, 1.62 V, 125 C, 894.09 ps into the
+period, whose hold fell 28.36 ps after that rise. Around the decision point
+the outcome was not monotonic in the phase: releases 0.25 ps apart went
+either way between 834.97 and 835.5 ps.
+
+## Fix
+
+The first flop now takes clear itself as d. While clear is high, its master
+is then set in both phases of aux_n: the open master passes the high d, and
+the closed one holds ma high through its keeper, which agrees with mb. A
+release while aux_n is high changes nothing until the next rising edge, and
+only a release just before a rising edge leaves the master to resolve, with
+nearly a period before the second flop samples sync_1. cg_sync_flop is
+unchanged; its schematic states that d must be high while clear is. The
+decision point moved from about 830 ps to about 415 ps into the period at
+ss_cold.
 
 | Corner | Failed starts | Least lead (ps) | Least lag (ps) |
 |---|---|---|---|
-| tt | 0 | 353.1 | 183.4 |
-| ss_cold | 0 | 241.8 | 272.7 |
-| ss, 1.62 V, 125 C | 0 | 261.3 | 263.3 |
-| ff_hot | 0 | 401.5 | 139.9 |
+| tt | 0 | 353.3 | 183.1 |
+| ss_cold | 0 | 242.5 | 272.4 |
+| ss, 1.62 V, 125 C | 0 | 262.2 | 263.0 |
+| ff_hot | 0 | 401.6 | 139.8 |
 
-These are the same `signoff sim` on the fixed circuit of this change
-(schematic, extracted sampler). At each corner the lead varies by at most 2 ps
-over the 80 releases, so the hold no longer depends on the phase of clear.
-Over the 64 releases across the period the old synchroniser's hold led by 176
-to 293 ps at ss, 1.62 V, 125 C and by 319 to 358 ps at ss_cold on commit
-b00c3a1, so ss_cold now keeps the least lead. The phases bench (`signoff sim`
-at tt, ss_cold and ff_hot with its crossings) gives every phase gap row of the
-CI run of e4a6144 within 0.05 ps, because the divider and its drivers are
-unchanged. `signoff sim` of pdcurrent gives 1.60 uA at ff_hot against 1.56 uA
-in that CI run, the leakage of the two flops.
+These are `signoff sim signoff/notchrx.toml release` at each corner on the
+circuit of this change (schematic, extracted sampler), 96 releases each,
+the last eight 2.7 fs apart. Near the decision point the outcome still
+flips between neighbouring releases, but each one starts the divider, in
+that period or the next, with its hold's lead within 1 ps of the others.
 
 ## What was not changed
 
@@ -102,13 +127,25 @@ over its 20 ps row. The fix therefore removes the late release instead.
 ## Effect on the other benches
 
 The frontend, mismatch, model, loopstep and phases decks release clear 15 ns
-into the run. The two synchronisers decide at different phases of the clock,
-and at ss_cold the new one starts the divider one clock period earlier from
-that instant: bank first rises at 20.48 ns against 21.63 ns before. The beats are then read
-at other phases of the RF tone against the windows. `signoff sim
-signoff/notchrx.toml frontend --corner ss_cold` on 72dd66f and on c3e51dd
-gives the same gain (25.54 dB) and bank lead (667 ps), while the rows that
-read the -28 dBm beat's extremes move.
+into the run, about 45 ps into the clock period in the release bench's
+terms. The first flop taking clear as d moved the decision point from about
+815, 830 and 760 ps into the period to about 490, 415 and 508 ps at tt,
+ss_cold and ff_hot (the coarse releases of the release bench on 313123b and
+on this change), so that instant is taken at the same edge as before and
+those benches start the divider in the same period. `signoff sim` of the
+phases bench at tt, ss_cold and ff_hot on this change gives the least phase
+gap 20.12 ps at ff_hot and the swing gaps 8.14 and 10.53 ps, as in the CI run
+of c3e51dd, and `signoff sim` of pdcurrent gives 1.58 uA at ff_hot against
+1.60 uA there.
+
+The static synchroniser of 9d49597 did move that start: the two
+synchronisers before and after it decided at different phases of the clock,
+and at ss_cold the static one started the divider one clock period earlier
+from that instant: bank first rises at 20.48 ns against 21.63 ns before. The
+beats are then read at other phases of the RF tone against the windows.
+`signoff sim signoff/notchrx.toml frontend --corner ss_cold` on 72dd66f and on
+c3e51dd gives the same gain (25.54 dB) and bank lead (667 ps), while the rows
+that read the -28 dBm beat's extremes move.
 
 | Row at ss_cold | 72dd66f | c3e51dd |
 |---|---|---|
