@@ -25,8 +25,8 @@ timing and a results table written from a sign-off run, is doc/datasheet.md.
 
 ## Results
 
-The figures come from one run, CI on a clean clone of commit c3e51dd,
-2026-12-23 (`make test`, that is `signoff run` on signoff/notchrx.toml and
+The figures come from one run, CI on a clean clone of commit 6fbd501,
+2026-12-24 (`make test`, that is `signoff run` on signoff/notchrx.toml and
 signoff/sampler.toml), unless a row names another run. signoff/notchrx.toml
 ended SIGNOFF OPEN, with every failure on the pending list, and signoff/sampler.toml ended SIGNOFF PASS. The
 datasheet's results section (doc/datasheet.md) holds every row at every corner,
@@ -37,20 +37,20 @@ each figure. Every bench that holds the sampler simulates its extraction
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Conversion gain at 437.31 MHz, -60 dBm (dB) | at least 22 | 26.03 | 25.54 | 25.90 |
-| Rejection of 654.27 MHz (dB) | at least 25 | 30.91 | 31.25 | 30.36 |
+| Rejection of 654.27 MHz (dB) | at least 25 | 30.91 | 31.25 | 30.37 |
 | Rejection under mismatch, 6 fixed-seed samples (dB) | at least 25 | 30.80 to 31.03 | | 30.17 to 30.43 |
 | Worst S11, 420 to 450 MHz (dB) | at most -10 | -14.38 | -13.43 | -16.64 |
 | Compression, -28 dBm against -60 dBm (dB) | -1 to 1 | -0.30 | -0.33 | -0.27 |
 | Wake-up, power-down release to ready (us) | at most 1 | 0.812 | 0.813 | 0.812 |
-| Power-down current, clocks running (uA) | at most 10 | 0.59 | 0.48 | 1.60 |
+| Power-down current, clocks running (uA) | at most 10 | 0.59 | 0.48 | 1.58 |
 | Active power (mW), held at tt by the specification | at most 15 | 7.97 | 5.87 | 10.74 |
 | Readout headroom over the sinks' Vdsat (mV) | at least 0 | 248.4 | 82.8 | 404.1 |
-| Model gain less transistor gain (dB) | -1 to 1 | 0.13 | 0.13 | 0.21 |
+| Model gain less transistor gain (dB) | -1 to 1 | 0.13 | 0.13 | 0.22 |
 | IIP3, 440 and 445 MHz, on the model (dBm, stretch) | at least -18 | -10.5 | -12.1 | -9.1 |
 | Noise figure, an estimate from .noise plus kT/C (dB, stretch) | at most 10 | 7.60 | 7.09 | 8.23 |
 | Sampler array rejection, ideal LNTA and phases (dB) | at least 25 | 32.82 | 33.01 | 32.35 |
-| Releases of clear, 80 across one clock period, after which the divider does not start | 0 | 0 | 0 (also 0 at ss, 1.62 V, 125 C) | 0 |
-| Lead of the divider's release on its first clock edge, least over those releases (ps) | at least 150 | 353.1 | 241.8 (261.3 at ss, 1.62 V, 125 C) | 401.5 |
+| Releases of clear, 64 across one clock period and 32 around the synchroniser's decision point down to 2.7 fs, after which the divider does not start | 0 | 0 | 0 (also 0 at ss, 1.62 V, 125 C) | 0 |
+| Lead of the divider's release on its first clock edge, least over those releases (ps) | at least 150 | 353.3 | 242.5 (262.2 at ss, 1.62 V, 125 C) | 401.6 |
 | Sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | | |
 | Sequencer slack at the slow and fast corners, 5% derate (ns) | at least 0 | setup 16.27, hold 0.193 | | |
 
@@ -75,7 +75,7 @@ the array extracted. Against the CI run of 0094b4e every specification row
 kept or gained margin at its worst corner except two: the readout headroom at
 ss_cold fell from 107 to 82.8 mV, because the switched-capacitor bias runs the
 readout's followers harder there (Cr is high at ss_cold), and the power-down
-current at ff_hot rose from 1.53 to 1.60 uA, 0.04 uA of it the leakage of the
+current at ff_hot rose from 1.53 to 1.58 uA, 0.02 uA of it the leakage of the
 static clear synchroniser. The noise figure estimate at ff_hot rose from 7.87
 to 8.23 dB.
 
@@ -92,7 +92,7 @@ least margin at ss_cold went from 14.0 to 1.9 mV, MC's from 7.4 to 12.4 mV,
 and held_cm_drift there from 19.97 to 14.65 mV (`signoff sim` of the frontend
 on 72dd66f and c3e51dd). No run over the RF phase has been made.
 
-The model agrees with the transistors within 0.21 dB at every corner. It is a
+The model agrees with the transistors within 0.22 dB at every corner. It is a
 real-number SystemVerilog model (model/) whose parameters the model bench
 characterises at each corner (doc/notes/model.md). All six planted faults
 were caught: two in the LNTA's schematic, two in the bias (the switched
@@ -108,7 +108,7 @@ the integration switch under the -28 dBm swing at ss_cold (MC's least current
 comes in the tail of each handover between phases); the phase gap at iout's
 lowest point at the fast corners (8.1 and 10.5 ps against 20 ps); iout over
 its capacitance budget (117.6 to 121.4 fF against 80 fF); the LNTA's layout;
-and CI's time, 426.7 CPU minutes of ngspice and 3706 s of wall time on
+and CI's time, 586.5 CPU minutes of ngspice and 5474 s of wall time on
 8 cores in this run, against 200 CPU minutes and 45 minutes. `make
 crossings` on 2318354 also shows the LNTA's rows missed where the passives
 are swapped against the process (doc/notes/crossings.md).

@@ -167,3 +167,31 @@ faults 281 s, and the whole of CI 3706 s on 8 cores.
 The release bench adds 38 CPU minutes, about 9.5 a run for 80 releases of
 nine clock periods each. The budget of 200 CPU minutes and the 45 minutes of
 wall time stay missed.
+
+## CI of 6fbd501
+
+CI on a clean clone of 6fbd501, with the release bench's four subdivisions
+around the synchroniser's decision point, spent 584.9 CPU minutes in the 100
+ngspice runs of signoff/notchrx.toml and 1.6 in the sampler's three
+(scripts/cpu_report.tcl, load 1.0, 2.1 and 3.9 at the end). The spec check
+took 5024 s, the planted faults 293 s, and the whole of CI 5474 s on 8 cores.
+
+| Bench | Runs | CPU (min) |
+|---|---|---|
+| mismatch, tt, ss_cold and ff_hot | 18 | 241.1 |
+| release, tt, ss_cold, ff_hot and ss, 1.62 V, 125 C | 4 | 115.6 |
+| frontend | 3 | 73.2 |
+| wakeup | 3 | 72.4 |
+| startup, with its crossings | 11 | 30.6 |
+| pdcurrent | 3 | 16.4 |
+| model | 9 | 16.2 |
+| bias_average | 3 | 6.3 |
+| planted faults | 12 | 6.0 |
+
+The release bench's 32 subdivided releases run with a 1 ps time step and
+take about three quarters of its 29 minutes a run, against 9.5 minutes for
+80 releases before. The mismatch, frontend and wakeup decks are the same as
+in the CI run of c3e51dd and took a quarter more CPU time, with all 8 cores
+busy for most of the run. The release runs were handed out late and ended
+the spec check. The budget of 200 CPU minutes and the 45 minutes of wall
+time stay missed.
