@@ -62,12 +62,12 @@ proc release::fault {pulses bank_edges} {
 # One table's release windows, each from a fall of clear to its next rise.
 # The table's columns release_first and release_step give the source
 # instant of its first release and the step added to each window, so that
-# the k-th release (from 0) falls at release_first + k release_step into
-# the clock period. For each window: whether it failed to start, that
-# phase, the delay from clear to the
-# divider's release, its lag after the fall of clock_p before it and its
-# lead on the rise that ends that low phase, the edge on which the A pair
-# leaves clear. A release after that rise has a negative lead.
+# the k-th release (from 0) has the phase release_first + k release_step,
+# modulo the clock period. For each window: whether it failed to start,
+# its phase, the delay from clear to the divider's release, its lag after
+# the fall of clock_p before it and its lead on the rise that ends that low
+# phase, the edge on which the A pair leaves clear. A release after that
+# rise has a negative lead.
 proc release::windows {table count} {
     variable report
     variable period
