@@ -82,15 +82,16 @@ to 8.23 dB.
 The clock generator releases its divider from two static flops on ck_n, the
 first of which takes clear as its data and so decides only at a clock edge.
 Every one of 96 releases of clear, 64 spread over one clock period and 32
-subdivided around the synchroniser's decision point down to 2.7 fs, starts
-the phases on phase 0 of bank A at every corner and at ss, 1.62 V, 125 C
+subdivided around the synchroniser's decision point down to 2.7 fs, starts the
+phases on phase 0 of bank A at every corner and at ss, 1.62 V, 125 C
 (doc/notes/clear-release.md). The front end's benches release clear at a fixed
 instant, and from it the divider starts one clock period earlier at ss_cold
-than it did with the dynamic synchroniser before 9d49597, so the -28 dBm beat is read at other RF phases. The circuit being the
-same, the project's rows on the beat's extremes move with that phase: ML2's
-least margin at ss_cold went from 14.0 to 1.9 mV, MC's from 7.4 to 12.4 mV,
-and held_cm_drift there from 19.97 to 14.65 mV (`signoff sim` of the frontend
-on 72dd66f and c3e51dd). No run over the RF phase has been made.
+than it did with the dynamic synchroniser before 9d49597, so the -28 dBm beat
+is read at other RF phases. The circuit being the same, the project's rows on
+the beat's extremes move with that phase: ML2's least margin at ss_cold went
+from 14.0 to 1.9 mV, MC's from 7.4 to 12.4 mV, and held_cm_drift there from
+19.97 to 14.65 mV (`signoff sim` of the frontend on 72dd66f and c3e51dd). No
+run over the RF phase has been made.
 
 The model agrees with the transistors within 0.22 dB at every corner. It is a
 real-number SystemVerilog model (model/) whose parameters the model bench

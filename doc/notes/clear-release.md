@@ -74,9 +74,8 @@ the first form of the release bench at any corner (9d49597).
 The first flop took d from vss. While clear was high, the NOR held mb low,
 but in the low phase of aux_n the open master drove ma to 0, and in the high
 phase only the master's clocked keeper pulled ma back up, slowly. A release
-of clear in the high phase before ma had risen, up to about 245 ps after
-the rising edge at ss_cold, let mb rise against the keeper and left the
-master undecided, and the open slave passed its slow resolution on to
+of clear in the high phase before ma had risen let mb rise against the
+keeper and left the master undecided, and the open slave passed its slow resolution on to
 sync_1, which then reached the second flop's edge undecided in turn. Its
 hold fell late and slowly, and the divider stuck as before. This account
 follows the circuit; the release bench saves only clear, the hold, clock_p,
@@ -110,10 +109,13 @@ ss_cold.
 | ff_hot | 0 | 401.6 | 139.8 |
 
 These are `signoff sim signoff/notchrx.toml release` at each corner on the
-circuit of this change (schematic, extracted sampler), 96 releases each,
-the last eight 2.7 fs apart. Near the decision point the outcome still
-flips between neighbouring releases, but each one starts the divider, in
-that period or the next, with its hold's lead within 1 ps of the others.
+circuit of 6fbd501 (schematic, extracted sampler), 96 releases each, the last eight
+2.7 fs apart; the CI run of 6fbd501 gives the same figures. Near the
+decision point the outcome still flips between neighbouring releases, but
+each one starts the divider, in that period or the next, and over the 96
+releases the hold's lead spans at most 1.1 ps at each corner (353.3 to
+354.1, 242.5 to 243.6, 262.2 to 263.3 and 401.6 to 402.2 ps in that CI
+run).
 
 ## What was not changed
 
@@ -131,9 +133,9 @@ into the run, about 45 ps into the clock period in the release bench's
 terms. The first flop taking clear as d moved the decision point from about
 815, 830 and 760 ps into the period to about 490, 415 and 508 ps at tt,
 ss_cold and ff_hot (the coarse releases of the release bench on 313123b and
-on this change), so that instant is taken at the same edge as before and
+on 6fbd501), so that instant is taken at the same edge as before and
 those benches start the divider in the same period. `signoff sim` of the
-phases bench at tt, ss_cold and ff_hot on this change gives the least phase
+phases bench at tt, ss_cold and ff_hot on 6fbd501 gives the least phase
 gap 20.12 ps at ff_hot and the swing gaps 8.14 and 10.53 ps, as in the CI run
 of c3e51dd, and `signoff sim` of pdcurrent gives 1.58 uA at ff_hot against
 1.60 uA there.
