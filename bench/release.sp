@@ -1,16 +1,20 @@
-* notchrx release: the clock generator's start after clear, at 64 release phases across one clock period and four subdivisions around the synchroniser's decision point
+* notchrx release: the clock generator's start after clear, at 64 release phases across one clock period and in single releases that close in on the synchroniser's decision point
 .include $ROOT/spice/clock_gen.spice
 .param tck={1/867.84e6} tedge=80p
 
 * In use clear comes from the clk16 domain, so its release may fall at any
-* phase of ck. Clear is asserted for two clock periods and released for
-* seven, and each cycle is phase_step longer than nine periods, so that
-* successive releases step through the phase. Phases are counted in units
-* of a 419904th of a period, 64 times 9^4, so that every subdivision below
-* falls on a whole number of units and passes through alterparam exactly.
-.param units=419904 first_units=0 step_units=6561
-.param phase_step={step_units*tck/units} tfirst={5n+first_units*tck/units}
-.param tlow={7*tck} tcycle={9*tck+phase_step}
+* phase of ck. The run across the period asserts clear for two clock
+* periods and releases it for seven, and each cycle is a 64th of a period
+* longer than nine periods, so that successive releases step through the
+* phase. A single release (single=1) falls once, at 5 ns plus its phase,
+* and every such run is the same up to its release. Its phase is counted
+* in units of a 612220032th of a period, 128 times 9^7, given in three
+* parts (q*729 + r1)*6561 + r2 that each pass through alterparam exactly.
+.param single=0 q=0 r1=0 r2=0
+.param tphase={((q*729 + r1)*6561 + r2)*tck/612220032}
+.param tfirst={5n + tphase}
+.param tlow={(1 - single)*7*tck + single*1}
+.param tcycle={(1 - single)*(9*tck + tck/64) + single*2}
 
 * iout held at vcm, as the LNTA's common-mode loop leaves it
 Vvcm vcm 0 {0.309*vdd}
@@ -53,7 +57,7 @@ Cmon ck_mon 0 10f
 Cbias ck_bias 0 20f
 
 .save v(vdd) v(clear) v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_b0) v(g_b1) v(g_b2) v(g_b3) v(bank)
-+ v(xclock.release) v(xclock.clock_p)
++ v(xclock.release) v(xclock.clock_p) v(xclock.sync_2) v(xclock.aux_n)
 
 .options klu
 .control
@@ -68,7 +72,7 @@ let tck = 1 / 867.84e6
 let release_first = time * 0 + 5e-9
 let release_step = time * 0 + tck / 64
 wrdata release.dat v(vdd) v(clear) v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_b0) v(g_b1) v(g_b2) v(g_b3)
-+ v(bank) v(xclock.release) v(xclock.clock_p) release_first release_step
++ v(bank) v(xclock.release) v(xclock.clock_p) v(xclock.sync_2) v(xclock.aux_n) release_first release_step
 
 * The synchroniser's decision point is where a later release of clear
 * moves the divider's hold a whole period later, the largest jump of the
@@ -85,71 +89,123 @@ while k <= 64
     if delay - delay_last > jump
       let jump = delay - delay_last
       let jump_at = k - 1
-      let delay_lo = delay_last
-      let delay_hi = delay
     end
   end
   let delay_last = delay
   let k = k + 1
 end
-let lo_units = (jump_at - 1) * 6561
-set lo = "$&lo_units"
-set step = 6561
-set delay_lo = "$&delay_lo"
-set delay_hi = "$&delay_hi"
 
-* Four times over, 8 releases divide the interval between the two
-* releases around the jump into nine, down to a 419904th of a period,
-* 2.7 fs, and the jump among those ten releases bounds the next interval.
-* A release near the decision point leaves a flop to resolve from a small
-* imbalance, so these runs take a 1 ps step.
-set level = 1
-repeat 4
-  let step_units = $step / 9
-  let first_units = $lo + step_units
-  let tck = 1 / 867.84e6
-  let first_s = 5e-9 + first_units * tck / 419904
-  let step_s = step_units * tck / 419904
-  let stop = first_s + 7 * (9 * tck + step_s) + 7 * tck + 1e-9
-  set step = "$&step_units"
-  set first = "$&first_units"
-  set stop = "$&stop"
-  alterparam first_units = $first
-  alterparam step_units = $step
-  reset
-  tran 1p $stop
-  let tck = 1 / 867.84e6
-  let first_s = 5e-9 + $first * tck / 419904
-  let release_first = time * 0 + first_s
-  let release_step = time * 0 + $step * tck / 419904
-  wrdata release_fine_{$level}.dat v(vdd) v(clear) v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_b0) v(g_b1) v(g_b2) v(g_b3)
-  + v(bank) v(xclock.release) v(xclock.clock_p) release_first release_step
-  let vmid = 0.5 * v(vdd)[0]
-  let delay_last = $delay_lo
-  let jump = 0
-  let jump_at = 0
-  let k = 1
-  while k <= 9
-    if k <= 8
-      meas tran clear_fall when v(clear)=$&vmid fall=$&k
-      meas tran hold_fall when v(xclock.release)=$&vmid td=$&clear_fall fall=1
-      let delay = hold_fall - clear_fall
-    else
-      let delay = $delay_hi
-    end
-    if delay - delay_last > jump
-      let jump = delay - delay_last
-      let jump_at = k - 1
-      let delay_lo = delay_last
-      let delay_hi = delay
-    end
-    let delay_last = delay
-    let k = k + 1
+* Single releases half a step before the earlier release of that pair and
+* half a step after the later one bound the decision point, as a release
+* that follows others may decide a little differently (level 0). Seven
+* times over, 8 single releases then divide the interval into nine, down
+* to 4 units, 0.0075 fs, and the largest jump among those ten releases
+* bounds the next interval. Vectors belong to the plot of one run, so
+* what passes between runs is kept in variables: the interval's start in
+* its three parts and the delays, which need only six digits.
+let lo_u = (2 * jump_at - 3) * 4782969
+let lo_q = floor(lo_u / 4782969)
+let lo_r = lo_u - lo_q * 4782969
+let lo_r1 = floor(lo_r / 6561)
+let lo_r2 = lo_r - lo_r1 * 6561
+set lo_q = "$&lo_q"
+set lo_r1 = "$&lo_r1"
+set lo_r2 = "$&lo_r2"
+
+* Every single release runs from 0 to the same stop, 7.2 ns after the
+* interval's start, and keeps its last 7.4 ns.
+let tck = 1 / 867.84e6
+let start = 5e-9 + lo_u * tck / 612220032 - 0.2e-9
+let stop = start + 7.4e-9
+set start = "$&start"
+set stop = "$&stop"
+alterparam single = 1
+
+set run = 0
+set level = 0
+repeat 8
+  if $level = 0
+    set step_exp = 7
+    set count = 2
+  else
+    let step_exp = 7 - $level
+    set step_exp = "$&step_exp"
+    set count = 8
+    set delay_last = $delay_lo
+    set jump = 0
+    set jump_at = 0
   end
-  let lo_units = $lo + jump_at * $step
-  set lo = "$&lo_units"
-  set delay_lo = "$&delay_lo"
-  set delay_hi = "$&delay_hi"
+  set k = 1
+  repeat 8
+  if $k <= $count
+    let step_u = 4 * 9 ^ $step_exp
+    let u = ($lo_q * 729 + $lo_r1) * 6561 + $lo_r2 + $k * step_u
+    if $level = 0
+      let u = u - step_u
+    end
+    let uq = floor(u / 4782969)
+    let ur = u - uq * 4782969
+    let ur1 = floor(ur / 6561)
+    let ur2 = ur - ur1 * 6561
+    alterparam q = $&uq
+    alterparam r1 = $&ur1
+    alterparam r2 = $&ur2
+    set run_q = "$&uq"
+    set run_r1 = "$&ur1"
+    set run_r2 = "$&ur2"
+    reset
+    tran 1p $stop $start
+    let tck = 1 / 867.84e6
+    let u = ($run_q * 729 + $run_r1) * 6561 + $run_r2
+    let release_first = time * 0 + 5e-9 + u * tck / 612220032
+    let release_step = time * 0
+    let next = $run + 1
+    set run = "$&next"
+    wrdata release_single_{$run}.dat v(vdd) v(clear) v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_b0) v(g_b1) v(g_b2) v(g_b3)
+    + v(bank) v(xclock.release) v(xclock.clock_p) v(xclock.sync_2) v(xclock.aux_n) release_first release_step
+    let vmid = 0.5 * v(vdd)[0]
+    meas tran clear_fall when v(clear)=$&vmid fall=1
+    meas tran hold_fall when v(xclock.release)=$&vmid td=$&clear_fall fall=1
+    let delay = hold_fall - clear_fall
+    if $level = 0
+      if $k = 1
+        set delay_lo = "$&delay"
+      else
+        set delay_hi = "$&delay"
+      end
+    else
+      if delay - $delay_last > $jump
+        let jump = delay - $delay_last
+        set jump = "$&jump"
+        let jump_at = $k - 1
+        set jump_at = "$&jump_at"
+        set delay_new_lo = $delay_last
+        set delay_new_hi = "$&delay"
+      end
+      set delay_last = "$&delay"
+    end
+  end
+    let next = $k + 1
+    set k = "$&next"
+  end
+  if $level > 0
+    if $delay_hi - $delay_last > $jump
+      set jump_at = 8
+      set delay_new_lo = $delay_last
+      set delay_new_hi = $delay_hi
+    end
+    set delay_lo = $delay_new_lo
+    set delay_hi = $delay_new_hi
+    let step_u = 4 * 9 ^ $step_exp
+    let lo_u = ($lo_q * 729 + $lo_r1) * 6561 + $lo_r2 + $jump_at * step_u
+    let lo_q = floor(lo_u / 4782969)
+    let lo_r = lo_u - lo_q * 4782969
+    let lo_r1 = floor(lo_r / 6561)
+    let lo_r2 = lo_r - lo_r1 * 6561
+    set lo_q = "$&lo_q"
+    set lo_r1 = "$&lo_r1"
+    set lo_r2 = "$&lo_r2"
+  end
   let next = $level + 1
   set level = "$&next"
 end

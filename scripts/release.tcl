@@ -13,13 +13,12 @@ namespace eval release {
     variable first_pulses {v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_a0)}
     variable width_min_taps 0.75
 
-    # 64 releases across one period, then four subdivisions of 8 releases
-    # each around the synchroniser's decision point, which must close in on
-    # it to 0.01 ps or finer
+    # 64 releases in one run across one period, then 58 runs of a single
+    # release each, which close in on the synchroniser's decision point to
+    # 0.03 fs or finer
     variable releases 64
-    variable fine_releases 8
-    variable levels 4
-    variable resolution_ps 0.01
+    variable single_releases 58
+    variable resolution_ps 3e-5
 
     # where each failed start is reported
     variable report stderr
@@ -67,7 +66,8 @@ proc release::fault {pulses bank_edges} {
 # its phase, the delay from clear to the divider's release, its lag after
 # the fall of clock_p before it and its lead on the rise that ends that low
 # phase, the edge on which the A pair leaves clear. A release after that
-# rise has a negative lead.
+# rise has a negative lead. Also how late the second synchroniser flop
+# falls after the rise of aux_n that clocks it.
 proc release::windows {table count} {
     variable report
     variable period
@@ -80,6 +80,8 @@ proc release::windows {table count} {
     set bank [waveform::column $table v(bank)]
     set hold [waveform::column $table v(xclock.release)]
     set clock [waveform::column $table v(xclock.clock_p)]
+    set sync [waveform::column $table v(xclock.sync_2)]
+    set aux [waveform::column $table v(xclock.aux_n)]
 
     set falls [waveform::crossings $times $clear $threshold fall]
     set rises [waveform::crossings $times $clear $threshold rise]
@@ -91,12 +93,15 @@ proc release::windows {table count} {
     set hold_falls [waveform::crossings $times $hold $threshold fall]
     set clock_rises [waveform::crossings $times $clock $threshold rise]
     set clock_falls [waveform::crossings $times $clock $threshold fall]
+    set sync_falls [waveform::crossings $times $sync $threshold fall]
+    set aux_rises [waveform::crossings $times $aux $threshold rise]
 
     set faults {}
     set phases {}
     set delays {}
     set leads {}
     set lags {}
+    set sync_lates {}
     set index 0
     foreach fall $falls {
         set phase [expr {fmod($first + $index * $step, $period)}]
@@ -133,6 +138,27 @@ proc release::windows {table count} {
             error [format "the divider's hold does not fall after clear falls at %.4f ns" [expr {1e9 * $fall}]]
         }
         lappend delays [expr {$release - $fall}]
+        set sync_fall ""
+        foreach instant $sync_falls {
+            if {$instant > $fall && $instant <= $release} {
+                set sync_fall $instant
+                break
+            }
+        }
+        if {$sync_fall eq ""} {
+            error [format "sync_2 does not fall between clear's fall at %.4f ns and the hold's" [expr {1e9 * $fall}]]
+        }
+        set edge ""
+        foreach instant [lreverse $aux_rises] {
+            if {$instant < $sync_fall} {
+                set edge $instant
+                break
+            }
+        }
+        if {$edge eq ""} {
+            error [format "no rise of aux_n before sync_2 falls at %.4f ns" [expr {1e9 * $sync_fall}]]
+        }
+        lappend sync_lates [expr {$sync_fall - $edge}]
         set low ""
         foreach instant [lreverse $clock_falls] {
             if {$instant < $release} {
@@ -151,7 +177,8 @@ proc release::windows {table count} {
             }
         }
     }
-    return [dict create faults $faults phases $phases delays $delays leads $leads lags $lags]
+    return [dict create faults $faults phases $phases delays $delays leads $leads lags $lags \
+        sync_lates $sync_lates]
 }
 
 
@@ -196,23 +223,22 @@ proc release::decision_step {phases delays} {
     return $closest
 }
 
-# Figures over the releases across one period and the subdivisions around
-# the synchroniser's decision point, which must find it to resolution_ps:
-# the failed starts, the span of their phases, and the hold's least lead
-# and lag
-proc release::analyse {coarse fines} {
+# Figures over the releases across one period and the single releases
+# around the synchroniser's decision point, which must find it to
+# resolution_ps: the failed starts, the span of their phases, the hold's
+# least lead and lag, and the latest fall of sync_2 after its edge
+proc release::analyse {coarse singles} {
     variable releases
-    variable fine_releases
-    variable levels
+    variable single_releases
     variable resolution_ps
-    if {[llength $fines] != $levels} {
-        error "[llength $fines] subdivision tables, the bench makes $levels"
+    if {[llength $singles] != $single_releases} {
+        error "[llength $singles] single releases, the bench makes $single_releases"
     }
     set results [list [windows $coarse $releases]]
-    foreach fine $fines {
-        lappend results [windows $fine $fine_releases]
+    foreach single $singles {
+        lappend results [windows $single 1]
     }
-    foreach key {faults phases delays leads lags} {
+    foreach key {faults phases delays leads lags sync_lates} {
         set all($key) [concat {*}[lmap result $results {dict get $result $key}]]
     }
     set step_ps [expr {1e12 * [decision_step $all(phases) $all(delays)]}]
@@ -232,26 +258,27 @@ proc release::analyse {coarse fines} {
         failed_span_ps [expr {1e12 * [span $failed_phases]}] \
         decision_step_ps $step_ps \
         release_lead_min_ps [expr {1e12 * [tcl::mathfunc::min {*}$all(leads)]}] \
-        release_lag_min_ps [expr {1e12 * [tcl::mathfunc::min {*}$all(lags)]}]]
+        release_lag_min_ps [expr {1e12 * [tcl::mathfunc::min {*}$all(lags)]}] \
+        sync_late_max_ps [expr {1e12 * [tcl::mathfunc::max {*}$all(sync_lates)]}]]
 }
 
-# release.tcl ?COARSE FINE...?; without them, release.dat and
-# release_fine_1.dat to release_fine_4.dat in SIGNOFF_DIR
+# release.tcl ?COARSE SINGLE...?; without them, release.dat and
+# release_single_1.dat to release_single_58.dat in SIGNOFF_DIR
 proc release::main {arguments} {
-    variable levels
+    variable single_releases
     if {[llength $arguments] >= 2} {
         set coarse [lindex $arguments 0]
-        set fines [lrange $arguments 1 end]
+        set singles [lrange $arguments 1 end]
     } elseif {[llength $arguments] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
         set coarse [file join $::env(SIGNOFF_DIR) release.dat]
-        set fines {}
-        for {set level 1} {$level <= $levels} {incr level} {
-            lappend fines [file join $::env(SIGNOFF_DIR) release_fine_$level.dat]
+        set singles {}
+        for {set run 1} {$run <= $single_releases} {incr run} {
+            lappend singles [file join $::env(SIGNOFF_DIR) release_single_$run.dat]
         }
     } else {
-        error "usage: release.tcl COARSE FINE... (or SIGNOFF_DIR set)"
+        error "usage: release.tcl COARSE SINGLE... (or SIGNOFF_DIR set)"
     }
-    set tables [lmap fine $fines {waveform::read_table $fine}]
+    set tables [lmap single $singles {waveform::read_table $single}]
     dict for {name value} [analyse [waveform::read_table $coarse] $tables] {
         puts [format "%s = %.4g" $name $value]
     }
