@@ -18,7 +18,7 @@ Vckp ckp_src 0 PULSE(0 {vdd} 0 {tedge} {tedge} {tck/2-tedge} {tck})
 Vckn ckn_src 0 PULSE({vdd} 0 0 {tedge} {tedge} {tck/2-tedge} {tck})
 Rckp ckp_src ck_p 50
 Rckn ckn_src ck_n 50
-Vclear clear_src 0 PWL(0 {vdd} 15n {vdd} 15.1n 0)
+Vclear clear_src 0 PWL(0 {vdd} {15n-2*tck} {vdd} {15.1n-2*tck} 0)
 xbuf_clear clear_src vss vss vbench vbench clear sky130_fd_sc_hd__buf_2
 xtie vss vss vbench vbench high low sky130_fd_sc_hd__conb_1
 

@@ -20,9 +20,10 @@ Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 Vss vss 0 0
 
-* bias_en and clear through kit buffers; clear ends at 15 ns
+* bias_en and clear through kit buffers; clear ends two clock
+* periods before 15 ns
 Ven en_src 0 {vdd}
-Vclear clear_src 0 PWL(0 {vdd} 15n {vdd} 15.1n 0)
+Vclear clear_src 0 PWL(0 {vdd} {15n-2*tck} {vdd} {15.1n-2*tck} 0)
 Vpd pd_src 0 0
 xbuf_en en_src vss vss vbench vbench bias_en sky130_fd_sc_hd__buf_2
 xbuf_clear clear_src vss vss vbench vbench clear sky130_fd_sc_hd__buf_2

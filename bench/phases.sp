@@ -20,8 +20,9 @@ Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 Vss vss 0 0
 
-* clear from the bench through a kit buffer; it ends at 15 ns
-Vclear clear_src 0 PWL(0 {vdd} 15n {vdd} 15.1n 0)
+* clear from the bench through a kit buffer; it ends two clock periods before
+* 15 ns
+Vclear clear_src 0 PWL(0 {vdd} {15n-2*tck} {vdd} {15.1n-2*tck} 0)
 Vpd pd_src 0 0
 xbuf_clear clear_src vss vss vbench vbench clear sky130_fd_sc_hd__buf_2
 xbuf_pd pd_src vss vss vbench vbench pd sky130_fd_sc_hd__buf_2

@@ -4,8 +4,8 @@
 
 * In use clear comes from the clk16 domain, so its release may fall at any
 * phase of ck. The run across the period asserts clear for two clock
-* periods and releases it for seven, and each cycle is a 64th of a period
-* longer than nine periods, so that successive releases step through the
+* periods and releases it for nine, and each cycle is a 64th of a period
+* longer than eleven periods, so that successive releases step through the
 * phase. A single release (single=1) falls once, at 5 ns plus its phase,
 * and every such run is the same up to its release. Its phase is counted
 * in units of a 612220032th of a period, 128 times 9^7, given in three
@@ -13,8 +13,8 @@
 .param single=0 q=0 r1=0 r2=0
 .param tphase={((q*729 + r1)*6561 + r2)*tck/612220032}
 .param tfirst={5n + tphase}
-.param tlow={(1 - single)*7*tck + single*1}
-.param tcycle={(1 - single)*(9*tck + tck/64) + single*2}
+.param tlow={(1 - single)*9*tck + single*1}
+.param tcycle={(1 - single)*(11*tck + tck/64) + single*2}
 
 * iout held at vcm, as the LNTA's common-mode loop leaves it
 Vvcm vcm 0 {0.309*vdd}
@@ -67,7 +67,7 @@ set wr_singlescale
 * 64 releases a 64th of a period apart, ending before the next one. Each
 * table carries the source instant of its first release and the step, so
 * that the script knows every release's phase.
-tran 10p 668n
+tran 10p 818n
 let tck = 1 / 867.84e6
 let release_first = time * 0 + 5e-9
 let release_step = time * 0 + tck / 64
@@ -112,11 +112,11 @@ set lo_q = "$&lo_q"
 set lo_r1 = "$&lo_r1"
 set lo_r2 = "$&lo_r2"
 
-* Every single release runs from 0 to the same stop, 7.2 ns after the
-* interval's start, and keeps its last 7.4 ns.
+* Every single release runs from 0 to the same stop, 9.6 ns after the
+* interval's start, and keeps its last 9.8 ns.
 let tck = 1 / 867.84e6
 let start = 5e-9 + lo_u * tck / 612220032 - 0.2e-9
-let stop = start + 7.4e-9
+let stop = start + 9.8e-9
 set start = "$&start"
 set stop = "$&stop"
 alterparam single = 1

@@ -7,7 +7,7 @@ the case that fails, how severe it is, what was done, and the test or run in
 this repository that covers it. Findings R1 to R10 are from the first review,
 S1 to S5 from the second, L1 to L10 from the review of the first
 transistor-level cut, which read its netlists and the waveforms of a CI run,
-N1 to N11 from the review of the corners, the drawn array, the model and the
+N1 to N12 from the review of the corners, the drawn array, the model and the
 sequencer, and SC1 to SC9 from the review of the switched-capacitor bias's
 plan and from its first CI run.
 
@@ -413,7 +413,7 @@ CI are from the CI run of e4a6144.
      - A release of clear just before an aux_n edge left the divider stuck at
        ss, 1.62 V, 125 C.
      - high
-     - Two static synchroniser flops release the divider a fixed delay after
+     - Static synchroniser flops release the divider a fixed delay after
        the edge.
      - The rows release_start and release_lead; doc/notes/clear-release.md.
    * - N11
@@ -421,7 +421,13 @@ CI are from the CI run of e4a6144.
        flop undecided and the divider stuck.
      - high
      - The first flop takes clear as d, so it decides only at an edge.
-     - release_start, subdivided to 2.7 fs.
+     - release_start.
+   * - N12
+     - A release within femtoseconds of the synchroniser's decision point
+       left the divider stuck at ss_cold.
+     - high
+     - Two more flops give the release two more periods to resolve.
+     - release_start, 58 single releases to 0.0075 fs.
 
 Review of the switched-capacitor bias plan
 ------------------------------------------

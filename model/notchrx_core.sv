@@ -212,7 +212,7 @@ module notchrx_core #(
     end
   end
 
-  // Clear and its release, resynchronised on two ck_n edges
+  // Clear and its release, resynchronised on four ck_n edges
   always @(posedge clear or posedge pd or negedge bias_en) begin
     advance();
     running = 1'b0;
@@ -232,7 +232,7 @@ module notchrx_core #(
   always @(posedge ck_n)
     if (!clear && !pd && bias_en && !running && !armed) begin
       sync_count = sync_count + 1;
-      if (sync_count >= 2) armed = 1'b1;
+      if (sync_count >= 4) armed = 1'b1;
     end
 
   // Tap changes on both ck_p edges. The first tap after release is tap 0, bank A, phase 0.

@@ -79,19 +79,22 @@ current at ff_hot rose from 1.53 to 1.58 uA, 0.02 uA of it the leakage of the
 static clear synchroniser. The noise figure estimate at ff_hot rose from 7.87
 to 8.23 dB.
 
-The clock generator releases its divider from two static flops on ck_n, the
-first of which takes clear as its data and so decides only at a clock edge.
-Every one of 96 releases of clear, 64 spread over one clock period and 32
-subdivided around the synchroniser's decision point down to 2.7 fs, starts the
-phases on phase 0 of bank A at every corner and at ss, 1.62 V, 125 C
-(doc/notes/clear-release.md). The front end's benches release clear at a fixed
-instant, and from it the divider starts one clock period earlier at ss_cold
-than it did with the dynamic synchroniser before 9d49597, so the -28 dBm beat
-is read at other RF phases. The circuit being the same, the project's rows on
-the beat's extremes move with that phase: ML2's least margin at ss_cold went
-from 14.0 to 1.9 mV, MC's from 7.4 to 12.4 mV, and held_cm_drift there from
-19.97 to 14.65 mV (`signoff sim` of the frontend on 72dd66f and c3e51dd). No
-run over the RF phase has been made.
+The clock generator releases its divider from a chain of four static flops
+on ck_n, the first of which takes clear as its data and so decides only at a
+clock edge. At ss_cold a flop resolves with a time constant of 70 to 85 ps,
+and with two flops a release of clear within a few femtoseconds of the
+decision point left the divider stuck; each further flop cut the window of
+such releases by about 3.5 decades (doc/notes/clear-release.md). The release bench
+runs 64 releases across one clock period and 58 single releases that close
+in on the decision point to 0.0075 fs. The front end's benches release clear
+at a fixed instant, two clock periods before 15 ns, so that the divider starts
+on the same ck_p edge as with the two-flop synchroniser and the -28 dBm beat
+is read at the same RF phases. The rows on the beat's extremes depend on that
+phase: from the dynamic synchroniser before 9d49597 to the static one, which
+started the divider one period earlier at ss_cold, ML2's least margin at
+ss_cold went from 14.0 to 1.9 mV, MC's from 7.4 to 12.4 mV, and
+held_cm_drift there from 19.97 to 14.65 mV (`signoff sim` of the frontend
+on 72dd66f and c3e51dd). No run over the RF phase has been made.
 
 The model agrees with the transistors within 0.22 dB at every corner. It is a
 real-number SystemVerilog model (model/) whose parameters the model bench

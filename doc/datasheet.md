@@ -86,14 +86,18 @@ READY_WAIT 4).
 
 While clear is asserted the dividers are held, every discharge switch is on and
 the LNTA biases itself as a diode. Clear may be released at any phase of the
-867.84 MHz clock. Two static flops on rising ck_n edges resynchronise the
-release. The first takes clear as its data, so while clear is high it is set
-in both phases of the clock, and it takes the release only at an edge. The
-dividers leave clear a fixed delay after the second flop's edge, so the first
-window starts on phase 0 of bank A. The rows release_start and release_lead in
-the results hold this over 96 releases: 64 spread across one clock period and
-32 in four ninefold subdivisions around the synchroniser's decision point, the
-last 2.7 fs apart.
+867.84 MHz clock. Four static flops in a chain on rising ck_n edges
+resynchronise the release. The first takes clear as its data, so while clear is
+high it is set in both phases of the clock, and it takes the release only at an
+edge. A release just before that edge leaves the first flop to resolve from a
+small imbalance, slowly at ss_cold, and each further flop gives it another
+clock period. The dividers leave clear a fixed delay after the last flop's
+edge, so the first window starts on phase 0 of bank A. The rows release_start
+and release_lead in the results hold this over 122 releases: 64 spread across
+one clock period and 58 single releases that close in on the synchroniser's
+decision point, the last 0.0075 fs apart. Like every synchroniser it keeps a
+window of release instants after which it fails; no release of the bench falls
+in it at any corner.
 
 The bias is a switched-capacitor circuit clocked from the RF clock, so it can
 only settle while ck_p and ck_n run. The clock generator sends ck divided by 16

@@ -4,34 +4,43 @@ In use clear comes from the sequencer, in the clk16 domain, so its release
 falls at any phase of the 867.84 MHz clock. Every bench before the release
 bench released it at one fixed instant against ck. At ss, 1.62 V, 125 C with
 the passives high a release in a window of a few picoseconds of the 1152 ps
-period left the quarter-phase divider stuck for good.
+period left the quarter-phase divider stuck for good. Two fixes to the
+synchroniser narrowed that window to a few femtoseconds at ss_cold, and a
+chain of four flops now releases the divider.
 
 ## Bench
 
-bench/release.sp drives clear through a kit buffer from 50 ps source edges
-and releases it 64 times, a 64th of a clock period apart, across one period.
-Clear is asserted for two periods and released for seven in each cycle. The
-deck then finds the two neighbouring releases between which the delay from
-clear to the divider's hold (release) jumps most, the synchroniser's
-decision point, and four times over releases clear 8 more times, dividing
-the interval between the two releases around the largest jump into nine.
-The last subdivision's releases are a 419904th of a period, 2.7 fs, apart.
-The subdivisions run with a 1 ps time step, because a release near the
-decision point leaves a flop to resolve from a small imbalance. Each table
-carries the source instant of its first release and the step, so that
-scripts/release.tcl knows every release's phase. It counts the releases
-after which the first five integration pulses are not g_a0, g_a1, g_a2, g_a3
-and g_a0, each at least three quarters of a tap wide, or bank does not
-toggle before clear returns (row release_start, and release_start_slow_hot
-at ss, 1.62 V, 125 C), and the span of their phases (release_failed_span).
-It fails when no two releases closer than 0.01 ps straddle the decision
-point. It also prints the lead of the hold on the rise of clock_p that ends
-its low phase and its lag after the fall that starts it.
+bench/release.sp drives clear through a kit buffer from 50 ps source edges.
+Its first run releases clear 64 times, a 64th of a clock period apart,
+across one period: clear is asserted for two periods and released for nine
+in each cycle. The deck finds the two neighbouring releases between which
+the delay from clear to the divider's hold (release) jumps most, the
+synchroniser's decision point. It then runs single releases, each in a
+transient of its own that is the same as the others up to its release,
+with a 1 ps time step: first half a step before the earlier of the two
+releases and half a step after the later one, then seven times 8 releases
+that divide the interval around the largest jump into nine. The last are
+0.0075 fs apart, a 612220032th of the period; phases are whole numbers of
+that unit, passed to alterparam in three parts of fewer than seven digits,
+because the control language prints a vector with six. Every table carries
+its release's source instant, so that scripts/release.tcl knows its phase.
+It counts the releases after which the first five integration pulses are
+not g_a0, g_a1, g_a2, g_a3 and g_a0, each at least three quarters of a tap
+wide, or bank does not toggle before clear returns or the run ends (row
+release_start, and release_start_slow_hot at ss, 1.62 V, 125 C), and the
+span of their phases (release_failed_span). It fails when no two releases
+closer than 0.03 fs straddle the decision point. It also prints the lead of
+the hold on the rise of clock_p that ends its low phase, its lag after the
+fall that starts it, and the latest fall of sync_2, the second flop's
+output, after the rise of aux_n that clocks it (release_sync_late).
 
-The first form of the bench followed its 64 releases with 16 more, a 512th
-of a period (2.25 ps) apart, across the two around the decision point. That
-step is some twenty times the width of the window that the static
-synchroniser below still left open, so it stepped over it.
+Two earlier forms of the bench stepped over the window. The first followed
+its 64 releases with 16 more, 2.25 ps apart, some twenty times the window
+that the second synchroniser below left open. The second ran four
+subdivisions of 8 releases down to 2.7 fs, but all 8 in one transient. A
+release there follows seven others, and the state they leave moves the
+decision point: near it the outcome flipped between neighbouring releases,
+while single releases change monotonically with the phase down to 0.03 fs.
 
 ## Cause
 
@@ -89,14 +98,14 @@ period, whose hold fell 28.36 ps after that rise. Around the decision point
 the outcome was not monotonic in the phase: releases 0.25 ps apart went
 either way between 834.97 and 835.5 ps.
 
-## Fix
+## Second fix: clear as the first flop's data
 
 The first flop now takes clear itself as d. While clear is high, its master
 is then set in both phases of aux_n: the open master passes the high d, and
 the closed one holds ma high through its keeper, which agrees with mb. A
 release while aux_n is high changes nothing until the next rising edge, and
 only a release just before a rising edge leaves the master to resolve, with
-nearly a period before the second flop samples sync_1. cg_sync_flop is
+a period before the second flop samples sync_1. cg_sync_flop is
 unchanged; its schematic states that d must be high while clear is. The
 decision point moved from about 830 ps to about 415 ps into the period at
 ss_cold.
@@ -117,6 +126,84 @@ releases the hold's lead spans at most 1.1 ps at each corner (353.3 to
 354.1, 242.5 to 243.6, 262.2 to 263.3 and 401.6 to 402.2 ps in that CI
 run).
 
+## Third fault: one period is too short at ss_cold
+
+On 21d8ed0, with the bench of 294e8f4, `signoff sim signoff/notchrx.toml
+release --corner ss_cold` found the divider stuck after a single release
+414.6927 ps into the clock period at ss_cold, less than 5.5 fs before the
+decision point. Its sync_2 fell 198.6 ps after its aux_n edge, against
+104.4 ps for releases far from the decision point, and its hold led the rise
+of clock_p by 148.5 ps. The releases before it approach it steadily:
+
+| Release (ps into the period) | sync_2 after its edge (ps) | Hold's lead (ps) | Start |
+|---|---|---|---|
+| 414.6762 | 111.6 | 229.9 | yes |
+| 414.6817 | 128.6 | 220.0 | yes |
+| 414.6872 | 152.6 | 196.0 | yes |
+| 414.6927 | 198.6 | 148.5 | no |
+
+That run ended at the default 30-minute time-out after 29 of its 58 single
+releases, before the bench set its minutes.
+
+A release just before the first flop's aux_n edge leaves its master closed
+on an undecided ma. The master regenerates through its clocked keeper, and
+what is left undecided when aux_n falls passes to the slave, which holds
+sync_1 part-way into the second flop's edge. With a time constant of 70 to
+85 ps at ss_cold (Attempts, below) a period of 1152 ps does not resolve a
+release that close, and sync_2 falls late, as in the first fault.
+
+## Attempts
+
+The resolution was read on a scratch deck outside the project: cg_clock_input
+on ck_n with 60 fF on clock_n, clear through the kit buffer, the flops, and
+the clear_sync and release drivers with 100 and 30 fF on their outputs, at
+ss, 1.62 V, -40 C with the passives high and a 1 ps step. A script bisected
+the release instant to the decision point, to 5e-22 s, and read how late the
+last flop's output fell after its edge for releases 10 ps to 1e-20 s before
+it. Each figure below is that lateness in ps, "normal" 10 ps before.
+
+| Synchroniser | Normal | 10 fs before | 1 fs | 0.01 fs | 1e-18 s | 1e-20 s |
+|---|---|---|---|---|---|---|
+| two flops, as on 21d8ed0 | 94.8 | 149.9 | 310.9 | 579.5 | 613.4 | 634.6 |
+| two, both keepers 1 and 2 um (0.42), the slave's inverter 0.84 and 1.68 um (0.42) | 123.9 | 260.0 | 411.2 | 559.3 | 586.2 | 594.4 |
+| two, all of those twice as wide again | 205.5 | 432.7 | 497.1 | 554.0 | 557.4 | 558.9 |
+| two, the first of these with the master's NOR pfets at 1 um (2) | 157.4 | 448.5 | 526.3 | 587.4 | 592.3 | 594.1 |
+| two, only the slave's inverter and keeper data devices at 0.84 and 1.68 um | 99.9 | 158.5 | 288.8 | 560.0 | 593.9 | 619.7 |
+| two, that and the master's keeper data devices too | 100.3 | 206.9 | 364.6 | 572.8 | 603.3 | 619.9 |
+| two, that and the keepers' clocked devices and local clock inverter doubled | 132.0 | 235.5 | 385.2 | 539.2 | 568.5 | 578.3 |
+| three flops, as on 21d8ed0 | 116.9 | 116.9 | 116.9 | 117.2 | 208.8 | 515.7 |
+| three, with the wider slave and master keepers above | 122.4 | 122.4 | 122.4 | 124.2 | 260.2 | 506.1 |
+| four flops, as on 21d8ed0 | 141.3 | 141.3 | 141.3 | 141.3 | 141.3 | 141.3 |
+
+With two flops the lateness grows by 160 to 200 ps a decade near 1 fs
+(506.8 ps at 0.1 fs), a time constant of 70 to 85 ps, and no width tried
+shortens it: wider
+latches load the local clock and mb, and the normal clock-to-output delay
+grows with them. Each added flop cut the window by about 3.5 decades, some
+8 time constants or half a period, which reads as the master resolving
+while it is closed and the slave adding little once the master reopens. A
+third flop still let a release 1e-18 s before the decision point fall
+92 ps late and one 1e-20 s before it 399 ps late, within reach of the
+bench, whose last releases are 7.5e-18 s apart. Four flops keep the last
+one's fall at its normal delay down to 1e-20 s, the closest release the
+scratch deck made. Every added flop also loads aux_n, which slows its
+edges and adds about 23 ps to the last flop's delay.
+
+## Fix: four flops
+
+x_sync_3 and x_sync_4, two more cg_sync_flop on aux_n, follow the second
+flop, and the fourth releases the divider and drives clear_sync. An
+undecided level must now last three periods, not one, to reach the divider.
+cg_sync_flop, the divider, the four 25% phases and the first window on
+phase 0 of bank A are unchanged. The release reaches the divider two clock
+periods later, and the model (model/notchrx_core.sv) arms its taps on the
+fourth ck_n edge. The release bench releases clear for
+nine periods in cycles of eleven in its run across the period, and keeps
+9.8 ns of each single release, so that the later start still falls inside.
+The 54 devices are added inside clock_gen, before the sampler and the
+readout in the netlist, which changes the mismatch draws of the devices
+after them.
+
 ## What was not changed
 
 The ring itself still cannot leave a state with both pairs equal. Any path
@@ -128,17 +215,13 @@ over its 20 ps row. The fix therefore removes the late release instead.
 
 ## Effect on the other benches
 
-The frontend, mismatch, model, loopstep and phases decks release clear 15 ns
-into the run, about 45 ps into the clock period in the release bench's
-terms. The first flop taking clear as d moved the decision point from about
-815, 830 and 760 ps into the period to about 490, 415 and 508 ps at tt,
-ss_cold and ff_hot (the coarse releases of the release bench on 313123b and
-on 6fbd501), so that instant is taken at the same edge as before and
-those benches start the divider in the same period. `signoff sim` of the
-phases bench at tt, ss_cold and ff_hot on 6fbd501 gives the least phase
-gap 20.12 ps at ff_hot and the swing gaps 8.14 and 10.53 ps, as in the CI run
-of c3e51dd, and `signoff sim` of pdcurrent gives 1.58 uA at ff_hot against
-1.60 uA there.
+The frontend, mismatch, model, loopstep and phases decks release clear two
+clock periods before 15 ns, so that the divider, two edges later than
+before, starts on the same ck_p edge as it did from 15 ns. The beats are
+then read at the same RF phases as before, which matters because the rows
+on the -28 dBm beat's extremes depend on them (below). The release falls
+about 45 ps into the clock period in the release bench's terms, far from
+the decision point at every corner.
 
 The static synchroniser of 9d49597 did move that start: the two
 synchronisers before and after it decided at different phases of the clock,
