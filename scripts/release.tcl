@@ -200,9 +200,12 @@ proc release::span {phases} {
 }
 
 # The closest two releases, neighbours in phase order around the period,
-# between which the divider's hold moves more than a tap later: how finely
-# the bench has found the synchroniser's decision point. An error when no
-# two do.
+# between which the delay from clear to the divider's hold grows by more
+# than a tenth of a tap: how finely the bench has found the synchroniser's
+# decision point. Away from it a later release has a shorter delay; at it
+# the delay grows by a period, and over the few femtoseconds before it an
+# undecided flop makes it grow in steps, none of which need be a tap. An
+# error when no two do.
 proc release::decision_step {phases delays} {
     variable period
     variable tap
@@ -210,7 +213,7 @@ proc release::decision_step {phases delays} {
     lappend pairs [list [expr {[lindex $pairs 0 0] + $period}] [lindex $pairs 0 1]]
     set closest ""
     foreach earlier [lrange $pairs 0 end-1] later [lrange $pairs 1 end] {
-        if {[lindex $later 1] - [lindex $earlier 1] > $tap} {
+        if {[lindex $later 1] - [lindex $earlier 1] > 0.1 * $tap} {
             set step [expr {[lindex $later 0] - [lindex $earlier 0]}]
             if {$closest eq "" || $step < $closest} {
                 set closest $step
@@ -218,7 +221,7 @@ proc release::decision_step {phases delays} {
         }
     }
     if {$closest eq ""} {
-        error "no release moves the divider's hold a period later than its neighbour"
+        error "no release's hold falls a tenth of a tap later than its neighbour's"
     }
     return $closest
 }

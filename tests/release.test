@@ -23,14 +23,18 @@ proc release_table {name args} {
 }
 
 # Single-release tables at boundary plus each offset; the 0-based indices
-# in stuck stop after their first pulse
-proc single_tables {offsets {stuck {}}} {
+# in stuck stop after their first pulse, and hold_delays maps indices to
+# the hold's delay after the fall of clock_p (300 ps otherwise)
+proc single_tables {offsets {stuck {}} {hold_delays {}}} {
     set tables {}
     set index 0
     foreach offset $offsets {
         set options [list -releases 1 -first [expr {$::boundary + $offset}]]
         if {$index in $stuck} {
             lappend options -stuck {0}
+        }
+        if {[dict exists $hold_delays $index]} {
+            lappend options -hold_delay [dict get $hold_delays $index]
         }
         lappend tables [release_table single_$index {*}$options]
         incr index
@@ -102,6 +106,16 @@ test release-coarse-step {single releases no closer than 1 ps fail} -body {
     release::analyse [release_table coarse] \
         [single_tables {-3e-12 -1e-12 1e-12 3e-12 -1.5e-12 -0.5e-12 0.5e-12 1.5e-12}]
 } -returnCodes error -match glob -result "*decision point to 1 ps, not 0.01 ps"
+
+# An undecided flop makes the hold fall 300 and 600 ps later than usual in
+# the two releases 12 and 4 fs before boundary, so that no step of the
+# delay is a tap; the largest is the 552 ps into the next period, and the
+# closest releases with a step are 8 fs apart.
+test release-undecided {the decision point is found where the hold falls later in steps} -body {
+    set result [release::analyse [release_table coarse] \
+        [single_tables $::near_offsets {} {4 600e-12 5 900e-12}]]
+    list [near [dict get $result decision_step_ps] 0.008 0.0001] [dict get $result failed_starts]
+} -result {1 0}
 
 test release-singles {a missing single release fails} -body {
     release::analyse [release_table coarse] [lrange [single_tables $::near_offsets] 0 end-1]

@@ -36,11 +36,12 @@ output, after the rise of aux_n that clocks it (release_sync_late).
 
 Two earlier forms of the bench stepped over the window. The first followed
 its 64 releases with 16 more, 2.25 ps apart, some twenty times the window
-that the second synchroniser below left open. The second ran four
-subdivisions of 8 releases down to 2.7 fs, but all 8 in one transient. A
-release there follows seven others, and the state they leave moves the
-decision point: near it the outcome flipped between neighbouring releases,
-while single releases change monotonically with the phase down to 0.03 fs.
+that the first fix below left open. The second ran four subdivisions of 8
+releases down to 2.7 fs, but all 8 in one transient, so a release there did
+not start from the same state as its neighbours, and near the decision
+point the outcome flipped between releases 0.25 ps apart (Second fault,
+below). In single releases the hold's lead falls steadily as a release
+approaches the decision point (Third fault, below).
 
 ## Cause
 
@@ -143,12 +144,31 @@ of clock_p by 148.5 ps. The releases before it approach it steadily:
 | 414.6927 | 198.6 | 148.5 | no |
 
 That run ended at the default 30-minute time-out after 29 of its 58 single
-releases, before the bench set its minutes.
+releases, before the bench set its minutes. The same run with the bench's
+minutes set, still on 21d8ed0, read all 122 releases at each corner:
+
+| Corner | Failed starts | Their span (fs) | Least lead (ps) | Latest sync_2 after its edge (ps) |
+|---|---|---|---|---|
+| ss_cold | 7 | 5.83 | -535.8 | 582.2 |
+| ss, 1.62 V, 125 C | 5 | 0.030 | -150.1 | 489.9 |
+
+At ss_cold the delay from clear to the hold did not jump by a period at the
+decision point: over the last 17 fs before it, it grew from 1614 to 1998 ps,
+then in steps of 238, 132, 216 and 58 ps and on to 2743 ps, none of them a
+tap. scripts/release.tcl then found no decision point and printed no
+figures, because it looked for a step of more than a tap; it now takes a
+step of a tenth of a tap, and the figures above are that script's reading of
+the run's tables. Releases whose hold fell after the rise of clock_p by up
+to 536 ps still started, a period late; the seven that failed lie between
+them and the ones that start on time.
 
 A release just before the first flop's aux_n edge leaves its master closed
 on an undecided ma. The master regenerates through its clocked keeper, and
 what is left undecided when aux_n falls passes to the slave, which holds
-sync_1 part-way into the second flop's edge. With a time constant of 70 to
+sync_1 part-way into the second flop's edge. In the scratch deck below, a
+release at the decision point left ma between 0.45 and 0.49 V from 190 to
+390 ps after the edge while mb rose slowly, and sync_1 fell 425 ps after
+the edge. With a time constant of 70 to
 85 ps at ss_cold (Attempts, below) a period of 1152 ps does not resolve a
 release that close, and sync_2 falls late, as in the first fault.
 
@@ -203,6 +223,20 @@ nine periods in cycles of eleven in its run across the period, and keeps
 The 54 devices are added inside clock_gen, before the sampler and the
 readout in the netlist, which changes the mismatch draws of the devices
 after them.
+
+The four flops' clocks load aux_n twice as much as two did. In the CI run
+of b745011, stopped once the failure was seen, the phases and frontend
+decks at ss_cold found no integration phase at all: aux_n rose over some
+400 ps, the fourth flop fell 142 ps after its edge, and the hold led the
+rise of clock_p by 90 ps, so the A pair missed it as in the first fault
+(that run's phases deck at ss_cold, rerun with the flops' nodes saved). tt
+and ff_hot started as before, with the same gain and rejection. The aux
+inverter of cg_clock_input is now twice as wide, 1.2 and 2.4 um: in the
+same deck the fourth flop falls 104 ps after its edge and the hold leads
+by 249 ps (242.5 ps with two flops on 21d8ed0), while clock_p rises 9 ps
+later, from the wider aux inverter's load on gated_n. Three times as wide
+gave 87 ps and 304 ps, with clock_p 15 ps later. A local buffer of aux_n
+for the flops (cg_inverter then cg_inverter_strong) gave a lead of 143 ps.
 
 ## What was not changed
 
