@@ -96,8 +96,8 @@ edge, so the first window starts on phase 0 of bank A. The rows release_start
 and release_lead in the results hold this over 122 releases: 64 spread across
 one clock period and 58 single releases that close in on the synchroniser's
 decision point, the last 0.0075 fs apart. Like every synchroniser it keeps a
-window of release instants after which it fails; no release of the bench falls
-in it at any corner.
+window of release instants after which it fails, and release_start counts the
+bench's releases that fall in it.
 
 The bias is a switched-capacitor circuit clocked from the RF clock, so it can
 only settle while ck_p and ck_n run. The clock generator sends ck divided by 16

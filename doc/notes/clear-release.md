@@ -236,7 +236,24 @@ same deck the fourth flop falls 104 ps after its edge and the hold leads
 by 249 ps (242.5 ps with two flops on 21d8ed0), while clock_p rises 9 ps
 later, from the wider aux inverter's load on gated_n. Three times as wide
 gave 87 ps and 304 ps, with clock_p 15 ps later. A local buffer of aux_n
-for the flops (cg_inverter then cg_inverter_strong) gave a lead of 143 ps.
+for the flops (cg_inverter then cg_inverter_strong) gave a lead of 143 ps,
+and aux_p through one cg_inverter_strong 118 ps; both leave gated_n alone.
+
+The 9 ps move the beats' read instants against the RF tone. In the CI run
+of 3bca5c6 the frontend at ss_cold gives the same gain (25.55 dB) and
+rejection (31.13 dB) within 0.12 dB and readout headroom 82.6 mV (82.8),
+but ML2's least margin over the -28 dBm beat is -3.16 mV against 1.88 mV
+before, MC's 7.6 mV against 12.4 mV, and held_cm_drift 15.03 mV against
+14.65 mV. lnta_swing_ml2, which held with 1.88 mV, is therefore missed at
+ss_cold and on the pending list; the rows' dependence on the RF phase is
+described below. The same load slows the clock drivers: the least phase
+gap at ff_hot is 19.92 ps in that run against 20.12 ps in the CI run of
+6fbd501, so phase_gap_least misses its 20 ps by 0.08 ps and is on the
+pending list too. The next step is a buffer for the flops' clock that
+leaves gated_n alone and is fast enough: cg_inverter_strong then
+cg_inverter_drive from aux_n gave a lead of 177 ps in the ss_cold phases
+deck, with clock_p 4 ps later than on b745011, and was not run on
+any other bench or corner.
 
 ## What was not changed
 
@@ -251,9 +268,11 @@ over its 20 ps row. The fix therefore removes the late release instead.
 
 The frontend, mismatch, model, loopstep and phases decks release clear two
 clock periods before 15 ns, so that the divider, two edges later than
-before, starts on the same ck_p edge as it did from 15 ns. The beats are
-then read at the same RF phases as before, which matters because the rows
-on the -28 dBm beat's extremes depend on them (below). The release falls
+before, starts on the same ck_p edge as it did from 15 ns. At tt and
+ff_hot the beats are then read at the same RF phases as before; at ss_cold
+clock_p rises 9 ps later from the wider aux inverter (above), which moves
+them, and the rows on the -28 dBm beat's extremes depend on that phase
+(below). The release falls
 about 45 ps into the clock period in the release bench's terms, far from
 the decision point at every corner.
 
