@@ -58,6 +58,16 @@ proc release::fault {pulses bank_edges} {
     return ""
 }
 
+# The last of a time-ordered list of instants before limit, or "" for none
+proc release::last_before {instants limit} {
+    foreach instant [lreverse $instants] {
+        if {$instant < $limit} {
+            return $instant
+        }
+    }
+    return ""
+}
+
 # One table's release windows, each from a fall of clear to its next rise.
 # The table's columns release_first and release_step give the source
 # instant of its first release and the step added to each window, so that
@@ -148,24 +158,12 @@ proc release::windows {table count} {
         if {$sync_fall eq ""} {
             error [format "sync_2 does not fall between clear's fall at %.4f ns and the hold's" [expr {1e9 * $fall}]]
         }
-        set edge ""
-        foreach instant [lreverse $aux_rises] {
-            if {$instant < $sync_fall} {
-                set edge $instant
-                break
-            }
-        }
+        set edge [last_before $aux_rises $sync_fall]
         if {$edge eq ""} {
             error [format "no rise of aux_n before sync_2 falls at %.4f ns" [expr {1e9 * $sync_fall}]]
         }
         lappend sync_lates [expr {$sync_fall - $edge}]
-        set low ""
-        foreach instant [lreverse $clock_falls] {
-            if {$instant < $release} {
-                set low $instant
-                break
-            }
-        }
+        set low [last_before $clock_falls $release]
         if {$low eq ""} {
             error [format "no fall of clock_p before the release at %.4f ns" [expr {1e9 * $release}]]
         }
