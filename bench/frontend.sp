@@ -153,6 +153,9 @@ xmon ck_mon vss vss vbench vbench ck_mon_load sky130_fd_sc_hd__inv_1
 
 * trtol 20 and a 20 ps step: see doc/notes/frontend-time-step.md
 .options klu trtol=20
+* a 1 Tohm shunt from every node, so that stacks with both devices off at
+* the operating point settle (doc/notes/mismatch-operating-point.md)
+.options rshunt=1e12
 .control
 set wr_vecnames
 set wr_singlescale

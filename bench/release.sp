@@ -6,13 +6,15 @@
 * phase of ck. The run across the period asserts clear for two clock
 * periods and releases it for nine, and each cycle is a 64th of a period
 * longer than eleven periods, so that successive releases step through the
-* phase. A single release (single=1) falls once, at 5 ns plus its phase,
-* and every such run is the same up to its release. Its phase is counted
+* phase. A single release (single=1) falls once, three periods earlier at
+* the same phase, since clear sets every flop from the start and the clock
+* path has settled within a period, and every such run is the same up to
+* its release. Its phase is counted
 * in units of a 612220032th of a period, 128 times 9^7, given in three
 * parts (q*729 + r1)*6561 + r2 that each pass through alterparam exactly.
 .param single=0 q=0 r1=0 r2=0
 .param tphase={((q*729 + r1)*6561 + r2)*tck/612220032}
-.param tfirst={5n + tphase}
+.param tfirst={5n - single*3*tck + tphase}
 .param tlow={(1 - single)*9*tck + single*1}
 .param tcycle={(1 - single)*(11*tck + tck/64) + single*2}
 
@@ -57,22 +59,23 @@ Cmon ck_mon 0 10f
 Cbias ck_bias 0 20f
 
 .save v(vdd) v(clear) v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_b0) v(g_b1) v(g_b2) v(g_b3) v(bank)
-+ v(xclock.release) v(xclock.clock_p) v(xclock.sync_2) v(xclock.aux_n)
++ v(xclock.release) v(xclock.clock_p) v(xclock.sync_2) v(xclock.sync_clock)
 
 .options klu
 .control
 set wr_vecnames
 set wr_singlescale
 
-* 64 releases a 64th of a period apart, ending before the next one. Each
-* table carries the source instant of its first release and the step, so
-* that the script knows every release's phase.
-tran 10p 818n
+* 64 releases a 64th of a period apart. The run ends at 816 ns, after the
+* last release's window closes at 815.1 ns and before a 65th release would
+* fall at 817.4 ns. Each table carries the source instant of its first
+* release and the step, so that the script knows every release's phase.
+tran 10p 816n
 let tck = 1 / 867.84e6
 let release_first = time * 0 + 5e-9
 let release_step = time * 0 + tck / 64
 wrdata release.dat v(vdd) v(clear) v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_b0) v(g_b1) v(g_b2) v(g_b3)
-+ v(bank) v(xclock.release) v(xclock.clock_p) v(xclock.sync_2) v(xclock.aux_n) release_first release_step
++ v(bank) v(xclock.release) v(xclock.clock_p) v(xclock.sync_2) v(xclock.sync_clock) release_first release_step
 
 * The synchroniser's decision point is where a later release of clear
 * moves the divider's hold a whole period later, the largest jump of the
@@ -112,11 +115,12 @@ set lo_q = "$&lo_q"
 set lo_r1 = "$&lo_r1"
 set lo_r2 = "$&lo_r2"
 
-* Every single release runs from 0 to the same stop, 9.6 ns after the
-* interval's start, and keeps its last 9.8 ns.
+* Every single release runs from 0 to the same stop, 9.2 ns after the
+* interval's start, and keeps its last 9.4 ns: the bank's first edge came
+* at most 8.25 ns after clear's fall in any single release at ss_cold.
 let tck = 1 / 867.84e6
-let start = 5e-9 + lo_u * tck / 612220032 - 0.2e-9
-let stop = start + 9.8e-9
+let start = 5e-9 - 3 * tck + lo_u * tck / 612220032 - 0.2e-9
+let stop = start + 9.4e-9
 set start = "$&start"
 set stop = "$&stop"
 alterparam single = 1
@@ -157,12 +161,12 @@ repeat 8
     tran 1p $stop $start
     let tck = 1 / 867.84e6
     let u = ($run_q * 729 + $run_r1) * 6561 + $run_r2
-    let release_first = time * 0 + 5e-9 + u * tck / 612220032
+    let release_first = time * 0 + 5e-9 - 3 * tck + u * tck / 612220032
     let release_step = time * 0
     let next = $run + 1
     set run = "$&next"
     wrdata release_single_{$run}.dat v(vdd) v(clear) v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_b0) v(g_b1) v(g_b2) v(g_b3)
-    + v(bank) v(xclock.release) v(xclock.clock_p) v(xclock.sync_2) v(xclock.aux_n) release_first release_step
+    + v(bank) v(xclock.release) v(xclock.clock_p) v(xclock.sync_2) v(xclock.sync_clock) release_first release_step
     let vmid = 0.5 * v(vdd)[0]
     meas tran clear_fall when v(clear)=$&vmid fall=1
     meas tran hold_fall when v(xclock.release)=$&vmid td=$&clear_fall fall=1

@@ -77,7 +77,7 @@ proc release::last_before {instants limit} {
 # the fall of clock_p before it and its lead on the rise that ends that low
 # phase, the edge on which the A pair leaves clear. A release after that
 # rise has a negative lead. Also how late the second synchroniser flop
-# falls after the rise of aux_n that clocks it.
+# falls after the rise of sync_clock that clocks it.
 proc release::windows {table count} {
     variable report
     variable period
@@ -91,7 +91,7 @@ proc release::windows {table count} {
     set hold [waveform::column $table v(xclock.release)]
     set clock [waveform::column $table v(xclock.clock_p)]
     set sync [waveform::column $table v(xclock.sync_2)]
-    set aux [waveform::column $table v(xclock.aux_n)]
+    set sync_clock [waveform::column $table v(xclock.sync_clock)]
 
     set falls [waveform::crossings $times $clear $threshold fall]
     set rises [waveform::crossings $times $clear $threshold rise]
@@ -104,7 +104,7 @@ proc release::windows {table count} {
     set clock_rises [waveform::crossings $times $clock $threshold rise]
     set clock_falls [waveform::crossings $times $clock $threshold fall]
     set sync_falls [waveform::crossings $times $sync $threshold fall]
-    set aux_rises [waveform::crossings $times $aux $threshold rise]
+    set sync_clock_rises [waveform::crossings $times $sync_clock $threshold rise]
 
     set faults {}
     set phases {}
@@ -158,9 +158,9 @@ proc release::windows {table count} {
         if {$sync_fall eq ""} {
             error [format "sync_2 does not fall between clear's fall at %.4f ns and the hold's" [expr {1e9 * $fall}]]
         }
-        set edge [last_before $aux_rises $sync_fall]
+        set edge [last_before $sync_clock_rises $sync_fall]
         if {$edge eq ""} {
-            error [format "no rise of aux_n before sync_2 falls at %.4f ns" [expr {1e9 * $sync_fall}]]
+            error [format "no rise of sync_clock before sync_2 falls at %.4f ns" [expr {1e9 * $sync_fall}]]
         }
         lappend sync_lates [expr {$sync_fall - $edge}]
         set low [last_before $clock_falls $release]

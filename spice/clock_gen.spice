@@ -12,19 +12,26 @@ x_input_p vdd vss ck_p pd_n clock_p aux_p cg_clock_input
 x_input_n vdd vss ck_n pd_n clock_n aux_n cg_clock_input
 
 * clear synchroniser, released on a ck_n edge
-* Four static flops set by clear, in a chain on aux_n. The first takes
-* clear itself as d, so while clear is high its master holds the set state
-* in both phases of aux_n, and only a release just before a rising edge
-* leaves it to resolve. At ss, 1.62 V, -40 C its latches regenerate with a
-* time constant of 70 to 85 ps, and each flop in the chain cuts the window
-* of releases that reach the next one undecided by about 3.5 decades
-* (clear-release note), so the chain is four long. The last releases the
-* divider at its own clock-to-output delay after its edge, whatever the
-* phase of clear.
-x_sync_1 vdd vss aux_n clear clear clear_n sync_1 cg_sync_flop
-x_sync_2 vdd vss aux_n sync_1 clear clear_n sync_2 cg_sync_flop
-x_sync_3 vdd vss aux_n sync_2 clear clear_n sync_3 cg_sync_flop
-x_sync_4 vdd vss aux_n sync_3 clear clear_n sync_4 cg_sync_flop
+* Four static flops set by clear, in a chain on sync_clock. The first
+* takes clear itself as d, so while clear is high its master holds the set
+* state in both phases of its clock, and only a release just before a
+* rising edge leaves it to resolve. At ss, 1.62 V, -40 C its latches
+* regenerate with a time constant of 70 to 85 ps, and each flop in the
+* chain cuts the window of releases that reach the next one undecided by
+* about 3.5 decades (clear-release note), so the chain is four long. The
+* last releases the divider at its own clock-to-output delay after its
+* edge, whatever the phase of clear.
+* sync_clock is aux_n through two inverters, so that the four flops' clock
+* inputs load neither aux_n's small inverter nor gated_n, which times
+* clock_p and clock_n. The strong stage's input is all that aux_n drives
+* here; the drive stage gives the four clocks an edge fast enough that the
+* hold still leads the rise of clock_p by about 180 ps at ss_cold.
+x_sync_clock_n vdd vss aux_n sync_clock_n cg_inverter_strong
+x_sync_clock vdd vss sync_clock_n sync_clock cg_inverter_drive
+x_sync_1 vdd vss sync_clock clear clear clear_n sync_1 cg_sync_flop
+x_sync_2 vdd vss sync_clock sync_1 clear clear_n sync_2 cg_sync_flop
+x_sync_3 vdd vss sync_clock sync_2 clear clear_n sync_3 cg_sync_flop
+x_sync_4 vdd vss sync_clock sync_3 clear clear_n sync_4 cg_sync_flop
 x_sync_n vdd vss sync_4 clear_sync_n cg_inverter_drive
 x_sync vdd vss clear_sync_n clear_sync cg_inverter_drive
 

@@ -64,7 +64,6 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l10 lab=ck}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l11 lab=gated_n}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l12 lab=vdd}
 T {on or without drain bias in power-down} 540 40 0 0 0.2 0.2 {}
-T {aux drives the four clear synchroniser flops on the ck_n side, and their clock-to-output delay sets the release's lead at ss_cold} -20 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 750 0 0 0 {name=M4
 W=1
 L=0.15
@@ -117,7 +116,7 @@ C {devices/lab_pin.sym} 1230 0 0 0 {name=l22 lab=gated_n}
 C {devices/lab_pin.sym} 1270 30 0 0 {name=l23 lab=clk}
 C {devices/lab_pin.sym} 1270 0 0 0 {name=l24 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M7
-W=1.2
+W=0.6
 L=0.15
 nf=1
 mult=1
@@ -134,7 +133,7 @@ C {devices/lab_pin.sym} -20 250 0 0 {name=l26 lab=gated_n}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l28 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 250 250 0 0 {name=M8
-W=2.4
+W=1.2
 L=0.18
 nf=1
 mult=1

@@ -1,6 +1,6 @@
 # Writes a release table: clear released once a window, the divider's hold
 # falling a fixed delay after a fall of clock_p, sync_2 40 ps before it,
-# aux_n the inverse of clock_p, and the integration pulses
+# sync_clock the inverse of clock_p, and the integration pulses
 # and bank from the next rise of clock_p, for the tests of scripts/release.tcl
 
 namespace eval release_table {
@@ -100,19 +100,19 @@ proc release_table::write {path args} {
         lappend hold_high [list [expr {$rise + 200e-12}] $next_release]
     }
 
-    # sync_2 falls 40 ps before the hold, and aux_n is high while clock_p is low
+    # sync_2 falls 40 ps before the hold, and sync_clock is high while clock_p is low
     set sync_high [lmap interval $hold_high {
         list [lindex $interval 0] [expr {[lindex $interval 1] - 40e-12}]
     }]
     set clock_high {}
-    set aux_high {}
+    set sync_clock_high {}
     for {set n 0} {$n * $period < $stop + $period} {incr n} {
         lappend clock_high [list [expr {$n * $period}] [expr {($n + 0.5) * $period}]]
-        lappend aux_high [list [expr {($n + 0.5) * $period}] [expr {($n + 1) * $period}]]
+        lappend sync_clock_high [list [expr {($n + 0.5) * $period}] [expr {($n + 1) * $period}]]
     }
 
     set channel [open $path w]
-    puts $channel "time v(vdd) v(clear) [join [lmap gate $gates {string cat v( $gate )}] { }] v(bank) v(xclock.release) v(xclock.clock_p) v(xclock.sync_2) v(xclock.aux_n) release_first release_step"
+    puts $channel "time v(vdd) v(clear) [join [lmap gate $gates {string cat v( $gate )}] { }] v(bank) v(xclock.release) v(xclock.clock_p) v(xclock.sync_2) v(xclock.sync_clock) release_first release_step"
     set steps [expr {int($stop / $option(-step))}]
     for {set i 0} {$i <= $steps} {incr i} {
         set time [expr {$i * $option(-step)}]
@@ -124,7 +124,7 @@ proc release_table::write {path args} {
             [level $time $hold_high $option(-rise) $option(-vdd)] \
             [level $time $clock_high $option(-rise) $option(-vdd)] \
             [level $time $sync_high $option(-rise) $option(-vdd)] \
-            [level $time $aux_high $option(-rise) $option(-vdd)] \
+            [level $time $sync_clock_high $option(-rise) $option(-vdd)] \
             $option(-first) $option(-phase_step)
         puts $channel [join [lmap value $row {format %.12g $value}] " "]
     }
