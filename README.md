@@ -84,18 +84,17 @@ ck_n, the first of which takes clear as its data and so decides only at a clock
 edge. At ss_cold a flop resolves with a time constant of 70 to 85 ps, and with
 two flops a release of clear within a few femtoseconds of the decision point
 left the divider stuck; each further flop cut the window of such releases by
-about 3.5 decades (doc/notes/clear-release.md). The release bench runs 64
+about 3.5 decades (doc/notes/clear-release.md). The flops take their clock from
+aux_n through two inverters of their own, so that aux_n drives one inverter and
+the clock inputs keep the sizes they had with two flops. The release bench runs 64
 releases across one clock period and 58 single releases that close in on the
 decision point to 0.0075 fs. The front end's benches release clear at a fixed
 instant, two clock periods before 15 ns, so that the divider starts on the same
-ck_p edge as with the two-flop synchroniser. The four flops need
-cg_clock_input's aux inverter twice as wide, which makes clock_p rise 9 ps
-later at ss_cold, so the -28 dBm beat is read at other RF phases there, and
-lnta_swing_ml2 is missed at ss_cold (-3.16 mV against 0, 1.88 mV before; on the
-pending list). The rows on the beat's extremes depend on that phase: from the
-dynamic synchroniser before 9d49597 to the static one, which started the
-divider one period earlier at ss_cold, ML2's least margin at ss_cold went from
-14.0 to 1.9 mV, MC's from 7.4 to 12.4 mV, and held_cm_drift there from 19.97 to
+ck_p edge as with the two-flop synchroniser. The rows on the -28 dBm beat's
+extremes depend on the RF phase at which the windows fall: from the dynamic
+synchroniser before 9d49597 to the static one, which started the divider one
+period earlier at ss_cold, ML2's least margin at ss_cold went from 14.0 to
+1.9 mV, MC's from 7.4 to 12.4 mV, and held_cm_drift there from 19.97 to
 14.65 mV (`signoff sim` of the frontend on 72dd66f and c3e51dd). No run over
 the RF phase has been made.
 

@@ -195,3 +195,35 @@ in the CI run of c3e51dd and took a quarter more CPU time, with all 8 cores
 busy for most of the run. The release runs were handed out late and ended
 the spec check. The budget of 200 CPU minutes and the 45 minutes of wall
 time stay missed.
+
+## The release bench's single releases and CI's time limit
+
+CI of 0181c3c did not end within CI's 7200 s. Its release bench runs, at
+each of four corners, the run across the period (about 10 minutes) and then
+58 single releases one after another, each a transient of 14.6 to 15.8 ns
+at a 1 ps step, about a minute each with eight runs side by side: some
+70 minutes a corner. signoff hands out a bench's runs in the order in which
+the configuration's rows first name it, the specification's rows first, and
+the release rows came after the phases rows, so in the CI run of 3bca5c6
+the release runs started 53 minutes into the spec check, and had read 46 of
+their 58 single releases after another 58 minutes.
+
+A single release at a 1 ps step costs about 5 CPU s per simulated ns on
+this machine alone (75 s for 15 ns at ss_cold, one thread), and 2.9 Newton
+iterations a time point; reltol 1e-3 took 12% off, and a 2 ps step half,
+neither kept, since the bench resolves releases 0.0075 fs apart.
+
+Two changes shorten the chain. A single release now falls three clock
+periods earlier, 1.54 ns after the start plus its phase, since clear sets
+every flop from the operating point on and the clock path settles within a
+period, and it keeps 9.4 ns rather than 9.8 ns: 10.7 to 11.9 ns a run in
+place of 14.6 to 15.8 ns. The release rows come first among the project's
+rows, so the release runs are handed out right after those of the
+specification's rows.
+
+The run across the period also ends at 816 ns now. At 818 ns it caught a
+65th fall of clear, 817.4 ns from the start, and scripts/release.tcl
+refuses a table whose clear falls more often than the bench releases it, so
+the release runs of 3bca5c6 would have failed had they finished (read on
+the tables of `signoff sim signoff/notchrx.toml release --corner ss_cold`,
+made before the bench was mended).

@@ -15,9 +15,14 @@ Its first run releases clear 64 times, a 64th of a clock period apart,
 across one period: clear is asserted for two periods and released for nine
 in each cycle. The deck finds the two neighbouring releases between which
 the delay from clear to the divider's hold (release) jumps most, the
-synchroniser's decision point. It then runs single releases, each in a
-transient of its own that is the same as the others up to its release,
-with a 1 ps time step: first half a step before the earlier of the two
+synchroniser's decision point. The run ends at 816 ns, after the 64th
+release's window and before a 65th release. It then runs single releases,
+each in a transient of its own that is the same as the others up to its
+release, with a 1 ps time step. A single release falls three clock periods
+earlier than the first release of the run across the period, at the same
+phase, 1.54 ns plus its phase after the start, since clear sets every flop
+from the operating point on; each run keeps 9.4 ns, enough for the bank's
+first edge after the latest release. First half a step before the earlier of the two
 releases and half a step after the later one, then seven times 8 releases
 that divide the interval around the largest jump into nine. The last are
 0.0075 fs apart, a 612220032th of the period; phases are whole numbers of
@@ -32,7 +37,7 @@ span of their phases (release_failed_span). It fails when no two releases
 closer than 0.03 fs straddle the decision point. It also prints the lead of
 the hold on the rise of clock_p that ends its low phase, its lag after the
 fall that starts it, and the latest fall of sync_2, the second flop's
-output, after the rise of aux_n that clocks it (release_sync_late).
+output, after the rise of sync_clock that clocks it (release_sync_late).
 
 Two earlier forms of the bench stepped over the window. The first followed
 its 64 releases with 16 more, 2.25 ps apart, some twenty times the window
@@ -211,49 +216,65 @@ edges and adds about 23 ps to the last flop's delay.
 
 ## Fix: four flops
 
-x_sync_3 and x_sync_4, two more cg_sync_flop on aux_n, follow the second
-flop, and the fourth releases the divider and drives clear_sync. An
-undecided level must now last three periods, not one, to reach the divider.
-cg_sync_flop, the divider, the four 25% phases and the first window on
-phase 0 of bank A are unchanged. The release reaches the divider two clock
-periods later, and the model (model/notchrx_core.sv) arms its taps on the
-fourth ck_n edge. The release bench releases clear for
-nine periods in cycles of eleven in its run across the period, and keeps
-9.8 ns of each single release, so that the later start still falls inside.
-The 54 devices are added inside clock_gen, before the sampler and the
-readout in the netlist, which changes the mismatch draws of the devices
-after them.
+x_sync_3 and x_sync_4, two more cg_sync_flop, follow the second flop, and
+the fourth releases the divider and drives clear_sync. An undecided level
+must now last three periods, not one, to reach the divider. cg_sync_flop,
+the divider, the four 25% phases and the first window on phase 0 of bank A
+are unchanged. The release reaches the divider two clock periods later, and
+the model (model/notchrx_core.sv) arms its taps on the fourth ck_n edge. The
+release bench releases clear for nine periods in cycles of eleven in its
+run across the period, so that the later start still falls inside. The
+added devices sit inside clock_gen, before the sampler and the readout in
+the netlist, which changes the mismatch draws of the devices after them.
 
-The four flops' clocks load aux_n twice as much as two did. In the CI run
+## The flops' clock
+
+Four flops' clocks on aux_n load it twice as much as two did. In the CI run
 of b745011, stopped once the failure was seen, the phases and frontend
 decks at ss_cold found no integration phase at all: aux_n rose over some
 400 ps, the fourth flop fell 142 ps after its edge, and the hold led the
 rise of clock_p by 90 ps, so the A pair missed it as in the first fault
 (that run's phases deck at ss_cold, rerun with the flops' nodes saved). tt
-and ff_hot started as before, with the same gain and rejection. The aux
-inverter of cg_clock_input is now twice as wide, 1.2 and 2.4 um: in the
-same deck the fourth flop falls 104 ps after its edge and the hold leads
-by 249 ps (242.5 ps with two flops on 21d8ed0), while clock_p rises 9 ps
-later, from the wider aux inverter's load on gated_n. Three times as wide
-gave 87 ps and 304 ps, with clock_p 15 ps later. A local buffer of aux_n
-for the flops (cg_inverter then cg_inverter_strong) gave a lead of 143 ps,
-and aux_p through one cg_inverter_strong 118 ps; both leave gated_n alone.
+and ff_hot started as before, with the same gain and rejection.
 
-The 9 ps move the beats' read instants against the RF tone. In the CI run
-of 3bca5c6 the frontend at ss_cold gives the same gain (25.55 dB) and
-rejection (31.13 dB) within 0.12 dB and readout headroom 82.6 mV (82.8),
-but ML2's least margin over the -28 dBm beat is -3.16 mV against 1.88 mV
-before, MC's 7.6 mV against 12.4 mV, and held_cm_drift 15.03 mV against
-14.65 mV. lnta_swing_ml2, which held with 1.88 mV, is therefore missed at
-ss_cold and on the pending list; the rows' dependence on the RF phase is
-described below. The same load slows the clock drivers: the least phase
-gap at ff_hot is 19.92 ps in that run against 20.12 ps in the CI run of
-6fbd501, so phase_gap_least misses its 20 ps by 0.08 ps and is on the
-pending list too. The next step is a buffer for the flops' clock that
-leaves gated_n alone and is fast enough: cg_inverter_strong then
-cg_inverter_drive from aux_n gave a lead of 177 ps in the ss_cold phases
-deck, with clock_p 4 ps later than on b745011, and was not run on
-any other bench or corner.
+| Clock of the four flops, in that ss_cold phases deck | Hold's lead (ps) | clock_p's rise against b745011 |
+|---|---|---|
+| aux_n, aux inverter 0.6 and 1.2 um (b745011) | 90 | |
+| aux_n, aux inverter 1.2 and 2.4 um (3bca5c6) | 249 | 9 ps later |
+| aux_n, aux inverter 1.8 and 3.6 um | 304 | 15 ps later |
+| aux_n through cg_inverter then cg_inverter_strong | 143 | not read |
+| aux_p through one cg_inverter_strong | 118 | not read |
+| aux_n through cg_inverter_strong then cg_inverter_drive | 177 | 4 ps later |
+
+The wider aux inverter loads gated_n, which drives clock_p and clock_n. In
+the CI run of 3bca5c6 it moved the -28 dBm beat's read instants at ss_cold
+against the RF tone, and ML2's least margin over the beat (lnta_swing_ml2)
+went from 1.88 to -3.16 mV; the least phase gap at ff_hot went from 20.12
+to 19.92 ps, under phase_gap_least's 20 ps. The flops now take sync_clock,
+aux_n through cg_inverter_strong then cg_inverter_drive, and the aux
+inverter is back at 0.6 and 1.2 um, so clock_p and clock_n see the same
+load as on 21d8ed0.
+
+With sync_clock, `signoff sim signoff/notchrx.toml phases --corner ff_hot`
+gives a least phase gap of 20.14 ps, and `signoff sim signoff/notchrx.toml
+frontend --corner ss_cold` gives the rows on the beat's extremes within
+0.8 mV of the two-flop synchroniser's, both on 125687c:
+
+| Row at ss_cold | c3e51dd, two flops | CI run of 3bca5c6 | sync_clock |
+|---|---|---|---|
+| lnta_swing_ml2 (mV) | 1.88 | -3.16 | 1.34 |
+| lnta_swing_mc (mV) | 12.37 | 7.6 | 13.16 |
+| held_cm_drift (mV) | 14.65 | 15.03 | 14.60 |
+| readout_headroom_beats (mV) | 82.8 | 82.6 | 82.85 |
+
+The frontend deck now sets the same 1 Tohm node shunt as the mismatch deck
+(mismatch-operating-point.md): with sync_clock its operating point at
+ss_cold failed dynamic gmin, true gmin and source stepping and the
+transient fallback, and with the shunt it converges. Operating points alone
+of the frontend, wakeup, pdcurrent, phases and model beat decks at tt,
+ss_cold and ff_hot, on the same circuit, converged without it in every
+other case. The release bench's figures with sync_clock are under Runs of the fix,
+below.
 
 ## What was not changed
 
@@ -268,11 +289,9 @@ over its 20 ps row. The fix therefore removes the late release instead.
 
 The frontend, mismatch, model, loopstep and phases decks release clear two
 clock periods before 15 ns, so that the divider, two edges later than
-before, starts on the same ck_p edge as it did from 15 ns. At tt and
-ff_hot the beats are then read at the same RF phases as before; at ss_cold
-clock_p rises 9 ps later from the wider aux inverter (above), which moves
-them, and the rows on the -28 dBm beat's extremes depend on that phase
-(below). The release falls
+before, starts on the same ck_p edge as it did from 15 ns. The beats are
+then read at nearly the same RF phases as before, and the rows on the
+-28 dBm beat's extremes depend on that phase (above and below). The release falls
 about 45 ps into the clock period in the release bench's terms, far from
 the decision point at every corner.
 
