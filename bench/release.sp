@@ -6,15 +6,16 @@
 * phase of ck. The run across the period asserts clear for two clock
 * periods and releases it for nine, and each cycle is a 64th of a period
 * longer than eleven periods, so that successive releases step through the
-* phase. A single release (single=1) falls once, three periods earlier at
-* the same phase, since clear sets every flop from the start and the clock
-* path has settled within a period, and every such run is the same up to
-* its release. Its phase is counted
+* phase. A single release (single=1) falls once, four periods earlier at
+* the same phase, since clear sets every flop from the operating point on,
+* and every such run is the same up to its release. The first flop then
+* decides at the first rise of its clock, half a period after the clock's
+* first edge. Its phase is counted
 * in units of a 612220032th of a period, 128 times 9^7, given in three
 * parts (q*729 + r1)*6561 + r2 that each pass through alterparam exactly.
 .param single=0 q=0 r1=0 r2=0
 .param tphase={((q*729 + r1)*6561 + r2)*tck/612220032}
-.param tfirst={5n - single*3*tck + tphase}
+.param tfirst={5n - single*4*tck + tphase}
 .param tlow={(1 - single)*9*tck + single*1}
 .param tcycle={(1 - single)*(11*tck + tck/64) + single*2}
 
@@ -116,10 +117,11 @@ set lo_r1 = "$&lo_r1"
 set lo_r2 = "$&lo_r2"
 
 * Every single release runs from 0 to the same stop, 9.2 ns after the
-* interval's start, and keeps its last 9.4 ns: the bank's first edge came
-* at most 8.25 ns after clear's fall in any single release at ss_cold.
+* interval's start, and keeps its last 9.4 ns: the fifth integration
+* pulse ended at most 8.55 ns after clear's fall in any single release at
+* any corner, and the bank's first edge at most 8.25 ns (CI run of d048920).
 let tck = 1 / 867.84e6
-let start = 5e-9 - 3 * tck + lo_u * tck / 612220032 - 0.2e-9
+let start = 5e-9 - 4 * tck + lo_u * tck / 612220032 - 0.2e-9
 let stop = start + 9.4e-9
 set start = "$&start"
 set stop = "$&stop"
@@ -161,7 +163,7 @@ repeat 8
     tran 1p $stop $start
     let tck = 1 / 867.84e6
     let u = ($run_q * 729 + $run_r1) * 6561 + $run_r2
-    let release_first = time * 0 + 5e-9 - 3 * tck + u * tck / 612220032
+    let release_first = time * 0 + 5e-9 - 4 * tck + u * tck / 612220032
     let release_step = time * 0
     let next = $run + 1
     set run = "$&next"

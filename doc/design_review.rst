@@ -426,7 +426,8 @@ CI are from the CI run of e4a6144.
      - A release within femtoseconds of the synchroniser's decision point
        left the divider stuck at ss_cold.
      - high
-     - Two more flops give the release two more periods to resolve.
+     - Two more flops, clocked through their own buffer, give the release
+       two more periods to resolve.
      - release_start, 58 single releases to 0.0075 fs.
 
 Review of the switched-capacitor bias plan

@@ -25,7 +25,7 @@ timing and a results table written from a sign-off run, is doc/datasheet.md.
 
 ## Results
 
-The figures come from one run, CI on a clean clone of commit 6fbd501,
+The figures come from one run, CI on a clean clone of commit d048920,
 2026-12-24 (`make test`, that is `signoff run` on signoff/notchrx.toml and
 signoff/sampler.toml), unless a row names another run. signoff/notchrx.toml
 ended SIGNOFF OPEN, with every failure on the pending list, and signoff/sampler.toml ended SIGNOFF PASS. The
@@ -36,21 +36,21 @@ each figure. Every bench that holds the sampler simulates its extraction
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion gain at 437.31 MHz, -60 dBm (dB) | at least 22 | 26.03 | 25.54 | 25.90 |
-| Rejection of 654.27 MHz (dB) | at least 25 | 30.91 | 31.25 | 30.37 |
-| Rejection under mismatch, 6 fixed-seed samples (dB) | at least 25 | 30.80 to 31.03 | | 30.17 to 30.43 |
+| Conversion gain at 437.31 MHz, -60 dBm (dB) | at least 22 | 26.04 | 25.54 | 25.90 |
+| Rejection of 654.27 MHz (dB) | at least 25 | 30.90 | 31.26 | 30.35 |
+| Rejection under mismatch, 6 fixed-seed samples (dB) | at least 25 | 30.81 to 31.02 | | 30.10 to 30.46 |
 | Worst S11, 420 to 450 MHz (dB) | at most -10 | -14.38 | -13.43 | -16.64 |
-| Compression, -28 dBm against -60 dBm (dB) | -1 to 1 | -0.30 | -0.33 | -0.27 |
+| Compression, -28 dBm against -60 dBm (dB) | -1 to 1 | -0.31 | -0.33 | -0.27 |
 | Wake-up, power-down release to ready (us) | at most 1 | 0.812 | 0.813 | 0.812 |
-| Power-down current, clocks running (uA) | at most 10 | 0.59 | 0.48 | 1.58 |
-| Active power (mW), held at tt by the specification | at most 15 | 7.97 | 5.87 | 10.74 |
-| Readout headroom over the sinks' Vdsat (mV) | at least 0 | 248.4 | 82.8 | 404.1 |
-| Model gain less transistor gain (dB) | -1 to 1 | 0.13 | 0.13 | 0.22 |
-| IIP3, 440 and 445 MHz, on the model (dBm, stretch) | at least -18 | -10.5 | -12.1 | -9.1 |
+| Power-down current, clocks running (uA) | at most 10 | 0.59 | 0.48 | 1.61 |
+| Active power (mW), held at tt by the specification | at most 15 | 8.10 | 5.97 | 10.91 |
+| Readout headroom over the sinks' Vdsat (mV) | at least 0 | 249.0 | 82.9 | 403.9 |
+| Model gain less transistor gain (dB) | -1 to 1 | 0.14 | 0.13 | 0.17 |
+| IIP3, 440 and 445 MHz, on the model (dBm, stretch) | at least -18 | -10.6 | -12.2 | -9.1 |
 | Noise figure, an estimate from .noise plus kT/C (dB, stretch) | at most 10 | 7.60 | 7.09 | 8.23 |
 | Sampler array rejection, ideal LNTA and phases (dB) | at least 25 | 32.82 | 33.01 | 32.35 |
-| Releases of clear, 64 across one clock period and 32 around the synchroniser's decision point down to 2.7 fs, after which the divider does not start | 0 | 0 | 0 (also 0 at ss, 1.62 V, 125 C) | 0 |
-| Lead of the divider's release on its first clock edge, least over those releases (ps) | at least 150 | 353.3 | 242.5 (262.2 at ss, 1.62 V, 125 C) | 401.6 |
+| Releases of clear, 64 across one clock period and 58 single releases around the synchroniser's decision point down to 0.0075 fs, after which the divider does not start | 0 | 0 | 0 (also 0 at ss, 1.62 V, 125 C) | 0 |
+| Lead of the divider's release on its first clock edge, least over those releases (ps) | at least 150 | 299.3 | 176.8 (183.2 at ss, 1.62 V, 125 C) | 353.8 |
 | Sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | | |
 | Sequencer slack at the slow and fast corners, 5% derate (ns) | at least 0 | setup 16.27, hold 0.193 | | |
 
@@ -63,21 +63,22 @@ except where named:
 | Aim | Before | Now |
 |---|---|---|
 | Gain spread over the three corners, at most 1.5 dB | 4.4 dB | 0.49 dB |
-| Gain spread over six mismatch samples at tt, at most 1 dB | 3.1 dB | 0.96 dB (25.55 to 26.51 dB) |
-| Gain in every mismatch sample at ss_cold, at least 22 dB | not run | 25.01 to 26.02 dB |
+| Gain spread over six mismatch samples at tt, at most 1 dB | 3.1 dB | 0.94 dB (25.56 to 26.49 dB) |
+| Gain in every mismatch sample at ss_cold, at least 22 dB | not run | 25.00 to 26.00 dB |
 | LNTA Gm within 23 to 32 mS at every corner and crossing | 24.4 to 36.6 mS | 25.55 to 29.83 mS at the corners; 22.35 to 33.21 mS over the supply and temperature crossings, so missed at three of them (doc/notes/lnta-gm-ff.md, `signoff sim signoff/notchrx.toml s11` on 7a59621) |
 | S11 at most -11 dB at every corner and crossing | -10.42 dB | -13.43 dB at the corners, -11.76 dB over the crossings in CI, -11.04 dB over the crossings of `make crossings` on 2318354 |
-| Active power at ff_hot at most 13.5 mW | 14.71 mW | 10.74 mW, and at most 11.08 mW in six mismatch samples |
+| Active power at ff_hot at most 13.5 mW | 14.71 mW | 10.91 mW, and at most 11.25 mW in six mismatch samples |
 | Phase gap at least 20 ps | 20.1 ps | 20.1 ps at vcm plus threshold; 8.1 ps at ff_hot with the switch's source at iout's lowest point, missed (doc/notes/phase-gap-swing.md) |
 
 Every specification row holds at every corner, in the mismatch run and with
 the array extracted. Against the CI run of 0094b4e every specification row
 kept or gained margin at its worst corner except two: the readout headroom at
-ss_cold fell from 107 to 82.8 mV, because the switched-capacitor bias runs the
+ss_cold fell from 107 to 82.9 mV, because the switched-capacitor bias runs the
 readout's followers harder there (Cr is high at ss_cold), and the power-down
-current at ff_hot rose from 1.53 to 1.58 uA, 0.02 uA of it the leakage of the
-static clear synchroniser. The noise figure estimate at ff_hot rose from 7.87
-to 8.23 dB.
+current at ff_hot rose from 1.53 to 1.61 uA: 0.02 uA came with the static clear
+synchroniser's two flops (CI run of 6fbd501, 1.58 uA) and 0.03 uA more with its
+two further flops and their clock buffer. The noise figure estimate at ff_hot
+rose from 7.87 to 8.23 dB.
 
 The clock generator releases its divider from a chain of four static flops on
 ck_n, the first of which takes clear as its data and so decides only at a clock

@@ -178,58 +178,60 @@ The sequencer's rows have no corner of their own and stand in the tt column.
 
 <!-- results begin: written by scripts/datasheet.tcl, do not edit -->
 
-This section is written by scripts/datasheet.tcl from signoff's spec/table.md and spec/values.csv of the sign-off run of commit 6fbd501 (2026-12-24). Every figure in it comes from that run. Edit the script, never the tables.
+This section is written by scripts/datasheet.tcl from signoff's spec/table.md and spec/values.csv of the sign-off run of commit d048920 (2026-12-24). Every figure in it comes from that run. Edit the script, never the tables.
 
 ### Rows of the specification, notchrx
 
 | Row | tt | ss_cold | ff_hot | Limit | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain at 437.31 MHz, -60 dBm | 26.03 | 25.54 | 25.90 | at least 22 | dB | met | schematic, extracted sampler |
-| Rejection of 654.27 MHz | 30.91 | 31.25 | 30.37 | at least 25 | dB | met | schematic, extracted sampler |
-| Rejection of 654.27 MHz, mismatch samples | 30.80 to 31.03 |  | 30.17 to 30.43 | at least 25 | dB | met | schematic, extracted sampler |
+| Conversion gain at 437.31 MHz, -60 dBm | 26.04 | 25.54 | 25.90 | at least 22 | dB | met | schematic, extracted sampler |
+| Rejection of 654.27 MHz | 30.90 | 31.26 | 30.35 | at least 25 | dB | met | schematic, extracted sampler |
+| Rejection of 654.27 MHz, mismatch samples | 30.81 to 31.02 |  | 30.10 to 30.46 | at least 25 | dB | met | schematic, extracted sampler |
 | Worst S11, 420 to 450 MHz | -14.38 | -13.43 | -16.64 | at most -10 | dB | met | schematic, extracted sampler |
-| Gain at -28 dBm less gain at -60 dBm | -0.3005 | -0.3335 | -0.2686 | at least -1, at most 1 | dB | met | schematic, extracted sampler |
+| Gain at -28 dBm less gain at -60 dBm | -0.3075 | -0.3340 | -0.2714 | at least -1, at most 1 | dB | met | schematic, extracted sampler |
 | Wake-up, pd falling to ready with bias settled | 0.8124 | 0.8128 | 0.8123 | at most 1 | us | met | schematic, extracted sampler |
-| Supply current in power-down, clocks running | 0.5910 | 0.4811 | 1.578 | at most 10 | uA | met | schematic, extracted sampler |
-| Active power | 7.966 |  |  | at most 15 | mW | met | schematic, extracted sampler |
-| Passband gain, whole front end at typical | 26.03 |  |  | at least 22 | dB | met | schematic, extracted sampler |
-| Notch rejection, whole front end at typical | 30.91 |  |  | at least 25 | dB | met | schematic, extracted sampler |
+| Supply current in power-down, clocks running | 0.5903 | 0.4768 | 1.610 | at most 10 | uA | met | schematic, extracted sampler |
+| Active power | 8.102 |  |  | at most 15 | mW | met | schematic, extracted sampler |
+| Passband gain, whole front end at typical | 26.04 |  |  | at least 22 | dB | met | schematic, extracted sampler |
+| Notch rejection, whole front end at typical | 30.90 |  |  | at least 25 | dB | met | schematic, extracted sampler |
 | Bias start-up after a slow supply ramp | 0.2257 | 0.2665 | 0.2115 | at most 1 | us | met | schematic |
 | Smallest phase margin, vcm buffer and LNTA loop | 69.66 | 69.56 | 70.38 | at least 60 | deg | met | schematic, extracted sampler |
-| Model gain less transistor gain | 0.1297 | 0.1316 | 0.2188 | at least -1, at most 1 | dB | met | model against schematic, extracted sampler |
+| Model gain less transistor gain | 0.1350 | 0.1314 | 0.1715 | at least -1, at most 1 | dB | met | model against schematic, extracted sampler |
 | Sequencer bench failures | 0 |  |  | at most 0 |  | met | RTL |
 | Sequencer outputs unknown after reset | 0 |  |  | at most 0 |  | met | RTL |
 | Sequencer setup slack, 5% derate | 16.27 |  |  | at least 0 | ns | met | routed layout |
 | Sequencer hold slack, 5% derate | 0.1930 |  |  | at least 0 | ns | met | routed layout |
 | Sequencer routing and DRC violations | 0 |  |  | at most 0 |  | met | routed layout |
 | DSB noise figure, estimate from .noise plus kT/C | 7.603 | 7.091 | 8.225 | at most 10 | dB | met (stretch) | schematic |
-| IIP3, tones at 440 and 445 MHz | -10.55 | -12.15 | -9.077 | at least -18 | dBm | met (stretch) | model |
-| Gain formula less transistor gain | 2.141 | 2.025 | 2.474 | no limit | dB | measured (stretch) | schematic, extracted sampler |
-| Readout headroom at -28 dBm | 248.4 | 82.83 | 404.1 | at least 0 | mV | met (stretch) | schematic, extracted sampler |
+| IIP3, tones at 440 and 445 MHz | -10.55 | -12.15 | -9.078 | at least -18 | dBm | met (stretch) | model |
+| Gain formula less transistor gain | 2.134 | 2.025 | 2.471 | no limit | dB | measured (stretch) | schematic, extracted sampler |
+| Readout headroom at -28 dBm | 249.0 | 82.85 | 403.9 | at least 0 | mV | met (stretch) | schematic, extracted sampler |
 
 ### Rows of the project, notchrx
 
 | Row | tt | ss_cold | ff_hot | Limit | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|
-| DC current into the sampler after ready | 5.186 | 5.446 | 5.536 | at least -20, at most 20 | uA | met | schematic, extracted sampler |
-| Lead of a bank edge over its hold end | 637.4 | 666.8 | 627.1 | at least 350 | ps | met | schematic, extracted sampler |
-| Active power, every corner | 7.966 | 5.871 | 10.74 | at most 15 | mW | met | schematic, extracted sampler |
-| Least output margin over its sink's Vdsat, every beat | 248.4 | 82.83 | 404.1 | at least 0 | mV | met | schematic, extracted sampler |
-| Held common-mode drift over a beat | 5.080 | 14.65 | 4.672 | at most 20 | mV | met | schematic, extracted sampler |
-| Least output margin, mismatch samples | 344.2 to 364.1 | 179.5 to 198.5 | 501.9 to 521.5 | at least 0 | mV | met | schematic, extracted sampler |
-| Conversion gain, mismatch samples | 25.55 to 26.51 | 25.01 to 26.02 | 25.50 to 26.34 | at least 22 | dB | met | schematic, extracted sampler |
-| Held common-mode drift, mismatch samples | 3.765 to 4.258 | 2.974 to 3.382 | 4.489 to 5.003 | at most 20 | mV | met | schematic, extracted sampler |
-| Least gap between integration phases | 49.50 | 92.43 | 20.12 | at least 0 | ps | met | schematic, extracted sampler |
-| Shift of the wake-up final values over the last two spans | 0.03605 | 0.04766 | 0.01109 | at most 0.5 | % | met | schematic, extracted sampler |
-| Held common mode at ready less its final value | -0.1277 | -0.04306 | -0.08209 | at least -20, at most 20 | mV | met | schematic, extracted sampler |
-| Active power in every mismatch sample at ff_hot (review N7) |  |  | 10.34 to 11.08 | at most 15 | mW | met | schematic, extracted sampler |
-| Releases of clear, 64 across one clock period and 32 in four ninefold subdivisions around the synchroniser's decision point, down to 2.7 fs apart, after which the integration phases do not start on phase 0 of bank A or bank does not toggle | 0 | 0 | 0 | at most 0 | releases | met | schematic, extracted sampler |
+| Releases of clear, 64 across one clock period in one run and 58 in runs of their own that close in on the synchroniser's decision point by seven ninefold subdivisions, the last 0.0075 fs apart, after which the integration phases do not start on phase 0 of bank A or bank does not toggle | 0 | 0 | 0 | at most 0 | releases | met | schematic, extracted sampler |
 | The same count at ss, 1.62 V, 125 C |  | 0 |  | at most 0 | releases | met | schematic, extracted sampler |
 | Span of the phases of the releases counted in release_start, 0 for one or none | 0 | 0 | 0 | no limit | ps | measured (stretch) | schematic, extracted sampler |
 | The same span at ss, 1.62 V, 125 C |  | 0 |  | no limit | ps | measured (stretch) | schematic, extracted sampler |
-| Least lead of the divider's hold on the rise of clock_p that ends its low phase, the edge on which the A pair leaves clear, over every release | 353.3 | 242.5 | 401.6 | at least 150 | ps | met | schematic, extracted sampler |
-| The same lead at ss, 1.62 V, 125 C |  | 262.2 |  | at least 150 | ps | met | schematic, extracted sampler |
-| Least lag of the divider's hold after the fall of clock_p that starts its low phase, when the reset flops of the A pair have ended their evaluation | 183.1 | 272.4 | 139.8 | no limit | ps | measured (stretch) | schematic, extracted sampler |
+| Latest fall of the second synchroniser flop's output after the rise of sync_clock that clocks it, over every release | 25.61 | 607.7 | 20.15 | no limit | ps | measured (stretch) | schematic, extracted sampler |
+| The same fall at ss, 1.62 V, 125 C |  | 300.7 |  | no limit | ps | measured (stretch) | schematic, extracted sampler |
+| Least lead of the divider's hold on the rise of clock_p that ends its low phase, the edge on which the A pair leaves clear, over every release | 299.3 | 176.8 | 353.8 | at least 150 | ps | met | schematic, extracted sampler |
+| The same lead at ss, 1.62 V, 125 C |  | 183.2 |  | at least 150 | ps | met | schematic, extracted sampler |
+| Least lag of the divider's hold after the fall of clock_p that starts its low phase, when the reset flops of the A pair have ended their evaluation | 237.2 | 338.4 | 187.4 | no limit | ps | measured (stretch) | schematic, extracted sampler |
+| DC current into the sampler after ready | 5.300 | 5.374 | 5.434 | at least -20, at most 20 | uA | met | schematic, extracted sampler |
+| Lead of a bank edge over its hold end | 637.7 | 667.0 | 627.3 | at least 350 | ps | met | schematic, extracted sampler |
+| Active power, every corner | 8.102 | 5.974 | 10.91 | at most 15 | mW | met | schematic, extracted sampler |
+| Least output margin over its sink's Vdsat, every beat | 249.0 | 82.85 | 403.9 | at least 0 | mV | met | schematic, extracted sampler |
+| Held common-mode drift over a beat | 4.596 | 14.60 | 4.646 | at most 20 | mV | met | schematic, extracted sampler |
+| Least output margin, mismatch samples | 344.9 to 359.1 | 180.1 to 193.8 | 502.8 to 516.0 | at least 0 | mV | met | schematic, extracted sampler |
+| Conversion gain, mismatch samples | 25.56 to 26.49 | 25.00 to 26.00 | 25.48 to 26.33 | at least 22 | dB | met | schematic, extracted sampler |
+| Held common-mode drift, mismatch samples | 3.803 to 4.301 | 2.861 to 3.389 | 4.447 to 5.091 | at most 20 | mV | met | schematic, extracted sampler |
+| Least gap between integration phases | 49.51 | 92.44 | 20.14 | at least 0 | ps | met | schematic, extracted sampler |
+| Shift of the wake-up final values over the last two spans | 0.04027 | 0.04793 | 0.01387 | at most 0.5 | % | met | schematic, extracted sampler |
+| Held common mode at ready less its final value | -0.09316 | 0.01318 | 0.03323 | at least -20, at most 20 | mV | met | schematic, extracted sampler |
+| Active power in every mismatch sample at ff_hot (review N7) |  |  | 10.50 to 11.25 | at most 15 | mW | met | schematic, extracted sampler |
 | LNTA short-circuit Gm | 28.37 | 29.83 | 25.55 | at least 23 | mS | met | schematic, extracted sampler |
 | LNTA output resistance at 108.48 MHz | 79.19 | 118.9 | 42.07 | at least 20 | kohm | met | schematic, extracted sampler |
 | Least Vds over Vdsat on iout (MC, ML2) | 215.7 | 214.8 | 204.2 | at least 100 | mV | met | schematic, extracted sampler |
@@ -239,21 +241,21 @@ This section is written by scripts/datasheet.tcl from signoff's spec/table.md an
 | Bias supply current in power-down, from an operating point sought at the running levels and 200 ns after en falls from a running bias with the clock gated (bench bias_off), a tenth of the power-down row | 47.81 | 5.501 | 138.8 | at most 1000 | nA | met | schematic |
 | LNTA output resistance at 1.62 V |  | 9.258 | 20.17 | at least 20 | kohm | missed | schematic, extracted sampler |
 | Least Vds over Vdsat on iout at 1.62 V |  | 34.05 | 136.3 | at least 100 | mV | missed | schematic, extracted sampler |
-| Least Vds over Vdsat of the NMOS cascode MC over the -28 dBm beat while a switch conducts, which falls at iout's lowest point (review N8) | 39.62 | 12.37 | 42.04 | at least 0 | mV | met | schematic, extracted sampler |
-| Least Vds over Vdsat of the load cascode ML2 over the -28 dBm beat while a switch conducts, which falls at iout's highest point (review N8) | 112.4 | 1.883 | 29.35 | at least 0 | mV | met | schematic, extracted sampler |
-| MC's least drain current over the -28 dBm beat while a switch conducts, as a share of its current before the beat (review N8) | 31.20 | 23.06 | 41.80 | at least 25 | % | missed | schematic, extracted sampler |
-| Integration switch's Vgs less its threshold with the gate at the phase high level and the source at iout's highest point while it conducts under the -28 dBm beat; 343 mV gives the 300 ohm budget at ss_cold (reviews N8, R4) | 237.4 | -107.1 | 561.4 | at least 343 | mV | missed | schematic, extracted sampler |
-| Integration switch's Ron with the gate at the phase high level and the source at iout's highest point while it conducts under the -28 dBm beat, from a copy's operating point (reviews N8, R4) | 540.9 | 39964 | 340.7 | at most 300 | ohm | missed | schematic, extracted sampler |
-| Least Vds over Vdsat of MC in the phase handovers of the -28 dBm beat, where no switch conducts | -18.97 | -44.27 | -3.312 | no limit | mV | measured (stretch) | schematic, extracted sampler |
-| Least Vds over Vdsat of ML2 in the phase handovers of the -28 dBm beat, where no switch conducts | 96.73 | 0.7100 | 8.781 | no limit | mV | measured (stretch) | schematic, extracted sampler |
-| Least Vds over Vdsat of MC over the -28 dBm segment while a switch conducts, in every mismatch sample (review N8) | 17.37 to 58.71 | -12.30 to 25.58 | 15.98 to 56.73 | at least 0 | mV | missed | schematic, extracted sampler |
-| Least Vds over Vdsat of ML2 over the -28 dBm segment while a switch conducts, in every mismatch sample (review N8) | 90.89 to 142.8 | -20.83 to 22.78 | 22.30 to 50.71 | at least 0 | mV | missed | schematic, extracted sampler |
-| MC's least drain current over the -28 dBm segment while a switch conducts, as a share of its current before it, in every mismatch sample (review N8) | 29.05 to 33.14 | 20.34 to 25.03 | 40.25 to 43.18 | at least 25 | % | missed | schematic, extracted sampler |
-| Least gap between consecutive integration phases at vcm plus the switch's threshold (review N4) | 49.50 | 92.43 | 20.12 | at least 20 | ps | met | schematic, extracted sampler |
-| Least gap between consecutive integration phases with the switch's source at iout's lowest and highest points under the -28 dBm beat (review N4) | 34.51 | 68.89 | 8.140 | at least 20 | ps | missed | schematic, extracted sampler |
+| Least Vds over Vdsat of the NMOS cascode MC over the -28 dBm beat while a switch conducts, which falls at iout's lowest point (review N8) | 38.64 | 13.16 | 42.14 | at least 0 | mV | met | schematic, extracted sampler |
+| Least Vds over Vdsat of the load cascode ML2 over the -28 dBm beat while a switch conducts, which falls at iout's highest point (review N8) | 99.33 | 1.344 | 29.59 | at least 0 | mV | met | schematic, extracted sampler |
+| MC's least drain current over the -28 dBm beat while a switch conducts, as a share of its current before the beat (review N8) | 31.28 | 23.07 | 41.80 | at least 25 | % | missed | schematic, extracted sampler |
+| Integration switch's Vgs less its threshold with the gate at the phase high level and the source at iout's highest point while it conducts under the -28 dBm beat; 343 mV gives the 300 ohm budget at ss_cold (reviews N8, R4) | 223.3 | -107.7 | 561.6 | at least 343 | mV | missed | schematic, extracted sampler |
+| Integration switch's Ron with the gate at the phase high level and the source at iout's highest point while it conducts under the -28 dBm beat, from a copy's operating point (reviews N8, R4) | 574.3 | 40203 | 340.6 | at most 300 | ohm | missed | schematic, extracted sampler |
+| Least Vds over Vdsat of MC in the phase handovers of the -28 dBm beat, where no switch conducts | -18.55 | -44.21 | -1.359 | no limit | mV | measured (stretch) | schematic, extracted sampler |
+| Least Vds over Vdsat of ML2 in the phase handovers of the -28 dBm beat, where no switch conducts | 94.71 | 1.483 | 8.767 | no limit | mV | measured (stretch) | schematic, extracted sampler |
+| Least Vds over Vdsat of MC over the -28 dBm segment while a switch conducts, in every mismatch sample (review N8) | 16.97 to 71.36 | -14.00 to 13.62 | 16.70 to 56.84 | at least 0 | mV | missed | schematic, extracted sampler |
+| Least Vds over Vdsat of ML2 over the -28 dBm segment while a switch conducts, in every mismatch sample (review N8) | 109.1 to 145.8 | -3.301 to 52.33 | 32.53 to 62.73 | at least 0 | mV | missed | schematic, extracted sampler |
+| MC's least drain current over the -28 dBm segment while a switch conducts, as a share of its current before it, in every mismatch sample (review N8) | 29.08 to 33.06 | 20.33 to 25.14 | 40.27 to 43.18 | at least 25 | % | missed | schematic, extracted sampler |
+| Least gap between consecutive integration phases at vcm plus the switch's threshold (review N4) | 49.51 | 92.44 | 20.14 | at least 20 | ps | met | schematic, extracted sampler |
+| Least gap between consecutive integration phases with the switch's source at iout's lowest and highest points under the -28 dBm beat (review N4) | 34.52 | 68.89 | 8.118 | at least 20 | ps | missed | schematic, extracted sampler |
 | Least phase gap at the swing's ends at ss, 1.62 V, 125 C (review N4) |  | 56.92 |  | at least 20 | ps | met | schematic, extracted sampler |
-| Least phase gap at the swing's ends at ff, 1.62 V, 125 C (review N4) |  |  | 32.45 | at least 20 | ps | met | schematic, extracted sampler |
-| Least phase gap at the swing's ends at ff, 1.98 V, -40 C (review N4) |  |  | 10.53 | at least 20 | ps | missed | schematic, extracted sampler |
+| Least phase gap at the swing's ends at ff, 1.62 V, 125 C (review N4) |  |  | 32.46 | at least 20 | ps | met | schematic, extracted sampler |
+| Least phase gap at the swing's ends at ff, 1.98 V, -40 C (review N4) |  |  | 10.49 | at least 20 | ps | missed | schematic, extracted sampler |
 | Core current of the averaged bias at DC against the switched bias's settled mean with the clock running (review N6) | 0.05261 | -0.6117 | 0.1354 | at least -1, at most 1 | % | met | schematic, extracted sampler |
 | Peaking of vbn's response to a current into degen, the constant-gm loop closed with its reservoir | 0 | 0 | 0 | at most 1 | dB | met | schematic, extracted sampler |
 
@@ -275,10 +277,10 @@ The greatest value less the least, from the same rows.
 
 | Row | Over | Spread | Unit |
 |---|---|---|---|
-| Conversion gain at 437.31 MHz, -60 dBm | tt, ss_cold, ff_hot | 0.4869 | dB |
-| Conversion gain, mismatch samples | 6 samples at tt | 0.9552 | dB |
-| Conversion gain, mismatch samples | 6 samples at ss_cold | 1.008 | dB |
-| Conversion gain, mismatch samples | 6 samples at ff_hot | 0.8326 | dB |
+| Conversion gain at 437.31 MHz, -60 dBm | tt, ss_cold, ff_hot | 0.4938 | dB |
+| Conversion gain, mismatch samples | 6 samples at tt | 0.9359 | dB |
+| Conversion gain, mismatch samples | 6 samples at ss_cold | 1.009 | dB |
+| Conversion gain, mismatch samples | 6 samples at ff_hot | 0.8482 | dB |
 
 <!-- results end -->
 

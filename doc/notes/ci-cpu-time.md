@@ -227,3 +227,51 @@ refuses a table whose clear falls more often than the bench releases it, so
 the release runs of 3bca5c6 would have failed had they finished (read on
 the tables of `signoff sim signoff/notchrx.toml release --corner ss_cold`,
 made before the bench was mended).
+
+## CI of d048920
+
+CI on a clean clone of d048920, with the shorter single releases and the
+release rows first, spent 727.8 CPU minutes in the 100 ngspice runs of
+signoff/notchrx.toml and 1.4 in the sampler's three (scripts/cpu_report.tcl,
+load 4.5, 4.0 and 4.8 at the end). The spec check took 6342 s, the planted
+faults 284 s, and the whole of CI 6795 s on 8 cores, inside CI's 7200 s by
+only 405 s.
+
+| Bench | Runs | CPU (min) |
+|---|---|---|
+| mismatch, tt, ss_cold and ff_hot | 18 | 252.8 |
+| release, tt, ss_cold, ff_hot and ss, 1.62 V, 125 C | 4 | 248.5 |
+| wakeup | 3 | 74.8 |
+| frontend | 3 | 72.5 |
+| startup, with its crossings | 11 | 29.4 |
+| model | 9 | 16.9 |
+| pdcurrent | 3 | 15.0 |
+| planted faults | 12 | 5.7 |
+| phases | 6 | 5.1 |
+| bias_average | 3 | 4.9 |
+
+The release runs were handed out 42 minutes into the spec check, after the
+last run of the specification's rows, against 53 minutes in the CI run of
+3bca5c6. Each took 9 to 11 minutes for its run across the period and
+51 minutes for its 58 single releases, about 53 s each, and they ended the
+spec check. The mismatch runs at ss_cold, the crossings and the phases
+runs, handed out after them, had all ended 27 minutes before.
+
+A single release ran 10.7 to 11.9 ns from the start. After that run it
+falls four clock periods earlier than the run across the period rather than
+three, so the first flop decides at the first rise of its clock, half a
+period after the clock's first edge: 9.5 to 10.7 ns a run. Six scratch runs
+of single releases on that CI run's ss_cold deck show what the earlier start
+costs: a release 12.5 fs before the decision point found by the bench
+started on time with three periods, and 12.5 fs after it a period late;
+with four periods both started on time, as did one 112.5 fs before it, and
+one 87.5 fs after it started a period late. The decision point so moves by
+12.5 to 87.5 fs, against the 9 ps by which the bench's first two single
+releases reach beyond the jump of the run across the period.
+
+A stop at the bank's first edge (ngspice's stop when, set after each reset)
+was tried and dropped: the fifth integration pulse, which a start needs,
+ends up to 0.4 ns after that edge. In a `signoff sim signoff/notchrx.toml
+release --corner ss_cold` run with it, stopped after 10 single releases,
+scripts/release.tcl's window check read each of those 10 tables as a failed
+start.

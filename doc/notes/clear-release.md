@@ -18,26 +18,28 @@ the delay from clear to the divider's hold (release) jumps most, the
 synchroniser's decision point. The run ends at 816 ns, after the 64th
 release's window and before a 65th release. It then runs single releases,
 each in a transient of its own that is the same as the others up to its
-release, with a 1 ps time step. A single release falls three clock periods
+release, with a 1 ps time step. A single release falls four clock periods
 earlier than the first release of the run across the period, at the same
-phase, 1.54 ns plus its phase after the start, since clear sets every flop
-from the operating point on; each run keeps 9.4 ns, enough for the bank's
-first edge after the latest release. First half a step before the earlier of the two
-releases and half a step after the later one, then seven times 8 releases
-that divide the interval around the largest jump into nine. The last are
-0.0075 fs apart, a 612220032th of the period; phases are whole numbers of
-that unit, passed to alterparam in three parts of fewer than seven digits,
-because the control language prints a vector with six. Every table carries
-its release's source instant, so that scripts/release.tcl knows its phase.
-It counts the releases after which the first five integration pulses are
-not g_a0, g_a1, g_a2, g_a3 and g_a0, each at least three quarters of a tap
-wide, or bank does not toggle before clear returns or the run ends (row
-release_start, and release_start_slow_hot at ss, 1.62 V, 125 C), and the
-span of their phases (release_failed_span). It fails when no two releases
-closer than 0.03 fs straddle the decision point. It also prints the lead of
-the hold on the rise of clock_p that ends its low phase, its lag after the
-fall that starts it, and the latest fall of sync_2, the second flop's
-output, after the rise of sync_clock that clocks it (release_sync_late).
+phase, 0.39 ns plus its phase after the start, since clear sets every flop
+from the operating point on, so the first flop decides at the first rise of
+its clock. Each run ends 9.2 ns after the first release of its level, after
+the fifth integration pulse and the bank's first edge of its latest release.
+First half a step before the earlier of the two releases and half a step
+after the later one, then seven times 8 releases that divide the interval
+around the largest jump into nine. The last are 0.0075 fs apart, a
+612220032th of the period; phases are whole numbers of that unit, passed to
+alterparam in three parts of fewer than seven digits, because the control
+language prints a vector with six. Every table carries its release's source
+instant, so that scripts/release.tcl knows its phase. It counts the releases
+after which the first five integration pulses are not g_a0, g_a1, g_a2, g_a3
+and g_a0, each at least three quarters of a tap wide, or bank does not
+toggle before clear returns or the run ends (row release_start, and
+release_start_slow_hot at ss, 1.62 V, 125 C), and the span of their phases
+(release_failed_span). It fails when no two releases closer than 0.03 fs
+straddle the decision point. It also prints the lead of the hold on the rise
+of clock_p that ends its low phase, its lag after the fall that starts it,
+and the latest fall of sync_2, the second flop's output, after the rise of
+sync_clock that clocks it (release_sync_late).
 
 Two earlier forms of the bench stepped over the window. The first followed
 its 64 releases with 16 more, 2.25 ps apart, some twenty times the window
@@ -252,8 +254,9 @@ against the RF tone, and ML2's least margin over the beat (lnta_swing_ml2)
 went from 1.88 to -3.16 mV; the least phase gap at ff_hot went from 20.12
 to 19.92 ps, under phase_gap_least's 20 ps. The flops now take sync_clock,
 aux_n through cg_inverter_strong then cg_inverter_drive, and the aux
-inverter is back at 0.6 and 1.2 um, so clock_p and clock_n see the same
-load as on 21d8ed0.
+inverter is back at 0.6 and 1.2 um, so gated_n, which drives clock_p and
+clock_n, carries the same devices as on 21d8ed0, and aux_n drives one
+inverter's input in place of the flops' clocks.
 
 With sync_clock, `signoff sim signoff/notchrx.toml phases --corner ff_hot`
 gives a least phase gap of 20.14 ps, and `signoff sim signoff/notchrx.toml
@@ -273,8 +276,35 @@ ss_cold failed dynamic gmin, true gmin and source stepping and the
 transient fallback, and with the shunt it converges. Operating points alone
 of the frontend, wakeup, pdcurrent, phases and model beat decks at tt,
 ss_cold and ff_hot, on the same circuit, converged without it in every
-other case. The release bench's figures with sync_clock are under Runs of the fix,
-below.
+other case. The release bench's figures with sync_clock are under Runs of the
+fix, below.
+
+## Runs of the fix
+
+CI on a clean clone of d048920 (four flops on sync_clock, aux inverter
+0.6 and 1.2 um) read 122 releases at each corner, 64 across the period and
+58 single releases down to 7.5e-18 s apart (7.6e-18 s at ss, 1.62 V,
+125 C):
+
+| Corner | Failed starts | Least lead (ps) | Least lag (ps) | Latest sync_2 after its edge (ps) |
+|---|---|---|---|---|
+| tt | 0 | 299.3 | 237.2 | 25.6 |
+| ss_cold | 0 | 176.8 | 338.4 | 607.7 |
+| ss, 1.62 V, 125 C | 0 | 183.2 | 341.5 | 300.7 |
+| ff_hot | 0 | 353.8 | 187.4 | 20.2 |
+
+The lead at ss_cold is 65.7 ps smaller than with two flops (242.5 ps on
+6fbd501), since the flops' clock now passes two more inverters, and
+release_lead's 150 ps holds at every corner. At ss_cold releases on both
+sides of the decision point left sync_2 to fall up to 607.7 ps after its
+edge, and the third and fourth flops still released the divider at their
+normal delay, on time before the point and a period late after it. The
+same run gives the least phase gap at ff_hot as 20.14 ps and
+lnta_swing_ml2 at ss_cold as 1.34 mV, as in the `signoff sim` runs above.
+
+After that run the single releases were shortened again (ci-cpu-time.md):
+they now fall four clock periods before the run across the period rather
+than three.
 
 ## What was not changed
 
