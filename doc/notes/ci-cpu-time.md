@@ -260,7 +260,12 @@ runs, handed out after them, had all ended 27 minutes before.
 A single release ran 10.7 to 11.9 ns from the start. After that run it
 falls four clock periods earlier than the run across the period rather than
 three, so the first flop decides at the first rise of its clock, half a
-period after the clock's first edge: 9.5 to 10.7 ns a run. Six scratch runs
+period after the clock's first edge: 9.5 to 10.7 ns a run. `signoff sim
+signoff/notchrx.toml release --corner ss_cold` on 38297ac, two runs on an
+otherwise idle machine, took 3478 and 3512 CPU s against 3688 and 3697 s in
+the CI run, 6% less, and gave the same figures: no failed start in 122
+releases, least leads 176.8 and 183.2 ps, sync_2 up to 612.5 and 360.6 ps
+after its edge. Six scratch runs
 of single releases on that CI run's ss_cold deck show what the earlier start
 costs: a release 12.5 fs before the decision point found by the bench
 started on time with three periods, and 12.5 fs after it a period late;

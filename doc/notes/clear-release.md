@@ -304,7 +304,10 @@ lnta_swing_ml2 at ss_cold as 1.34 mV, as in the `signoff sim` runs above.
 
 After that run the single releases were shortened again (ci-cpu-time.md):
 they now fall four clock periods before the run across the period rather
-than three.
+than three. `signoff sim signoff/notchrx.toml release --corner ss_cold` on
+38297ac again found no failed start in 122 releases at ss_cold and at ss,
+1.62 V, 125 C, the decision point to 7.53e-6 ps, least leads 176.8 and
+183.2 ps, and sync_2 up to 612.5 and 360.6 ps after its edge.
 
 ## What was not changed
 
